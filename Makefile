@@ -1,0 +1,37 @@
+# Jialf: build and run the benches of the switched-capacitor filter.
+#   make netlist                 xschem leaf cells -> build/netlist/*.spice
+#   make typ RANGE=wide|narrow   the filter and vocm benches at typical; figures and a PNG under build/
+#   make corners RANGE=...       the same at every corner, and vocm under 10 fixed-seed mismatch samples
+#   make test                    pytest of the measurement code and the charge model
+#   make check                   what CI runs: netlists, `signoff run` whole, pytest
+CELLS  := ota bias clkgen tg
+RANGE  ?= wide
+NARROW := $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE must be wide or narrow)))
+CONFIG := signoff/jialf.toml
+PYTHON ?= python3
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: netlist typ corners test check clean
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
+	scripts/netlist.sh $*
+
+typ: netlist
+	signoff sim $(CONFIG) filter --corner tt --at narrow=$(NARROW) | tee build/typ_$(RANGE).txt
+	signoff sim $(CONFIG) vocm --corner tt --at narrow=$(NARROW) | tee -a build/typ_$(RANGE).txt
+	$(PYTHON) -m jialf.plot build/signoff/jialf.sim.filter build/typ_$(RANGE).png
+
+corners: netlist
+	for c in $(CORNERS); do signoff sim $(CONFIG) filter --corner $$c --at narrow=$(NARROW) || exit 1; done | tee build/corners_$(RANGE).txt
+	signoff sim $(CONFIG) vocm --corner tt --at narrow=$(NARROW) --samples 10 | tee -a build/corners_$(RANGE).txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist
+	signoff run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* Jialf filter bench: the whole filter on transistors, three tones at fc/4, fc and 4 fc (0.1 V
+* differential each) through 5 kohm a side, the two-phase clock from a real clock edge, the next stage
+* as load. 45 clock periods to settle, 80 measured; the post script (python3 -m jialf.post filter)
+* samples the output at the end of each phase 2 and prints the gain at the three tones.
+.param tclk = {1u + 3u*narrow}
+.param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
+.include $ROOT/benches/fixture.spi
+.save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(vdd) i(vdd)
+.csparam t0 = {tstart + 46*tclk} t1 = {tstart + 126*tclk}
+.csparam tstep = {tclk/200} tstop = {tstart + 128*tclk} tmax = {tclk/20}
+.control
+set wr_singlescale
+set wr_vecnames
+tran $&tstep $&tstop 0 $&tmax
+let vin = v(srcp) - v(srcn)
+let vout = v(outp) - v(outn)
+let p2 = v(xdut.p2)
+let vdd = v(vdd)
+wrdata filter.dat vin vout p2 vdd
+meas tran idd_avg avg i(vdd) from=$&t0 to=$&t1
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,54 @@
+* The bench around jialf, shared by the whole-filter decks (filter, vocm, vocm_fs, startup).
+* The deck sets, before including this file:
+*   tclk   clock period (1 us wide, 4 us narrow)    tstart  when the clock starts
+*   tramp  supply and reference ramp time            vinit   share of vdd at t = 0 (1: no ramp)
+*   ten    when en rises (after the ramp)               dcin    differential DC input (V)
+*   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (bins 1, 4, 16 of 80)
+* Everything the IP gets comes through a real impedance with real edges; the next stage loads the output.
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/jialf.sp
+.param fs = {1/tclk}
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf
+* supplies: the IP's own (measured) and the bench's
+vdd vdd 0 pwl(0 {vinit*vdd} {tramp} {vdd})
+vddb vddb 0 pwl(0 {vinit*vdd} {tramp} {vdd})
+* clock 0/vdd, 2 ns edges, through 200 ohm; high half first (phase 1)
+vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
+rclk clks clk 200
+* en (0 until ten) and the range pin, through 200 ohm
+ven ens 0 pwl(0 {ten > 0 ? 0 : vinit*vdd} {max(ten,tramp)} {ten > 0 ? 0 : vdd} {max(ten,tramp)+2n} {vdd})
+ren ens en 200
+vwide wides 0 pwl(0 {(1-narrow)*vinit*vdd} {tramp} {(1-narrow)*vdd})
+rwide wides wide 200
+* 1 uA reference current into the IP, ramping with the supply
+iref vddb iref pwl(0 {vinit*1u} {tramp} 1u)
+* input and output common-mode references, 0.60 V through 200 ohm, ramping with the supply
+vcmi vcmis 0 pwl(0 {vinit*0.6} {tramp} 0.6)
+rcmi vcmis vcmi 200
+vcmo vcmos 0 pwl(0 {vinit*0.6} {tramp} 0.6)
+rcmo vcmos vcmo 200
+* input: three tones on 0.6 V, opposite on each side, 5 kohm a side (the previous stage)
+vp1 srcp sp1 sin(0 {tone} {fs/80})
+vp2 sp1 sp2 sin(0 {tone} {fs/20})
+vp3 sp2 sp3 sin(0 {tone} {fs/5})
+vp0 sp3 0 pwl(0 {vinit*0.6+dcin/2} {tramp} {0.6+dcin/2})
+vn1 srcn sn1 sin(0 {-tone} {fs/80})
+vn2 sn1 sn2 sin(0 {-tone} {fs/20})
+vn3 sn2 sn3 sin(0 {-tone} {fs/5})
+vn0 sn3 0 pwl(0 {vinit*0.6-dcin/2} {tramp} {0.6-dcin/2})
+rsp srcp inp 5k
+rsn srcn inn 5k
+* next stage: 0.5 pF cap_cmim a side, sampled through a tg on phase 2 (output valid), reset to vcmo on
+* phase 1, plus 0.1 pF of wire on each output
+xnsp outp nsp xdut.p2 xdut.p2b vddb 0 tg
+xnrp vcmo nsp xdut.p1 xdut.p1b vddb 0 tg
+xcnp nsp 0 cap_cmim w=18.26u l=18.26u
+xnsn outn nsn xdut.p2 xdut.p2b vddb 0 tg
+xnrn vcmo nsn xdut.p1 xdut.p1b vddb 0 tg
+xcnn nsn 0 cap_cmim w=18.26u l=18.26u
+xwop outp 0 cparasitic C=100f
+xwon outn 0 cparasitic C=100f
+* Every deck powers the IP up from 0 V (vinit = 0), so the operating point at t = 0 is the trivial one
+* (an operating point with the supply up did not converge with the clock generator's latches). While en
+* is low the reset holds the virtual grounds at vcmi; en rises after the ramp and the clock follows.
+.option method=trap reltol=1e-4

@@ -1,0 +1,113 @@
+* settle: OTA2 integrating phase (phase 1) after a full-scale phase 2, wide range.
+* Phase 2 (0-400 ns): OTA2 holds its output at -0.4 V differential (set by .ic on its feedback cap CB);
+* C4 samples that output, C12 has both plates at vcmi, C3 is reset.
+* Phase 1 (from 410 ns, p1d 3 ns later): C12's bottom plate goes to OTA1's held output (+0.4 V
+* differential, a bench source with 5 kohm a side), C4 dumps cross-coupled (the damping charge) and C3
+* samples OTA2's output: the largest one-phase charge at full scale. The phase simply continues; the
+* error at 470 ns is taken against the value after a 20x longer phase.
+* Real tg switches driven by bench pulses (2 ns edges, 200 ohm), the bias cell as in ota_loop.
+
+.param nar = {narrow}
+.param vcm = 0.6
+.param tp1 = 410n
+.param tph = 470n
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vdd2 vdd vdd2 0
+vcmi vcmi 0 {vcm}
+vcmo vcmo 0 {vcm}
+
+* ---- bias: the bias cell, fed 1 uA from the bench (wide); ib1 goes to a dummy OTA-like diode load
+iref vdd iref 1u
+vwide wide 0 {vdd*(1-nar)}
+ven en 0 {vdd}
+xbias vdd 0 iref wide en ib1 ib2 vrz bias
+xib1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
+
+* ---- phases: p2/p2d high first, then p1 and p1d (3 ns later); complements for the PMOS gates
+vp2   p2s   0 pwl(0 {vdd} 400n {vdd} 402n 0)
+vp2b  p2bs  0 pwl(0 0 400n 0 402n {vdd})
+vp2d  p2ds  0 pwl(0 {vdd} 403n {vdd} 405n 0)
+vp2db p2dbs 0 pwl(0 0 403n 0 405n {vdd})
+vp1   p1s   0 pwl(0 0 {tp1} 0 {tp1+2n} {vdd})
+vp1b  p1bs  0 pwl(0 {vdd} {tp1} {vdd} {tp1+2n} 0)
+vp1d  p1ds  0 pwl(0 0 {tp1+3n} 0 {tp1+5n} {vdd})
+vp1db p1dbs 0 pwl(0 {vdd} {tp1+3n} {vdd} {tp1+5n} 0)
+rp2 p2s p2 200
+rp2b p2bs p2b 200
+rp2d p2ds p2d 200
+rp2db p2dbs p2db 200
+rp1 p1s p1 200
+rp1b p1bs p1b 200
+rp1d p1ds p1d 200
+rp1db p1dbs p1db 200
+
+* ---- OTA1's held output: +0.4 V differential through 5 kohm a side
+vo1p o1ps 0 {vcm+0.2}
+vo1n o1ns 0 {vcm-0.2}
+ro1p o1ps o1p 5k
+ro1n o1ns o1n 5k
+
+* ---- OTA2 and its network (per side; p = side whose virtual ground is OTA2's inp)
+xota2 vdd2 0 g2p g2n o2p o2n o2p o2n vcmo ib2 vrz ota
+* CB feedback (20 units) to the opposite output
+xcbp g2p o2n cap_cmim w=8.1u l=8.1u m=20
+xcbn g2n o2p cap_cmim w=8.1u l=8.1u m=20
+* C12 (7 units): top t12 to the virtual ground on p1, to vcmi on p2; bottom b12 to OTA1's output on p1d, vcmi on p2d
+xc12p t12p b12p cap_cmim w=8.1u l=8.1u m=7
+xc12n t12n b12n cap_cmim w=8.1u l=8.1u m=7
+xs1 t12p g2p p1 p1b vdd 0 tg
+xs2 t12n g2n p1 p1b vdd 0 tg
+xs3 t12p vcmi p2 p2b vdd 0 tg
+xs4 t12n vcmi p2 p2b vdd 0 tg
+xs5 b12p o1p p1d p1db vdd 0 tg
+xs6 b12n o1n p1d p1db vdd 0 tg
+xs7 b12p vcmi p2d p2db vdd 0 tg
+xs8 b12n vcmi p2d p2db vdd 0 tg
+* C4 (7 units): samples its own-side output on p2d (top to vcmi on p2); dumps cross-coupled on p1
+* (C4p, which holds outp, into the virtual ground whose CB goes to outn: damping), bottom to vcmi on p1d
+xc4p t4p b4p cap_cmim w=8.1u l=8.1u m=7
+xc4n t4n b4n cap_cmim w=8.1u l=8.1u m=7
+xs9  b4p o2p p2d p2db vdd 0 tg
+xs10 b4n o2n p2d p2db vdd 0 tg
+xs11 t4p vcmi p2 p2b vdd 0 tg
+xs12 t4n vcmi p2 p2b vdd 0 tg
+xs13 t4p g2p p1 p1b vdd 0 tg
+xs14 t4n g2n p1 p1b vdd 0 tg
+xs15 b4p vcmi p1d p1db vdd 0 tg
+xs16 b4n vcmi p1d p1db vdd 0 tg
+* C3 (7 units) samples OTA2's output on phase 1 (bottom on p1d, top to vcmi on p1), reset on phase 2
+xc3p t3p b3p cap_cmim w=8.1u l=8.1u m=7
+xc3n t3n b3n cap_cmim w=8.1u l=8.1u m=7
+xs17 b3p o2p p1d p1db vdd 0 tg
+xs18 b3n o2n p1d p1db vdd 0 tg
+xs19 t3p vcmi p1 p1b vdd 0 tg
+xs20 t3n vcmi p1 p1b vdd 0 tg
+xs21 b3p vcmi p2d p2db vdd 0 tg
+xs22 b3n vcmi p2d p2db vdd 0 tg
+xs23 t3p vcmi p2 p2b vdd 0 tg
+xs24 t3n vcmi p2 p2b vdd 0 tg
+* wire at each output
+xw2p o2p 0 cparasitic c=100f
+xw2n o2n 0 cparasitic c=100f
+
+* full-scale negative output held by CB's charge at the start of phase 2
+.ic v(o2p)={vcm-0.2} v(o2n)={vcm+0.2} v(g2p)={vcm} v(g2n)={vcm}
+
+.save v(o2p) v(o2n) v(g2p) v(g2n)
+.control
+set noaskquit
+tran 0.5n 10u 0 2n
+let vd = v(o2p)-v(o2n)
+meas tran vstart find vd at=405n
+meas tran vend find vd at=880n
+meas tran vfin find vd at=9810n
+let err = 100*abs(vend-vfin)/abs(vfin-vstart)
+let step = 1000*(vfin-vstart)
+let vs = 1000*vstart
+echo "settle_err_pct = $&err"
+echo "v_step_mv = $&step"
+echo "v_start_mv = $&vs"
+.endc
+.end

@@ -1,0 +1,19 @@
+* Jialf vocm bench: the whole filter on transistors, no tone (inputs at 0.6 V through 5 kohm), 15 clock
+* periods. The post script (python3 -m jialf.post vocm) averages each OTA's output common mode over the
+* last period and prints vocm_mv, the one farther from 600 mV. Run under mismatch too (10 fixed seeds).
+.param tclk = {1u + 3u*narrow}
+.param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0
+.include $ROOT/benches/fixture.spi
+.save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
+.csparam tclkv = {tclk}
+.csparam tstep = {tclk/200} tstop = {tstart + 15*tclk} tmax = {tclk/20}
+.control
+set wr_singlescale
+set wr_vecnames
+tran $&tstep $&tstop 0 $&tmax
+let cm1 = (v(xdut.xcore.v1p) + v(xdut.xcore.v1n))/2
+let cm2 = (v(outp) + v(outn))/2
+let tclk = 0*time + tclkv
+wrdata vocm.dat cm1 cm2 tclk
+.endc
+.end

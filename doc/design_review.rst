@@ -1,0 +1,118 @@
+Jialf design review table
+=========================
+
+The plan was reviewed before design by reviewers who had no part in it (findings R1-R10); a second
+review of the plan added cases S1 and S2. Each finding was worked into the plan or the circuit; no limit
+was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
+and the test or run that covers it, with the state of that coverage in this revision. Figures are
+schematic simulations unless a row says otherwise; "CI" means ``signoff run signoff/jialf.toml`` as
+``.ci/run`` calls it, whose figures are in ``build/signoff/jialf/report.json`` of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covering test or run, and its state
+   * - R1
+     - Ratios a = b = 0.28, d = 0.36 hold only for delayed damping; built as a same-phase F cap they give
+       -3.5 dB at fc (Q 0.84) and gain_fc fails, while a model with the same caps can't see it.
+     - high
+     - The core's header states C4's clocking (samples OTA2's output on phase 2 while OTA2 holds, dumps
+       crossed on phase 1) and its charge equations; unit counts (C1 = C3 = 7, CA = 32, C12 = C4 = 7,
+       CB = 20) were chosen from the closed form of the circuit as drawn: 0.00 dB at fc/4, -3.01 dB at fc,
+       -23.3 dB at 4 fc.
+     - ``tests/test_biquad.py``: an ideal charge simulation that reads the core netlist's caps and switches
+       agrees with the closed form within 0.01 dB, and the same netlist with C4 re-clocked as a same-phase
+       cap is caught (CI, pytest). Filter bench gain_fc_db at every corner, both ranges (CI).
+   * - R2
+     - The common-mode loop never passes the OTA inputs, so a CM injection there has no 0 dB crossing and
+       pm_cm can't be measured.
+     - high
+     - ``ota`` has sense ports cmsp, cmsn (the DDA inputs), wired to outp, outn in the core; ota_loop
+       breaks the CM loop there (1 GH for DC, 1 F injection).
+     - ota_loop pm_cm_deg with a real crossover at all four corners, both ranges (CI). The planted fault
+       moves pm_dm (see the faults check); no fault yet aims at the DDA itself.
+   * - R3
+     - With the switches held, each OTA input touches only capacitors: no DC path, or with rshunt a dead
+       OTA linearised at 0 V.
+     - high
+     - ota_loop holds each virtual ground at vcmi through 1 GH (a hold across the integrating caps found
+       the latched solution, doc/notes ota-loop-latched-op) and prints the operating point; DC gain is
+       vout/vin at the OTA pins. Filter decks start the virtual grounds by .ic at vcmi, and the reset
+       state holds them there at the operating point.
+     - ota_loop prints icm1_mv, icm2_mv (600 mV in every corner run) and dc_gain_db (CI).
+   * - R4
+     - Noise split adds wrongly: 82 uV of kT/C with an 80 uV OTA allowance is 114.6 uV RSS; at 0.5 pF it
+       fails.
+     - med.
+     - C1 = C3 = 7 units of about 0.1 pF (0.70 pF) a side, as planned.
+     - Not built yet: the noise bench and the model (signoff/pending).
+   * - R5
+     - A PMOS Rz has no gate drive at ss_cold (channel near 0.5 V): Rz much larger than 1/gm2, Cc cut off.
+     - high
+     - Rz is a long NMOS (L = 4 um) in triode, vrz = the first-stage level (PMOS replica of a
+       second-stage unit at ib/4) plus the Vgs of an NMOS diode of the same L. At ib/4 that diode's Vgs
+       put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 and the
+       OTA's Rz is 20 um wide. The 0.1 V overdrive of the plan is not reached in narrow (about 40-70 mV);
+       Rz then works in weak inversion, where its conductance still scales with the diode current and so
+       with gm2. Rz*gm2 spans 0.60 (ss_cold narrow) to 1.44 (ff_hot wide) against the 1-1.5 aim.
+     - ota_loop prints rz_gm2 and rz_vov_mv and holds pm_dm_deg at all four corners, both ranges (CI).
+       Planted fault cc_bypasses_rz (Cc wired past Rz) must fail pm_dm.
+   * - R6
+     - With clocks stopped (reset, en low) the OTA inputs float near vss: a latch the DDA can't undo.
+     - high
+     - rst shorts CA and CB and ties each OTA input to vcmi while the phases are off; clkgen holds all
+       phases low and rst high while en is low, without a clock, and releases rst at the first p1 after en
+       rises. The bench ramps vdd, iref, vcmi and vcmo together in 10 us.
+     - startup bench at all four corners, both ranges (CI). The control logic is not built yet; its rule
+       (clocks at most 2 cycles after bias) stands in signoff/pending.
+   * - R7
+     - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
+     - med.
+     - Belongs to the control logic.
+     - Not built yet (signoff/pending).
+   * - R8
+     - CI over its time budget.
+     - high
+     - Cycles, not tolerances, are trimmed; faults aim at ota_loop.
+     - Recorded below (first figures).
+   * - R9
+     - The bias bank's legs alone exceed its budget.
+     - med.
+     - Bias budget 10 uA wide; its own overhead 0.54 uA; replica at ib/4 + ib/32.
+     - bias_dc block bench: 9.5 uA wide, 2.6 uA narrow at tt (benches/blocks/bias_dc.sp); filter idd_ua
+       at tt, both ranges (CI).
+   * - R10
+     - The model is linear at 0.4 Vpp, so thd_db is a numerical floor.
+     - med.
+     - Belongs to the model.
+     - Not built yet (signoff/pending).
+   * - S1
+     - Narrow range, output at full scale (sides 0.2 V either way from vcmo): the DDA's square-law range
+       halves at a quarter of the current and the CM loop keeps only about 10% of its gain; a 5 mV CM
+       offset would become 40 mV. No planned row sees it.
+     - med.
+     - The DDA pairs have triode source degeneration whose resistance falls as 1/sqrt(ib), so their linear
+       range holds in both ranges (doc/notes ota-dda-accuracy): CM-sense gain at 0.2 V off vcmo is 65%
+       narrow and 90% wide at tt (54% at ss_cold narrow), OTA block bench.
+     - Own row vocm_full_scale: the whole filter with a full-scale DC input (vocm_fs bench), both ranges,
+       every corner (CI).
+   * - S2
+     - en lowered after clk has stopped: a two-flop synchroniser never sees it, so bias and phases stay
+       on and a later restart skips the reset.
+     - med.
+     - In this revision en drives clkgen and the bias bank directly and asynchronously: en low turns the
+       phases and bias off and closes rst without a clock. The control logic, when it lands, must clear
+       its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
+     - clkgen_timing block bench: enoff_ok with clk stopped high and stopped low. The control-logic rule
+       stands in signoff/pending.
+
+R8 figures
+----------
+
+See the section "CI time" of the README for the seconds per clock cycle of a filter run and the CPU
+minutes of the whole CI run, as recorded.

@@ -1,0 +1,63 @@
+"""Measurements on sampled-data waveforms: sampling instants, single-bin DFT, gains, common mode.
+
+Every function refuses input it can't measure (raises MeasureError) rather than return a number.
+"""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that can't be made on the given waveform."""
+
+
+def falling_edges(t, strobe, level):
+    """Times at which `strobe` falls through `level`, by linear interpolation."""
+    t, s = np.asarray(t, float), np.asarray(strobe, float) - level
+    i = np.nonzero((s[:-1] >= 0) & (s[1:] < 0))[0]
+    return t[i] + s[i] * (t[i + 1] - t[i]) / (s[i] - s[i + 1])
+
+
+def sample(t, y, at):
+    """y at the times `at`, linearly interpolated; every time must lie inside the record."""
+    t, at = np.asarray(t, float), np.asarray(at, float)
+    if at.size == 0:
+        raise MeasureError("no sampling instants")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(at, t, np.asarray(y, float))
+
+
+def bin_phasor(x, k):
+    """Complex amplitude of bin k of the sequence x (a cosine of amplitude A in bin k gives |A|)."""
+    x = np.asarray(x, float)
+    n = np.arange(x.size)
+    return 2.0 / x.size * np.sum(x * np.exp(-2j * np.pi * k * n / x.size))
+
+
+def gain_db(x, y, k):
+    """Gain from x to y at bin k, in dB. Both sequences must hold a whole number of periods of bin k."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size != y.size or x.size < 2 * k + 1 or k < 1:
+        raise MeasureError(f"bin {k} can't be taken from {x.size} and {y.size} samples")
+    ax = abs(bin_phasor(x, k))
+    if ax < 1e-6:
+        raise MeasureError(f"no input tone in bin {k}")
+    return 20 * np.log10(abs(bin_phasor(y, k)) / ax)
+
+
+def filter_gains(t, vin, vout, strobe, level, settle, count, bins, before=5e-9):
+    """Gains at `bins` of the filter: vin and vout sampled `before` the falling edges of `strobe`
+    (the end of the output-valid phase), skipping `settle` periods and keeping `count`."""
+    edges = falling_edges(t, strobe, level)
+    if edges.size < settle + count:
+        raise MeasureError(f"{edges.size} strobe edges, fewer than the {settle} + {count} needed")
+    at = edges[settle:settle + count] - before
+    xs, ys = sample(t, vin, at), sample(t, vout, at)
+    return [gain_db(xs, ys, k) for k in bins]
+
+
+def farther(values, centre):
+    """The value farthest from `centre` (the worst of several common modes)."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=lambda v: (abs(v - centre), v))

@@ -1,0 +1,64 @@
+"""Plot of a filter bench run: the differential output and its sampled spectrum.
+
+    python3 -m jialf.plot RUNS_FOLDER OUT.png
+
+RUNS_FOLDER is searched for the newest filter.dat (a `signoff sim` run folder).
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jialf.measure import falling_edges, sample
+from jialf.post import BINS, COUNT, SETTLE
+from jialf.waves import read_table
+
+
+def newest_table(folder, name="filter.dat"):
+    found = sorted(Path(folder).rglob(name), key=lambda p: p.stat().st_mtime)
+    if not found:
+        raise SystemExit(f"plot: no {name} under {folder}")
+    return found[-1]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m jialf.plot RUNS_FOLDER OUT.png", file=sys.stderr)
+        return 2
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    table = newest_table(argv[0])
+    data = read_table(table, wanted=("vin", "vout", "p2", "vdd"))
+    t = data["time"]
+    edges = falling_edges(t, data["p2"], 0.5 * float(data["vdd"][-1]))[SETTLE:SETTLE + COUNT] - 5e-9
+    ys, xs = sample(t, data["vout"], edges), sample(t, data["vin"], edges)
+    tclk = float(np.median(np.diff(edges)))
+    spectrum = lambda v: 20 * np.log10(np.maximum(np.abs(np.fft.rfft(v)) * 2 / v.size, 1e-9))
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
+    top.plot(1e6 * t, 1e3 * data["vin"], lw=0.6, label="input (source, differential)")
+    top.plot(1e6 * t, 1e3 * data["vout"], lw=0.6, label="output (differential)")
+    top.plot(1e6 * edges, 1e3 * ys, ".", ms=3, label="output at the end of phase 2")
+    top.set_xlabel("time (us)")
+    top.set_ylabel("mV")
+    top.legend(fontsize=7, loc="upper right")
+    bins = np.arange(COUNT // 2 + 1)
+    freq = bins / (COUNT * tclk) / 1e3
+    bottom.plot(freq, spectrum(xs), "o-", ms=3, lw=0.6, label="input, sampled")
+    bottom.plot(freq, spectrum(ys), "s-", ms=3, lw=0.6, label="output, sampled")
+    for k in BINS:
+        bottom.axvline(k / (COUNT * tclk) / 1e3, color="grey", lw=0.4)
+    bottom.set_xlabel("frequency (kHz), 80 samples at the clock rate")
+    bottom.set_ylabel("dBV")
+    bottom.set_ylim(-100, 0)
+    bottom.legend(fontsize=7)
+    fig.suptitle(f"Jialf filter bench, schematic, {table.parent.name} ({1e6 * tclk:.0f} us clock)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(argv[1], dpi=90)
+    print(f"plot: {argv[1]} from {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+"""Post scripts of the benches: read the table a deck wrote in its run folder and print figures.
+
+    python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc)
+    python3 -m jialf.post vocm [FOLDER]     vocm_mv: the OTA output common mode farther from 600 mV
+    python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
+
+FOLDER defaults to $SIGNOFF_DIR. Each prints "name = number" lines and exits non-zero, printing no
+figure, when the table is missing, garbled or can't be measured.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample
+from jialf.waves import WaveError, read_table
+
+# The filter bench: 45 periods to settle, then 80 sampled periods; the tones fc/4, fc and 4 fc are
+# bins 1, 4 and 16 of 80 samples because fc = fs/20 in both ranges.
+SETTLE, COUNT, BINS = 45, 80, (1, 4, 16)
+VOCM_CENTRE = 0.600
+STARTUP_WINDOW = 0.030
+
+
+def filter_figures(folder):
+    data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "p2", "vdd"))
+    level = 0.5 * float(data["vdd"][-1])
+    lo, fc, hi = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, BINS)
+    return {"gain_lo_db": lo, "gain_fc_db": fc, "gain_hi_db": hi}
+
+
+def vocm_figures(folder, name="vocm.dat"):
+    """Common mode of each OTA's output, averaged over the last recorded clock period."""
+    data = read_table(Path(folder) / name, wanted=("cm1", "cm2", "tclk"))
+    t, tclk = data["time"], float(data["tclk"][-1])
+    if not 0 < tclk < t[-1]:
+        raise MeasureError(f"clock period {tclk} does not fit the record")
+    last = t >= t[-1] - tclk
+    if last.sum() < 4:
+        raise MeasureError("too few points in the last clock period")
+    cms = [float(data[n][last].mean()) for n in ("cm1", "cm2")]
+    return {"vocm_mv": 1e3 * farther(cms, VOCM_CENTRE), "vocm1_mv": 1e3 * cms[0], "vocm2_mv": 1e3 * cms[1]}
+
+
+def startup_figures(folder):
+    """Time from the start of the ramp after which both common modes, sampled at the end of each
+    phase 2, stay within 600 +- 30 mV; refused when the last sample is outside."""
+    data = read_table(Path(folder) / "startup.dat", wanted=("cm1", "cm2", "p2", "vdd"))
+    edges = falling_edges(data["time"], data["p2"], 0.5 * float(data["vdd"][-1])) - 5e-9
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} phase-2 edges: the clock did not run")
+    cm = [sample(data["time"], data[n], edges) for n in ("cm1", "cm2")]
+    inside = (abs(cm[0] - VOCM_CENTRE) <= STARTUP_WINDOW) & (abs(cm[1] - VOCM_CENTRE) <= STARTUP_WINDOW)
+    if not inside[-1]:
+        raise MeasureError(f"the common modes end outside 600 +- 30 mV: {1e3 * cm[0][-1]:.1f} and {1e3 * cm[1][-1]:.1f} mV")
+    outside = np.nonzero(~inside)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return {"t_start_us": 1e6 * edges[first], "samples_inside": float(inside.size - first)}
+
+
+JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in JOBS:
+        print(f"usage: python3 -m jialf.post {{{'|'.join(JOBS)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("post: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = JOBS[argv[0]](folder)
+    except (WaveError, MeasureError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

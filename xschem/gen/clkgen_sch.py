@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Writes xschem/clkgen.sch (an xschem schematic with a label on every pin), generated from the gate-level
+description below: edit this file, not clkgen.sch.  python3 xschem/gen/clkgen_sch.py
+
+The circuit is described gate by gate below; each gate becomes its transistors, lab_pins on every
+pin and a text object with the reason for its sizes. Sizes come from SZ (tuned with the bench).
+"""
+import json, sys
+
+SZ = dict(
+    lg_wn=0.15, lg_wp=0.3,          # minimum logic (latches, input buffer, pre-drivers)
+    nor_wp=0.6,                     # NOR series PMOS
+    dl_wn=0.15, dl_wp=0.3,          # long-L delay inverters
+    f1_l=4.0, f2_l=4.0, f3_l=1.0,   # front chain (sets the non-overlap)
+    d1_l=4.0, d2_l=2.0, d3_l=0.5,   # lag chain (sets p1d-p1 lag)
+    dr_wn=0.6, dr_wp=1.2,           # output drivers
+    pd_wn=0.15, pd_wp=0.3,          # stage before the drivers
+    cw=20,                          # wire load on each output, fF
+)
+if len(sys.argv) > 1:
+    SZ.update(json.loads(sys.argv[1]))
+
+PORTS = [("vdd", "iopin"), ("vss", "iopin"), ("clk", "ipin"), ("en", "ipin"),
+         ("p1", "opin"), ("p1b", "opin"), ("p1d", "opin"), ("p1db", "opin"),
+         ("p2", "opin"), ("p2b", "opin"), ("p2d", "opin"), ("p2db", "opin"),
+         ("rst", "opin"), ("rstb", "opin")]
+
+devs = []   # (name, type, d, g, s, b, w, l)
+texts = []  # (gate index, text)
+groups = []  # list of (title, [dev indices], comment)
+
+
+def f(x):
+    return ("%g" % x) + "u"
+
+
+def inv(name, a, y, wn, wp, l=0.13, lp=None, why=""):
+    lp = l if lp is None else lp
+    i0 = len(devs)
+    devs.append((f"M{name}n", "n", y, a, "vss", "vss", wn, l))
+    devs.append((f"M{name}p", "p", y, a, "vdd", "vdd", wp, lp))
+    groups.append((f"{name}: inv {a} -> {y}", list(range(i0, len(devs))), why))
+
+
+def nor(name, ins, y, wn, wp, l=0.13, why=""):
+    i0 = len(devs)
+    for k, a in enumerate(ins):
+        devs.append((f"M{name}n{k}", "n", y, a, "vss", "vss", wn, l))
+    top = "vdd"
+    for k, a in enumerate(ins):
+        bot = y if k == len(ins) - 1 else f"{name}_s{k}"
+        devs.append((f"M{name}p{k}", "p", bot, a, top, "vdd", wp, l))
+        top = bot
+    groups.append((f"{name}: nor({', '.join(ins)}) -> {y}", list(range(i0, len(devs))), why))
+
+
+S = SZ
+lw, lp_ = S["lg_wn"], S["lg_wp"]
+# ---- clock input and enable synchroniser -------------------------------------------------
+inv("ick1", "clk", "ckn", lw, lp_, why="clk input (2 ns edges via 200 ohm): minimum inverter")
+inv("ick2", "ckn", "ck", lw, lp_, why="true clock for NOR2 / latch 1")
+inv("ien", "en", "enb", lw, lp_, why="en complement; en = 0 clears both latches at once (no clk needed)")
+nor("nl1a", ["ck", "q1"], "m1", lw, S["nor_wp"], why="latch 1: q1 = en & (clk | q1): arms while clk is high")
+nor("nl1b", ["enb", "m1"], "q1", lw, S["nor_wp"], why="latch 1, second NOR; enb = 1 clears it at once")
+inv("iq1", "q1", "q1b", lw, lp_, why="q1 complement for latch 2")
+nor("nl2a", ["ckn", "q2"], "m2", lw, S["nor_wp"],
+    why="latch 2: q2 = q1 & (clk low | q2): the enable takes effect only at a clk falling edge, so the first phase (p2) is whole, never a runt")
+nor("nl2b", ["q1b", "m2"], "q2", lw, S["nor_wp"], why="latch 2, second NOR; q1 low (en low) clears it")
+inv("ieb", "q2", "enrb", lw, lp_, why="enrb = 1 forces both phase NORs low (asynchronous off)")
+
+# ---- phase 1 / phase 2 ------------------------------------------------------------------------
+for ph, cin, fb in (("1", "ckn", "p2d"), ("2", "ck", "p1d")):
+    n = f"n{ph}"
+    nor(f"nor{ph}", [cin, fb, "enrb"], n, lw, S["nor_wp"],
+        why=f"p{ph} NOR: starts only after p{'2' if ph == '1' else '1'}d is low (non-overlap), clk phase, enable")
+    inv(f"if{ph}a", n, f"f{ph}a", S["dl_wn"], S["dl_wp"], S["f1_l"],
+        why=f"front delay: L = 4u (weak, low threshold: its delay moves little over corners); with the next two it sets the non-overlap (8.4 ns tt)")
+    inv(f"if{ph}b", f"f{ph}a", f"f{ph}b", S["dl_wn"], S["dl_wp"], S["f2_l"], why="front delay, long L (receives a slow edge: weak, little crowbar)")
+    inv(f"if{ph}c", f"f{ph}b", f"f{ph}c", S["dl_wn"], S["dl_wp"], S["f3_l"], why="L = 1u: tapers the edge back to logic speed")
+    inv(f"if{ph}d", f"f{ph}c", f"a{ph}", S["pd_wn"], S["pd_wp"], why=f"a{ph} = phase, drives p{ph}b driver and the lag chain; minimum")
+    inv(f"if{ph}e", f"a{ph}", f"a{ph}n", S["pd_wn"], S["pd_wp"], why=f"a{ph}n drives the p{ph} driver (p{ph}b leads p{ph} by one small stage, about 0.08 ns)")
+    inv(f"id{ph}a", f"a{ph}", f"g{ph}a", S["dl_wn"], S["dl_wp"], S["d1_l"], why=f"lag delay p{ph} -> p{ph}d: L = 4u, then 2u and 0.5u tapering (3.8 ns rise / 5.4 ns fall lag, tt)")
+    inv(f"id{ph}b", f"g{ph}a", f"g{ph}b", S["dl_wn"], S["dl_wp"], S["d2_l"], why="lag delay, L = 2u")
+    inv(f"id{ph}c", f"g{ph}b", f"g{ph}c", S["dl_wn"], S["dl_wp"], S["d3_l"], why="lag delay, L = 0.5u (edge back to logic speed)")
+    inv(f"id{ph}d", f"g{ph}c", f"a{ph}d", S["pd_wn"], S["pd_wp"], why="pre-driver, minimum")
+    inv(f"id{ph}e", f"a{ph}d", f"a{ph}dn", S["pd_wn"], S["pd_wp"], why="pre-driver, minimum")
+    dw = "output driver Wn 0.6u / Wp 1.2u: 10 tg gates + 20 fF wire; edges 0.53 ns tt, 0.86 ns ss_hot (limit 3)"
+    inv(f"io{ph}", f"a{ph}n", f"p{ph}", S["dr_wn"], S["dr_wp"], why=dw)
+    inv(f"io{ph}b", f"a{ph}", f"p{ph}b", S["dr_wn"], S["dr_wp"], why="complement driver, same size (10 tg PMOS gates)")
+    inv(f"io{ph}d", f"a{ph}dn", f"p{ph}d", S["dr_wn"], S["dr_wp"], why="delayed-phase driver; also feeds the other NOR")
+    inv(f"io{ph}db", f"a{ph}d", f"p{ph}db", S["dr_wn"], S["dr_wp"], why="delayed complement driver")
+
+# ---- reset -------------------------------------------------------------------------------------
+# rst is the enable latch's complement: high while en is low (at once, no clk needed) and until the clk
+# falling edge that starts the first whole phase. A separate reset latch released by p1 flipped in the
+# whole-filter transient (doc/notes clkgen-reset-latch-glitch) and is gone.
+inv("ir1", "q2", "qrn", lw, lp_, why="rst = !q2: falls with the first phase (p2) after en rises")
+inv("ir2", "qrn", "qrp", S["pd_wn"], S["pd_wp"], why="minimum")
+inv("ior", "qrp", "rst", S["dr_wn"], S["dr_wp"], why="rst/rstb drivers: 6 tg gates + wire")
+inv("iorb", "qrn", "rstb", S["dr_wn"], S["dr_wp"], why="rstb driver")
+
+OUTS = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "rst", "rstb"]
+
+
+def write(path):
+    L = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+         "T {Generated by xschem/gen/clkgen_sch.py: edit the generator, not this file.} -1000 -480 0 0 0.3 0.3 {}"]
+    L.append("""T {clkgen: non-overlapping two-phase clock generator with delayed phases, complements and reset.
+clk high -> p1 then p1d; clk low -> p2 then p2d. Cross-coupled NOR pair: nor1 = !(ckn | p2d | enrb),
+nor2 = !(ck | p1d | enrb); each NOR feeds a front delay (long-L inverters) to the phase drivers
+(sets the non-overlap p1d fall -> p2 rise), then a lag delay to the delayed-phase drivers.
+Long-L delay inverters: their delay moves little over the corners (low threshold at long L), so
+the non-overlap stays in 5..25 ns; they are weak, so the next stage sees little crowbar current.
+en: two latches (q1 arms while clk is high, q2 sets at the next clk fall): the first phase after
+en rises is a whole p2, never a runt; en = 0 clears both latches directly: all phases low,
+rst high, no clk needed. rst = !q2: it stays high until the clk fall that starts the first whole phase (p2).
+Wire load (cap_cpara) on each output for the distribution to the core's switches.
+Figures (benches/blocks/clkgen_timing.sp on this schematic, dev_clk, wide unless named):
+  non-overlap 8.4 ns tt, 8.4 ff_hot, 9.7 ss_cold, 12.8 ss_hot (limits >= 5 ff_hot, <= 25 ss_cold);
+  p1d/p2d lag >= 3.8 ns tt, 4.0 ff_hot, 4.2 ss_cold, 5.7 ss_hot (rise; fall lag 5.3..8.0);
+  edges <= 0.53 ns tt, 0.45 ff_hot, 0.78 ss_cold, 0.86 ss_hot; supply current 1.09 uA tt
+  (0.28 uA narrow), 1.44 ff_hot, 0.90 ss_cold, 0.94 ss_hot (limit 3 uA at 1 MHz);
+  en low -> all phases low in 18 ns tt, 26 ns ss_hot (before rst was taken from q2; see the bench for now).} -1400 -700 0 0 0.3 0.3 {}""")
+    y = 0
+    for k, (nm, t) in enumerate(PORTS):
+        L.append(f"C {{{t}.sym}} -1400 {-400 + 20 * k} 0 0 {{name=P{k+1} lab={nm}}}")
+    # devices: each group on its own row
+    lab = 0
+    row_y = 0
+    for gi, (title, idxs, why) in enumerate(groups):
+        col = gi % 4
+        row = gi // 4
+        x0 = -1000 + col * 900
+        y0 = row * 260
+        txt = title + (" -- " + why if why else "")
+        sizes = ", ".join(f"{devs[i][0]} W={f(devs[i][6])} L={f(devs[i][7])}" for i in idxs)
+        L.append(f"T {{{txt}\n{sizes}}} {x0 - 40} {y0 - 110} 0 0 0.16 0.16 {{}}")
+        for j, i in enumerate(idxs):
+            nm, t, d, g, s, b, w, l = devs[i]
+            x = x0 + j * 140
+            y = y0
+            sym = "sg13g2_pr/sg13_lv_nmos.sym" if t == "n" else "sg13g2_pr/sg13_lv_pmos.sym"
+            model = "sg13_lv_nmos" if t == "n" else "sg13_lv_pmos"
+            L.append(f"C {{{sym}}} {x} {y} 0 0 {{name={nm} l={f(l)} w={f(w)} ng=1 m=1 model={model} spiceprefix=X}}")
+            top, bot = (d, s) if t == "n" else (s, d)
+            for (px, py, net) in ((x + 20, y - 30, top), (x - 20, y, g), (x + 20, y + 30, bot), (x + 20, y, b)):
+                lab += 1
+                L.append(f"C {{lab_pin.sym}} {px} {py} 0 0 {{name=l{lab} lab={net}}}")
+    # wire loads
+    for k, o in enumerate(OUTS):
+        x = -1000 + k * 120
+        y = -300
+        L.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name=Cw_{o} model=cparasitic C={S['cw']}f spiceprefix=X}}")
+        lab += 1
+        L.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{lab} lab={o}}}")
+        lab += 1
+        L.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{lab} lab=vss}}")
+    L.append(f"T {{wire load: {S['cw']} fF on each output (distribution across the core to about 10 switches)}} -1000 -380 0 0 0.2 0.2 {{}}")
+    open(path, "w").write("\n".join(L) + "\n")
+
+
+def expected():
+    return {nm: (d, g, s, b, w, l, t) for (nm, t, d, g, s, b, w, l) in devs}
+
+
+if __name__ == "__main__":
+    from pathlib import Path
+    write(str(Path(__file__).resolve().parent.parent / "clkgen.sch"))
+    print(len(devs), "devices")
