@@ -30,6 +30,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: netlist
+	@echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests
 

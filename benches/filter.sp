@@ -5,9 +5,9 @@
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
 .include $ROOT/benches/fixture.spi
-.save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(vdd) i(vdd)
+.save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(xdut.rst) v(vdd) i(vdd)
 .csparam t0 = {tstart + 46*tclk} t1 = {tstart + 126*tclk}
-.csparam tstep = {tclk/200} tstop = {tstart + 128*tclk} tmax = {tclk/20}
+.csparam tstep = {tclk/200} tstop = {tstart + 128*tclk} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,5 +20,7 @@ wrdata filter.dat vin vout p2 vdd
 meas tran idd_avg avg i(vdd) from=$&t0 to=$&t1
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
+* rst must stay low while the filter runs (a flipped enable latch would bleed the integrators)
+meas tran rst_max_v max v(xdut.rst) from=$&t0 to=$&t1
 .endc
 .end

@@ -51,4 +51,9 @@ xwon outn 0 cparasitic C=100f
 * Every deck powers the IP up from 0 V (vinit = 0), so the operating point at t = 0 is the trivial one
 * (an operating point with the supply up did not converge with the clock generator's latches). While en
 * is low the reset holds the virtual grounds at vcmi; en rises after the ramp and the clock follows.
-.option method=trap reltol=1e-4
+* Integration: gear at reltol 1e-4, and no time step over 50 ns in either range (the clock's 2 ns edges are
+* the same in both). With trapezoidal integration the narrow run stopped at a clk edge ("timestep too small"
+* at the clock input inverter); with 200 ns steps (tclk/20 in narrow) gear once landed the enable latch in
+* its other state at a clk edge, and rst bled the integrators (doc/notes filter-solver-tolerance).
+.param tstepmax = 50n
+.option method=gear reltol=1e-4

@@ -6,7 +6,7 @@
 .param tstart = 10u tramp = 10u vinit = 0 ten = 12u dcin = 0 tone = 0
 .include $ROOT/benches/fixture.spi
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst)
-.csparam tstep = {tclk/200} tstop = {60u} tmax = {tclk/20}
+.csparam tstep = {tclk/200} tstop = {60u} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames

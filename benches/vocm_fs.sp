@@ -8,7 +8,7 @@
 .include $ROOT/benches/fixture.spi
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
 .csparam tclkv = {tclk}
-.csparam tstep = {tclk/200} tstop = {tstart + 25*tclk} tmax = {tclk/20}
+.csparam tstep = {tclk/200} tstop = {tstart + 25*tclk} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -42,8 +42,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - high
      - ota_loop holds each virtual ground at vcmi through 1 GH (a hold across the integrating caps found
        the latched solution, doc/notes ota-loop-latched-op) and prints the operating point; DC gain is
-       vout/vin at the OTA pins. Filter decks start the virtual grounds by .ic at vcmi, and the reset
-       state holds them there at the operating point.
+       vout/vin at the OTA pins. The whole-filter decks power up from 0 V with en low, so the reset
+       holds the virtual grounds at vcmi until the clock starts.
      - ota_loop prints icm1_mv, icm2_mv (600 mV in every corner run) and dc_gain_db (CI).
    * - R4
      - Noise split adds wrongly: 82 uV of kT/C with an 80 uV OTA allowance is 114.6 uV RSS; at 0.5 pF it
@@ -100,7 +100,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        range holds in both ranges (doc/notes ota-dda-accuracy): CM-sense gain at 0.2 V off vcmo is 65%
        narrow and 90% wide at tt (54% at ss_cold narrow), OTA block bench.
      - Own row vocm_full_scale: the whole filter with a full-scale DC input (vocm_fs bench), both ranges,
-       every corner (CI).
+       every corner (CI). First run (``signoff sim`` vocm_fs, tt, narrow, schematic): 604.3 mV with the
+       output at 399.7 mV differential.
    * - S2
      - en lowered after clk has stopped: a two-flop synchroniser never sees it, so bias and phases stay
        on and a later restart skips the reset.
@@ -108,8 +109,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - In this revision en drives clkgen and the bias bank directly and asynchronously: en low turns the
        phases and bias off and closes rst without a clock. The control logic, when it lands, must clear
        its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
-     - clkgen_timing block bench: enoff_ok with clk stopped high and stopped low. The control-logic rule
-       stands in signoff/pending.
+     - clkgen_timing block bench (benches/blocks, tt, wide, schematic, run once for this revision):
+       enoff_ok = 1 with clk stopped high and stopped low; p1d low 17.7 ns after en falls. The
+       control-logic rule stands in signoff/pending (row ctrl).
 
 R8 figures
 ----------
