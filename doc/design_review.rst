@@ -66,8 +66,11 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - With clocks stopped (reset, en low) the OTA inputs float near vss: a latch the DDA can't undo.
      - high
      - rst shorts CA and CB and ties each OTA input to vcmi while the phases are off; clkgen holds all
-       phases low and rst high while en is low, without a clock, and releases rst at the first p1 after en
-       rises. The bench ramps vdd, iref, vcmi and vcmo together in 10 us.
+       phases low and rst high while en is low, without a clock, and releases rst at the clk fall that
+       starts the first whole phase after en rises (a p2). The whole-filter benches ramp vdd, iref,
+       vcmi and vcmo together from 0 V (10 us in the startup bench, 2 us in the others) and raise en after
+       the ramp. The first CI run found the OTA's bias with a
+       zero-current state that the ramp reached at ss_cold (doc/notes ota-bias-loop-startup); it is gone.
      - startup bench at all four corners, both ranges (CI). The control logic is not built yet; its rule
        (clocks at most 2 cycles after bias) stands in signoff/pending.
    * - R7

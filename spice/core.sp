@@ -17,7 +17,8 @@
 * vcmi and switches on the early phase (p1, p2); its bottom plate faces a driven node and switches on the
 * delayed phase (p1d, p2d), so the top side opens first and fixes the charge.
 * Reset: rst shorts CA and CB and ties each OTA input to vcmi while the phases are off (en low), so no OTA
-* can sit latched with floating inputs; clkgen releases it at the first p1 after en rises.
+* can sit latched with floating inputs; clkgen releases it at the clk fall that starts the first whole
+* phase after en rises (a p2: OTA1 integrates first, from the reset state).
 * OTA polarity: outp - outn = +A*(inp - inn); each integrating cap runs from an output to the opposite input.
 *
 * Caps: one unit cap_cmim 8.1 um x 8.1 um (about 0.1 pF); arrays by unit count (the kit's cell with m).

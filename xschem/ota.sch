@@ -140,7 +140,7 @@ C {lab_pin.sym} 2020 30 0 0 {name=l67 lab=s2b}
 C {lab_pin.sym} 2020 0 0 0 {name=l68 lab=vss}
 T {NMOS mirror family, all L=8u, unit W=4u at ib/4 (gm/Id ~ 16, Vdsat ~ 0.12 V; gm/gds ~ 60 at 0.6 V):
 MB0 ib diode 4 units; MT tail 6 units (1.5 ib); ML1/ML2 stage-2 loads 13 units (13/4 ib, L=8u for stage-2 gain);
-MD5-MD8 DDA split tails 1 unit each (ib/4, of which ib/16 is MQ's); MNB 1 unit feeding MPB.} -80 280 0 0 0.2 0.2 {}
+MD5-MD8 DDA split tails 1 unit each (ib/4, of which ib/16 is MQ's); MNB 1 unit feeding MPB (no cascode: see MLC1/MLC2).} -80 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MB0 l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l69 lab=ib}
 C {lab_pin.sym} -20 400 0 0 {name=l70 lab=ib}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1730 400 0 0 {name=l98 lab=ib}
 C {lab_pin.sym} 1770 430 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1770 400 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 0 {name=l101 lab=nbc}
+C {lab_pin.sym} 2020 370 0 0 {name=l101 lab=pb}
 C {lab_pin.sym} 1980 400 0 0 {name=l102 lab=ib}
 C {lab_pin.sym} 2020 430 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2020 400 0 0 {name=l104 lab=vss}
@@ -213,8 +213,9 @@ C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=CP5 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1600 770 0 0 {name=l121 lab=cma}
 C {lab_pin.sym} 1600 830 0 0 {name=l122 lab=vss}
 T {MLC1/MLC2: NMOS cascodes on the stage-2 loads (NMOS gm/gds is only ~ 60 even at L=8u,
-which held stage 2 near 32 dB); MNBC the same on MNB so every ib mirror leg sits near the
-diode's Vds. vcn from MCD (a long, narrow diode in strong inversion at ib/4 from MCB) puts
+which held stage 2 near 32 dB). MNB drives MPB directly (its Vds, vdd - Vsg, is near the
+ib diode's Vgs): a cascode on MNB biased from vcn made a loop pb -> vcn -> pb with a zero-current
+state, in which the filter sat after power-up at ss_cold (doc/notes ota-bias-loop-startup). vcn from MCD (a long, narrow diode in strong inversion at ib/4 from MCB) puts
 the mirror drains ~ 0.2 V above vss: the output still swings to 0.35 V.} 420 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MLC1 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l123 lab=outp}
@@ -226,11 +227,6 @@ C {lab_pin.sym} 770 170 0 0 {name=l127 lab=outn}
 C {lab_pin.sym} 730 200 0 0 {name=l128 lab=vcn}
 C {lab_pin.sym} 770 230 0 0 {name=l129 lab=ln}
 C {lab_pin.sym} 770 200 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MNBC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 0 {name=l131 lab=pb}
-C {lab_pin.sym} 1980 200 0 0 {name=l132 lab=vcn}
-C {lab_pin.sym} 2020 230 0 0 {name=l133 lab=nbc}
-C {lab_pin.sym} 2020 200 0 0 {name=l134 lab=vss}
 T {MCB: PMOS leg from MPB, ib/4 into MCD.} 2170 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -400 0 0 {name=MCB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -430 0 0 {name=l135 lab=vdd}
