@@ -4,6 +4,9 @@
 #   make corners RANGE=...       the same at every corner, and vocm under 10 fixed-seed mismatch samples
 #   make test                    pytest of the measurement code and the charge model
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
+# pipefail: a failed run that is piped through tee still fails the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CELLS  := ota bias clkgen tg
 RANGE  ?= wide
 NARROW := $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE must be wide or narrow)))

@@ -81,8 +81,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - R8
      - CI over its time budget.
      - high
-     - Cycles, not tolerances, are trimmed; faults aim at ota_loop.
-     - Recorded below (first figures).
+     - Cycles are trimmed (45 settling and 80 sampled periods), tolerances are not loosened; the fault
+       aims at ota_loop.
+     - First figures recorded below (seconds per clock period of a filter run, CPU minutes of CI).
    * - R9
      - The bias bank's legs alone exceed its budget.
      - med.
@@ -119,5 +120,14 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
 R8 figures
 ----------
 
-See the section "CI time" of the README for the seconds per clock cycle of a filter run and the CPU
-minutes of the whole CI run, as recorded.
+Recorded from ``bash .ci/run`` on a clean clone of commit 72627aa (8 cores, empty HOME), the run whose
+figures the README's table gives:
+
+* filter bench: 128 clock periods a run; the eight filter runs (four corners, both ranges), eight runs
+  side by side with one thread each, took 400-461 s, that is 3.1-3.6 s per clock period, wide and narrow
+  alike (the time step is held to 50 ns in both ranges, doc/notes filter-solver-tolerance);
+* whole CI: ``make check`` 927 s wall clock, of which signoff's spec check 920 s and the faults check 3 s;
+  113.5 CPU minutes, summed from the CPU times of the run's processes sampled every 2 s from outside it
+  (a process shorter than 2 s is missed). ``.ci/run`` now prints the shell's own count at its end.
+
+Not yet recorded: the same run on two cores (``taskset -c 0,1``), listed in signoff/pending.

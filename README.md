@@ -23,14 +23,32 @@ transistors, every block still a schematic (nothing is drawn yet).
 
 ## Results
 
-All figures below are **schematic** (transistor level, every block an xschem schematic; no layout, no
-extraction, no model yet), from `signoff run signoff/jialf.toml` (configuration jialf, kind models) at the
-commit that carries this table, unless a row names another run. The output is valid at the end of phase 2
-(see the header of spice/core.sp).
+Run: `bash .ci/run` on a clean clone of commit 72627aa, with an empty HOME (the commit after it adds this
+table, the review table's records, two plots and a line that CI prints, and changes no circuit or bench;
+`signoff run signoff/jialf.toml`, configuration jialf, kind models). Every figure is **schematic**: all blocks are
+transistor-level xschem schematics; nothing is drawn or extracted yet and the Python model is not built.
+The output is valid at the end of phase 2 (see the header of spice/core.sp).
 
-RESULTS_TABLE
+| figure | limit | wide (1 MHz clock) | narrow (250 kHz clock) | corners |
+|---|---|---|---|---|
+| supply current at tt | <= 150 uA wide, <= 50 uA narrow (stretch <= 25) | 89.5 uA | 22.8 uA | tt only |
+| gain at fc/4 at tt (passband) | -0.3 .. +0.3 dB | -0.005 dB | -0.006 dB | tt only |
+| gain at fc at tt | -3.5 .. -2.5 dB | -3.021 dB | -3.015 dB | -3.022 .. -3.014 dB over the four corners, both ranges |
+| gain at 4 fc (stopband) | <= -20 dB | -23.26 dB at tt | -23.26 dB at tt | -23.27 .. -23.26 dB over the four corners |
+| output common mode at tt | 570 .. 630 mV | 614.4 mV | 611.5 mV | 609.8 .. 616.9 mV over the four corners |
+| output common mode, 10 fixed-seed mismatch samples, tt | 570 .. 630 mV | 613.7 .. 624.7 mV | 610.0 .. 620.4 mV | tt only |
+| output common mode, full-scale DC output (own row) | 570 .. 630 mV | 615.4 mV at tt | 610.5 mV at tt | 604.5 .. 617.8 mV over the four corners |
+| start-up from a supply ramp | <= 50 us | 19.0 us | 30.0 us | the same at every corner |
+| OTA DC gain (ota_loop) | >= 60 dB | | | 68.0 .. 78.4 dB, four corners, both ranges |
+| OTA phase margin, differential / common mode | >= 55 / >= 45 deg | | | 59.7 .. 65.4 / 65.9 .. 71.7 deg |
+| settling error, full-scale step, wide | <= 0.1 % | 0.0075 % at tt | | 0.0052 .. 0.0153 % |
 
-What is not met, and what is not built yet, is in signoff/pending, which CI prints.
+Rows not measured yet (noise, model agreement, the control logic and its flow, the stretch THD) and the
+parts not built (the drawn OTA, the extracted rows, the model, ctrl) are in signoff/pending, which CI
+prints. The OTA rows are asked for extracted; here they stand on the schematic only.
+
+Output and sampled spectrum of the filter bench at tt (same run): [wide](doc/img/filter_tt_wide.png),
+[narrow](doc/img/filter_tt_narrow.png); tones at fc/4, fc and 4 fc, 0.1 V differential each.
 
 ## Set-up
 
@@ -40,8 +58,16 @@ are in requirements.txt. Two commands do all the set-up:
 
 ```
 make typ RANGE=wide      # the main job: the whole filter at typical; figures, and build/typ_wide.png
-bash .ci/run             # the tests: installs what it uses, then `make check` (netlists, signoff run, pytest)
+make check               # the tests: netlists, `signoff run signoff/jialf.toml` whole, pytest
 ```
+
+`make typ RANGE=wide` was run once at this revision (schematic, tt): the same figures as the table's
+wide column, and build/typ_wide.png. It prints every row that its benches feed, so narrow-range rows show
+up judged against the wide run's figure (idd_narrow "missed"); `signoff run` judges each row only at its
+own range.
+
+CI runs `bash .ci/run`, which installs what the project uses (make if missing, the Python packages of
+requirements.txt) and then calls `make check`; it passes with an empty HOME.
 
 Other targets: `make netlist` (xschem to SPICE, from source), `make corners RANGE=wide|narrow` (the filter
 at every corner and vocm under 10 fixed-seed mismatch samples), `make test` (pytest only).
@@ -61,10 +87,16 @@ at every corner and vocm under 10 fixed-seed mismatch samples), `make test` (pyt
 
 ## CI time
 
-CI_TIME
+Recorded for the review finding on CI time (R8), from the same run (8 cores): `make check` took 927 s
+wall clock (signoff's spec check 920 s); the processes it started used 113.5 CPU minutes (their CPU
+times, sampled every 2 s from outside the run; `.ci/run` now prints the shell's own count at its end).
+A filter run is 128 clock periods; with eight runs side by side, one thread each, the eight filter runs
+took 400-461 s, 3.1-3.6 s per clock period (wide and narrow alike: the step is held to 50 ns in both).
+CI on two cores (`taskset -c 0,1`) has not been timed yet (signoff/pending).
 
 ## Signing off
 
-`signoff` is a required tool, and its last line is the verdict: only SIGNOFF PASS is signed off. This
-landing ends SIGNOFF OPEN: every row that fails is on the pending list, and parts of the specification are
-not built yet.
+`signoff` is a required tool, and its last line is the verdict. This landing ends SIGNOFF OPEN: every
+row that fails is on the pending list, and parts of the specification are not built yet.
+
+Only SIGNOFF PASS is signed off.
