@@ -120,14 +120,13 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit 72627aa (8 cores, empty HOME), the run whose
+Recorded from ``bash .ci/run`` on a clean clone of commit 2c76d15 (8 cores, empty HOME), the run whose
 figures the README's table gives:
 
 * filter bench: 128 clock periods a run; the eight filter runs (four corners, both ranges), eight runs
-  side by side with one thread each, took 400-461 s, that is 3.1-3.6 s per clock period, wide and narrow
+  side by side with one thread each, took 418-487 s, that is 3.3-3.8 s per clock period, wide and narrow
   alike (the time step is held to 50 ns in both ranges, doc/notes filter-solver-tolerance);
-* whole CI: ``make check`` 927 s wall clock, of which signoff's spec check 920 s and the faults check 3 s;
-  113.5 CPU minutes, summed from the CPU times of the run's processes sampled every 2 s from outside it
-  (a process shorter than 2 s is missed). ``.ci/run`` now prints the shell's own count at its end.
+* whole CI: ``make check`` 991 s wall clock, of which signoff's spec check 984 s and the faults check 3 s;
+  120.1 CPU minutes (user 119.7, system 0.3) of the processes it waited for, as ``.ci/run`` prints.
 
 Not yet recorded: the same run on two cores (``taskset -c 0,1``), listed in signoff/pending.

@@ -23,9 +23,9 @@ transistors, every block still a schematic (nothing is drawn yet).
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 72627aa, with an empty HOME (the commit after it adds this
-table, the review table's records, two plots and a line that CI prints, and changes no circuit or bench;
-`signoff run signoff/jialf.toml`, configuration jialf, kind models). Every figure is **schematic**: all blocks are
+Run: `bash .ci/run` on a clean clone of commit 2c76d15, with an empty HOME (`signoff run
+signoff/jialf.toml`, configuration jialf, kind models); the run on 72627aa, which has the same circuits and
+benches, gave the same figures. The commit that carries this table changes only documents. Every figure is **schematic**: all blocks are
 transistor-level xschem schematics; nothing is drawn or extracted yet and the Python model is not built.
 The output is valid at the end of phase 2 (see the header of spice/core.sp).
 
@@ -70,7 +70,8 @@ CI runs `bash .ci/run`, which installs what the project uses (make if missing, t
 requirements.txt) and then calls `make check`; it passes with an empty HOME.
 
 Other targets: `make netlist` (xschem to SPICE, from source), `make corners RANGE=wide|narrow` (the filter
-at every corner and vocm under 10 fixed-seed mismatch samples), `make test` (pytest only).
+at every corner and vocm under 10 fixed-seed mismatch samples; not run as a target at this revision, its
+benches ran at every corner inside `signoff run`), `make test` (pytest only).
 
 ## Layout of the sources
 
@@ -87,12 +88,12 @@ at every corner and vocm under 10 fixed-seed mismatch samples), `make test` (pyt
 
 ## CI time
 
-Recorded for the review finding on CI time (R8), from the same run (8 cores): `make check` took 927 s
-wall clock (signoff's spec check 920 s); the processes it started used 113.5 CPU minutes (their CPU
-times, sampled every 2 s from outside the run; `.ci/run` now prints the shell's own count at its end).
-A filter run is 128 clock periods; with eight runs side by side, one thread each, the eight filter runs
-took 400-461 s, 3.1-3.6 s per clock period (wide and narrow alike: the step is held to 50 ns in both).
-CI on two cores (`taskset -c 0,1`) has not been timed yet (signoff/pending).
+Recorded for the review finding on CI time (R8), from the run on 2c76d15 (8 cores): `make check` took
+991 s wall clock (signoff's spec check 984 s, faults 3 s), and the processes it waited for used 120.1 CPU
+minutes (119.7 user, 0.3 system, as `.ci/run` prints at its end). A filter run is 128 clock periods; with
+eight runs side by side, one thread each, the eight filter runs took 418-487 s, 3.3-3.8 s per clock
+period, wide and narrow alike (the time step is held to 50 ns in both). CI on two cores
+(`taskset -c 0,1`) has not been timed yet (signoff/pending).
 
 ## Signing off
 
