@@ -69,8 +69,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        phases low and rst high while en is low, without a clock, and releases rst at the clk fall that
        starts the first whole phase after en rises (a p2). The whole-filter benches ramp vdd, iref,
        vcmi and vcmo together from 0 V (10 us in the startup bench, 2 us in the others) and raise en after
-       the ramp. The first CI run found the OTA's bias with a
-       zero-current state that the ramp reached at ss_cold (doc/notes ota-bias-loop-startup); it is gone.
+       the ramp. The first CI run found a zero-current state in the OTA's bias that the ramp reached
+       at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone.
      - startup bench at all four corners, both ranges (CI). The control logic is not built yet; its rule
        (clocks at most 2 cycles after bias) stands in signoff/pending.
    * - R7

@@ -214,9 +214,10 @@ C {lab_pin.sym} 1600 770 0 0 {name=l121 lab=cma}
 C {lab_pin.sym} 1600 830 0 0 {name=l122 lab=vss}
 T {MLC1/MLC2: NMOS cascodes on the stage-2 loads (NMOS gm/gds is only ~ 60 even at L=8u,
 which held stage 2 near 32 dB). MNB drives MPB directly (its Vds, vdd - Vsg, is near the
-ib diode's Vgs): a cascode on MNB biased from vcn made a loop pb -> vcn -> pb with a zero-current
-state, in which the filter sat after power-up at ss_cold (doc/notes ota-bias-loop-startup). vcn from MCD (a long, narrow diode in strong inversion at ib/4 from MCB) puts
-the mirror drains ~ 0.2 V above vss: the output still swings to 0.35 V.} 420 130 0 0 0.2 0.2 {}
+ib diode's Vgs): a cascode on MNB biased from vcn made a loop pb -> vcn -> pb with a
+zero-current state, in which the filter sat after power-up at ss_cold (doc/notes
+ota-bias-loop-startup). vcn from MCD (a long, narrow diode in strong inversion at ib/4 from
+MCB) puts the mirror drains ~ 0.2 V above vss: the output still swings to 0.35 V.} 420 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MLC1 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l123 lab=outp}
 C {lab_pin.sym} 480 200 0 0 {name=l124 lab=vcn}

@@ -9,10 +9,10 @@ What failed: with the reset latch gone from clkgen, the filter bench (schematic,
 - narrow, `method=gear reltol=1e-4`, steps up to tclk/20 = 200 ns: gain_lo_db -1.01; the saved rst went
   high for one half period at 448 us (a clk rising edge), with en high all along.
 Cause: the solver, not the circuit: the same netlist gives the charge-equation gains at tighter settings,
-and the enable latches have no input that toggles at a clk rising edge. Large steps up to a 2 ns clock edge
-let Newton land the latch on its other state (as in the clkgen block bench, doc/notes clkgen-gear-latch-flip).
+and the enable latches have no input that toggles at a clk rising edge. Most likely the large steps up to a
+2 ns clock edge let Newton land the latch on its other state (as in the clkgen block bench, doc/notes
+clkgen-gear-latch-flip); this was not traced step by step.
 Fix: benches/fixture.spi sets `method=gear reltol=1e-4`, and the decks limit the step to 50 ns in both
-ranges (tstepmax). Filter bench, tt: wide -0.005 / -3.022 / -23.26 dB (gear, 115 s, before the 50 ns
-limit, which equals tclk/20 in wide), narrow -0.006 / -3.015 / -23.26 dB (407 s), no rst pulse after the
-release; trapezoidal reltol 1e-4 gave -0.009 / -3.018 / -23.26 dB in wide. The filter deck prints
+ranges (tstepmax). Filter bench, tt: wide -0.005 / -3.022 / -23.26 dB (gear; the 50 ns limit equals
+tclk/20 in wide), narrow -0.006 / -3.015 / -23.26 dB, no rst pulse after the release; trapezoidal reltol 1e-4 gave -0.009 / -3.018 / -23.26 dB in wide. The filter deck prints
 rst_max_v over the measured window.
