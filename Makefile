@@ -7,7 +7,7 @@
 # pipefail: a failed run that is piped through tee still fails the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-CELLS  := ota bias clkgen tg
+CELLS  := ota_core ota_cm bias clkgen tg
 RANGE  ?= wide
 NARROW := $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(error RANGE must be wide or narrow)))
 CONFIG := signoff/jialf.toml

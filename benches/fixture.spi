@@ -5,6 +5,7 @@
 *   ten    when en rises (after the ramp)               dcin    differential DC input (V)
 *   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (bins 1, 4, 16 of 80)
 * Everything the IP gets comes through a real impedance with real edges; the next stage loads the output.
+.include $ROOT/spice/ota.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/jialf.sp
 .param fs = {1/tclk}

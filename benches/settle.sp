@@ -12,6 +12,7 @@
 .param tp1 = 410n
 .param tph = 470n
 .option method=gear reltol=1e-4
+.include $ROOT/spice/ota.sp
 
 vdd vdd 0 {vdd}
 vdd2 vdd vdd2 0
