@@ -1,7 +1,8 @@
 # Jialf: build and run the benches of the switched-capacitor filter.
 #   make netlist                 xschem leaf cells -> build/netlist/*.spice
-#   make typ RANGE=wide|narrow   the filter and vocm benches at typical; figures and a PNG under build/
-#   make corners RANGE=...       the same at every corner, and vocm under 10 fixed-seed mismatch samples
+#   make typ RANGE=wide|narrow   installs what the project imports; the filter and vocm benches at typical,
+#                                side by side; figures and a PNG under build/
+#   make corners RANGE=...       the filter at every corner side by side, vocm under 10 fixed-seed mismatch samples
 #   make test                    pytest of the measurement code and the charge model
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
 # pipefail: a failed run that is piped through tee still fails the target
@@ -13,21 +14,36 @@ NARROW := $(if $(filter narrow,$(RANGE)),1,$(if $(filter wide,$(RANGE)),0,$(erro
 CONFIG := signoff/jialf.toml
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
+comma := ,
+space := $(subst ,, )
+# wall time of one filter run (schematic; updated from the runs named in the README)
+TYP_MIN := $(if $(filter narrow,$(RANGE)),13,9)
+CORNERS_MIN := $(if $(filter narrow,$(RANGE)),16,12)
 
-.PHONY: netlist typ corners test check clean
+.PHONY: netlist requirements typ corners test check clean
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $*
 
-typ: netlist
-	signoff sim $(CONFIG) filter --corner tt --at narrow=$(NARROW) | tee build/typ_$(RANGE).txt
-	signoff sim $(CONFIG) vocm --corner tt --at narrow=$(NARROW) | tee -a build/typ_$(RANGE).txt
-	$(PYTHON) -m jialf.plot build/signoff/jialf.sim.filter build/typ_$(RANGE).png
+# make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and then
+# exits 1); scripts/sim.py fails them when a bench gives no figures, and says which rows it judged out of range.
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
-corners: netlist
-	for c in $(CORNERS); do signoff sim $(CONFIG) filter --corner $$c --at narrow=$(NARROW) || exit 1; done | tee build/corners_$(RANGE).txt
-	signoff sim $(CONFIG) vocm --corner tt --at narrow=$(NARROW) --samples 10 | tee -a build/corners_$(RANGE).txt
+typ: netlist requirements
+	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (125 clock periods; about $(TYP_MIN) min on one core)"
+	@echo "  and vocm with its 10 mismatch samples (11 runs of 45 periods, a few minutes on the other cores); then the PNG"
+	@rm -f build/typ_$(RANGE).txt
+	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/typ_$(RANGE).txt filter vocm
+	$(PYTHON) -m jialf.plot build/signoff/jialf.sim.filter+vocm build/typ_$(RANGE).png
+
+corners: netlist requirements
+	@echo "make corners RANGE=$(RANGE): the filter at $(CORNERS) side by side (about $(CORNERS_MIN) min on 4 cores),"
+	@echo "  then vocm at tt with its 10 mismatch samples (a few minutes)"
+	@rm -f build/corners_$(RANGE).txt
+	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner $(subst $(space),$(comma),$(CORNERS)) --log build/corners_$(RANGE).txt filter
+	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/corners_$(RANGE).txt vocm
 
 test:
 	$(PYTHON) -m pytest -q tests

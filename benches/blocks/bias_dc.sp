@@ -4,8 +4,8 @@
 *   ib2_lo_ua (0.3 V), ib2_hi_ua (0.6 V), ib_err_pct (worst of those against nominal), ib_sat_pct (worst of
 *   ib2 at 0.2 V and at vdd - 0.35 V against nominal: the saturation range), vib1_mv (diode load
 *   level), viref_mv (iref pin), vx_mv, vrz_mv, vgs_rz_mv, vth_rz_mv, vov_rz_mv (vrz - vx - vth of the
-*   W=0.5u L=4u Rz diode, op readout), vfeed_mv (vdd - vrz: headroom of the PMOS feed), irz_rel and irep_rel
-*   (Rz diode current / (ib/32), replica PMOS current / (ib/4)), idd_total_ua (the
+*   Rz replica diode, op readout), vfeed_mv (vdd - vrz: headroom of the PMOS feed), irz_rel and irep_rel
+*   (Rz replica diode current / (ib/4), replica PMOS current / (ib/4)), idd_total_ua (the
 *   block's vdd pin) and idd_bias_ua (the same minus the current delivered at ib1 and ib2).
 * Section 2 (x1, op, en = 0): ib_off_na (|ib1| + |ib2|), idd_off_na (the block's vdd pin), vrz_off_mv.
 * Section 3 (x2, tran): vdd ramps 0 -> vdd in 10 us with iref and wide following, en rises at 12 us
@@ -65,7 +65,7 @@ let vgs_rz_mv = (v(vrz1) - v(x1.vx))*1000
 let vth_rz_mv = @n.x1.xmnrz.nsg13_lv_nmos[vth]*1000
 let vov_rz_mv = vgs_rz_mv - vth_rz_mv
 let vfeed_mv = (v(vdd) - v(vrz1))*1000
-let irz_rel = @n.x1.xmnrz.nsg13_lv_nmos[ids]/(ibn/32)
+let irz_rel = @n.x1.xmnrz.nsg13_lv_nmos[ids]/(ibn/4)
 let irep_rel = @n.x1.xmprep.nsg13_lv_pmos[ids]/(ibn/4)
 let idd_total_ua = i(vmdd)*1e6
 let idd_bias_ua = idd_total_ua - ib1_ua - ib2_ua

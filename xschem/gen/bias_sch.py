@@ -44,8 +44,8 @@ text(-400, -640, "bias: 1 uA iref -> ib1, ib2 (1 uA narrow, 4 uA wide each, sour
      "wide=1 (and en=1): gpw follows pg (three more equal legs on each ib and on the feed), and three more equal vx sink legs\n"
      "are switched in at their drains.\n"
      "vrz replica: PMOS W=1u L=0.5u diode at ib/4 (the OTA second-stage unit) sets vx; NMOS W=0.5u L=4u diode\n"
-     "(the OTA Rz length, body at vss like the OTA Rz) from vrz to vx at ib/32, fed by one PMOS finger per range leg;\n"
-     "vx sinks ib/4 + ib/32 through a cascoded NMOS leg. ib/32, not ib/4: with the Rz diode's body effect (source at\n"
+     "(the OTA Rz length, body at vss like the OTA Rz), 8 in parallel at ib/32 each, fed by 8 PMOS fingers per range leg;\n"
+     "vx sinks ib/4 + ib/4 through a cascoded NMOS leg. ib/32 a finger, not ib/4: with the Rz diode's body effect (source at\n"
      "vx) its Vgs at ib/4 exceeds the replica Vsg by 0-120 mV (every corner, both ranges), so vrz would lie above\n"
      "vdd; ib/32 leaves 61-114 mV across the feed, which then delivers 77-97% of ib/32 (bias_dc, tt ss_cold ss_hot\n"
      "ff_hot, both ranges; lowest at ff_hot narrow). See doc/notes/bias-replica-headroom.md.")
@@ -61,16 +61,16 @@ mos("n", "MNM", 400, 200, "nm", "nref", "vss", "vss", "2u", "4u", 2,
     "sink for the PMOS master, 2 fingers = 0.25 uA, cascoded (above)")
 for i in range(4):
     top = "vx" if i == 0 else f"sx{i}"
-    mos("n", f"MNXC{i}", 400 + 400*i, 400, top, "iref", f"nx{i}", "vss", "2.25u", "1u", 2, "")
-    mos("n", f"MNX{i}", 400 + 400*i, 500, f"nx{i}", "nref", "vss", "vss", "2.25u", "4u", 2,
-        "vx sink: 2 fingers of 1.125u = 9/32 uA = ib/4 + ib/32 (narrow)" if i == 0 else
+    mos("n", f"MNXC{i}", 400 + 400*i, 400, top, "iref", f"nx{i}", "vss", "4u", "1u", 4, "")
+    mos("n", f"MNX{i}", 400 + 400*i, 500, f"nx{i}", "nref", "vss", "vss", "4u", "4u", 4,
+        "vx sink: 4 unit fingers (W=1u) = 1/2 uA = ib/4 + ib/4 (narrow)" if i == 0 else
         ("wide legs 1-3: equal to leg 0, switched in at the drain (above)" if i == 1 else ""))
     if i > 0:
         mos("n", f"MNXS{i}", 400 + 400*i, 300, "vx", "we", top, "vss", "0.5u", "0.13u", 1,
             "drain switch, min L: off, the kit's L=4u NMOS at Vgs=0 leaks ~12 nA at ff_hot;\n"
             "a min-L switch ~0.5 nA" if i == 1 else "")
-mos("n", "MNRZ", 2400, 0, "vrz", "vrz", "vx", "vss", "0.5u", "4u", 1,
-    "Rz replica diode (contract device W=0.5u L=4u), at ib/32: Vgs = vrz - vx")
+mos("n", "MNRZ", 2400, 0, "vrz", "vrz", "vx", "vss", "4u", "4u", 8,
+    "Rz replica diode, 8 contract devices (W=0.5u L=4u) at ib/32 each = ib/4: Vgs = vrz - vx")
 mos("p", "MPREP", 2400, 200, "vx", "vx", "vdd", "vdd", "1u", "0.5u", 1,
     "replica of one OTA second-stage unit (W=1u L=0.5u at ib/4): vx = vdd - Vsg2 = first-stage output level")
 
@@ -86,8 +86,10 @@ for j, onet in enumerate(["ib1", "ib2"]):
             why = f"{onet} wide legs 1-3: equal to leg 0, gates on gpw (x4 in wide)"
         mos("p", f"MP{j+1}{'ABCD'[i]}", 3200 + 800*j, 200 + 200*i, onet, g, "vdd", "vdd", "16u", "4u", 32, why)
 for i, g in enumerate(["pg", "gpw", "gpw", "gpw"]):
-    mos("p", f"MPF{i}", 4800, 200*i, "vrz", g, "vdd", "vdd", "0.5u", "4u", 1,
-        "vrz feed: one finger = ib/32 narrow; three more on gpw in wide.\n"
+    mos("p", f"MPF{i}", 4800, 200*i, "vrz", g, "vdd", "vdd", "4u", "4u", 8,
+        "vrz feed: 8 fingers = ib/4 narrow; three more such legs on gpw in wide. 8 fingers, not 1: the feed charges\n"
+        "the four OTA Rz gates (~0.6 pF each) at start-up; one finger took ~6 us wide (~25 us narrow) to bring vrz up,\n"
+        "and the OTAs ran without Rz meanwhile (doc/notes/bias-vrz-start). Current density and so vrz unchanged.\n"
         "Works at vdd - vrz = 61-114 mV (bias_dc, all corners): a weak-inversion PMOS finger still sources 77-97% there" if i == 0 else "")
 
 # ---------------- enable / range switches (no DC current through any of them); min L: lowest leakage in this kit ----------------
