@@ -17,4 +17,5 @@ reference's own finger width; 2 wider fingers read 8% high, bias_dc). Cost: +0.8
 After: vrz reaches 1.0 V at 6.0 us, tracking ib1 (which itself settles at about 6.2 us: the bias core's
 start, t_bias_us in bias_dc); OTA1's output stays within -57..+159 mV and the filter output within
 -4..+67 mV over the first periods (same 9-period run, tt wide). What is left is the bias core's own start,
-about 3 us after en wide, inside the startup row and before rdy.
+about 3 us after en wide, inside the startup row and before rdy. Narrow (same run, tt): vrz at 1.0 V 3 us
+after en, OTA1 output within -27..+25 mV in the first periods.
