@@ -76,11 +76,11 @@ N 180 -180 180 -240 {lab=x2}
 C {lab_pin.sym} 620 -240 0 1 {name=l18 lab=x2}
 T {M1/M2: input pair, 3 uA each, L=4u (NMOS
 gm/gds ~ 45 against ~ 20 at 0.5u), W=16u for
-gm/Id ~ 20: gm1 ~ 62 uS. WL = 64 um2.} -240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=M1 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+gm/Id ~ 20: gm1 ~ 62 uS; four 4u fingers each.} -240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=M1 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -150 0 1 {name=l19 lab=vss}
 N -220 -150 -280 -150 {lab=inp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 1 {name=M2 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 1 {name=M2 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -150 0 0 {name=l20 lab=vss}
 N 220 -150 280 -150 {lab=inn}
 N -180 -120 -180 -90 {lab=tail}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 0 -10 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 0 -40 0 1 {name=l23 lab=vss}
 T {MRZ1/MRZ2: triode NMOS Rz, L=4u as the bias replica
 diode (W=0.5u, source at the replica of x1/x2): channel
-at x1/x2, gate vrz; W=20u gives Rz*gm2 1.23 wide, 1.07
-narrow (ota_loop op deck, tt).} -880 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+at x1/x2, gate vrz; W=20u as two 10u fingers (as drawn)
+gives Rz*gm2 1.34 wide, 1.23 narrow (ota_op, tt, schematic).} -880 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -150 0 0 {name=l24 lab=vrz}
 C {lab_pin.sym} -540 -150 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 1 {name=l26 lab=vrz}
 C {lab_pin.sym} 540 -150 0 0 {name=l27 lab=vss}
 N -540 -120 -540 -80 {lab=z1}
@@ -131,11 +131,11 @@ T {MLC1/MLC2: NMOS cascodes on the stage-2 loads
 (NMOS gm/gds only ~ 60 at L=8u held stage 2 near
 32 dB); gate vcn from ota_cm puts the load drains
 ~ 0.2 V above vss: the output still swings to 0.35 V.
-ML1/ML2: loads, 13 units (13/4 ib), L=8u.} -880 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -880 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=2u w=26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 100 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} -700 100 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=2u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=2u w=26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 100 0 1 {name=l30 lab=vcn}
 C {lab_pin.sym} 700 100 0 0 {name=l31 lab=vss}
 N -700 130 -700 170 {lab=lp}
