@@ -158,7 +158,7 @@ class Mos:
 
 
 def ptap_row(x1, x2, y):
-    """A substrate tie row (ptap1) from x1 to x2 with its bottom at y, Metal1 over it, and ties to the vss trunks."""
+    """A substrate tie row (ptap1) from x1 to x2 with its bottom at y and Metal1 over it (the vss trunks tie it)."""
     place(pcell("ptap1", w=f"{x2 - x1:.3f}u", l=f"{TAP:g}u"), x1, y)
     rect("Metal1", x1 + 0.1, y + 0.1, x2 - 0.1, y + TAP - 0.1)
 
