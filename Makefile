@@ -3,6 +3,7 @@
 #   make typ RANGE=wide|narrow   installs what the project imports; the filter and vocm benches at typical,
 #                                side by side; figures and a PNG under build/
 #   make corners RANGE=...       the filter at every corner side by side, vocm under 10 fixed-seed mismatch samples
+#   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
 #   make test                    pytest of the measurement code and the charge model
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
 # pipefail: a failed run that is piped through tee still fails the target
@@ -20,7 +21,7 @@ space := $(subst ,, )
 TYP_MIN := $(if $(filter narrow,$(RANGE)),13,9)
 CORNERS_MIN := $(if $(filter narrow,$(RANGE)),16,12)
 
-.PHONY: netlist requirements typ corners test check clean
+.PHONY: netlist requirements typ corners layout test check clean
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
@@ -45,11 +46,29 @@ corners: netlist requirements
 	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner $(subst $(space),$(comma),$(CORNERS)) --log build/corners_$(RANGE).txt filter
 	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/corners_$(RANGE).txt vocm
 
+# The drawn OTA core: a KLayout script over the kit's PCells (klayout's Python: $PYTHON_EXE); it draws what
+# the netlist of ota_core holds.
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+build/gds/ota_core.gds: scripts/ota_core_layout.py build/netlist/ota_core.spice
+	$(KLAYOUT_PY) scripts/ota_core_layout.py $@
+
+# DRC, LVS, C extraction and pm_dm at every corner on the extraction, with the faults; then the whole filter
+# at tt on the extracted core (through scripts/sim.py: see make typ). The sign-off of the filter rows is
+# signoff run's.
+layout: build/gds/ota_core.gds netlist requirements
+	signoff run signoff/ota.toml
+	@rm -f build/layout_filter_$(RANGE).txt
+	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/layout_filter_$(RANGE).txt filter
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist
+# CI: the GDS is drawn from the script, then every configuration in signoff/ is run whole (the drawn core
+# first: DRC, LVS, extraction, pm_dm), the own kit-rules script on the GDS, and pytest.
+check: netlist build/gds/ota_core.gds
 	@echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending
+	$(PYTHON) scripts/kit_rules.py build/gds/ota_core.gds ota_core
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests
 
