@@ -45,17 +45,22 @@ N -60 -240 0 -240 {lab=cmb}
 N 0 -240 200 -240 {lab=cmb}
 N -200 -180 -200 -240 {lab=cmb}
 N 200 -180 200 -240 {lab=cmb}
-T {MD1-MD4: DDA input devices, 3/16 ib each,
-W=2u L=4u (WL = 8 um2: kit sigma Vt 1.4 mV)
-for the 10 mV 3-sigma budget.} -640 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -150 0 0 {name=MD1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 0 -240 0 1 {name=l60 lab=cmb}
+T {MD1-MD4: DDA input devices, 3/16 ib each, W=4u L=4u:
+the current density of the input pair M1/M2, so the DDA
+tails (MD5-MD8) sit at the Vds of the pair's tail MT and
+share its DIBL error (output CM centred, doc/notes/
+ota-output-cm-offset); WL = 16 um2 (sigma Vt ~1 mV,
+1/sqrt(WL) from the kit's 1.4 mV at 8 um2) for the
+10 mV 3-sigma budget.} -640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -150 0 0 {name=MD1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -400 -150 0 1 {name=l5 lab=vss}
 N -440 -150 -500 -150 {lab=cmsp}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -150 0 1 {name=MD2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -150 0 1 {name=MD2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -150 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MD4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -150 0 0 {name=MD4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 -150 0 1 {name=l7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 1 {name=MD3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 1 {name=MD3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -150 0 0 {name=l8 lab=vss}
 N 440 -150 500 -150 {lab=cmsn}
 N -160 -150 0 -150 {lab=vcmo}
@@ -120,10 +125,18 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 420 100 0 1 {name=MD7 l=8u w=4u ng=1 m=1 model=sg
 C {lab_pin.sym} 440 100 0 1 {name=l28 lab=ib}
 C {lab_pin.sym} 400 130 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 400 100 0 0 {name=l30 lab=vss}
-T {MPB: PMOS diode at ib/4 (fed by MNB), gate bias of
-ota_core's fixed loads MF1/MF2; same W/L as MF.
-MNB: 1 unit of the NMOS mirror family feeding MPB.} -700 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -620 300 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPB, MNBC, MNB: see the note below MNB.} -700 200 0 0 0.2 0.2 {}
+T {MPB: PMOS diode at ib/4 (fed by MNB), gate bias of ota_core's
+fixed loads MF1/MF2: two fingers of MF's W=2u L=4u (one 4u finger
+left MF and MPQ ~5% high: the kit's PMOS carries more per um at 2u).
+MNBC: cascode on MNB, W=4u L=4u at ib/4, gate vcmo: MNB's drain
+sits at vcmo - Vgs(MNBC), near the Vds of MT (vcmi - Vgs(M1)) and
+of the DDA tails (vcmo - Vgs(MD)), so all carry the same DIBL share
+(MNB alone at vdd - Vsg(MPB) ran 12% high, output CM +14 mV).
+Gate from the bench reference, not pb or vcn: no loop, so no
+zero-current state (doc/notes/ota-bias-loop-startup).
+MNB: 1 unit of the NMOS mirror family.} -700 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -620 300 0 0 {name=MPB l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 270 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} -600 300 0 1 {name=l32 lab=vdd}
 N -600 330 -600 360 {lab=pb}
@@ -132,10 +145,15 @@ N -660 300 -660 360 {lab=pb}
 N -660 360 -600 360 {lab=pb}
 N -600 360 -600 390 {lab=pb}
 C {lab_pin.sym} -600 360 0 1 {name=l33 lab=pb}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 420 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -640 420 0 0 {name=l34 lab=ib}
-C {lab_pin.sym} -600 450 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} -600 420 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 420 0 0 {name=MNBC l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 420 0 0 {name=l57 lab=vcmo}
+C {lab_pin.sym} -600 420 0 1 {name=l58 lab=vss}
+N -600 450 -600 490 {lab=nb}
+C {lab_pin.sym} -600 470 0 1 {name=l59 lab=nb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 520 0 0 {name=MNB l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 520 0 0 {name=l34 lab=ib}
+C {lab_pin.sym} -600 550 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} -600 520 0 1 {name=l36 lab=vss}
 T {MCB: PMOS leg from MPB, ib/4 into MCD;
 MCD: cascode bias diode, W/L = 1/32, strong
 inversion: vcn for ota_core's MLC1/MLC2.} -460 200 0 0 0.2 0.2 {}

@@ -7,4 +7,8 @@
 - Fix: cascoded the stage-2 NMOS loads (MLC1/MLC2, gate vcn from a long narrow diode MCD at ib/4):
   72.3 dB tt wide, 77.2 dB tt narrow, >= 68 dB at every corner (ota_loop).
 - Same cause, second symptom: mirror legs at higher Vds than the ib diode ran 10-13% high (MNB), putting
-  the output CM 25 mV high; MNB is cascoded by the same vcn (CM now +5..+13 mV at all corners).
+  the output CM 25 mV high. A cascode on MNB from vcn was tried and removed: the pb -> vcn -> pb loop had
+  a zero-current state at ss_cold (ota-bias-loop-startup.md); MNB then fed MPB directly at Vds = vdd -
+  Vsg(MPB) ~ 0.7 V against the ib diode's 0.29 V (tt wide), 12% high, and the output CM sat +10..+18 mV
+  at every corner. Fixed with a cascode whose gate is vcmo and with matched densities
+  (ota-output-cm-offset.md): -3.1..+2.4 mV, all corners, both ranges (ota_loop op point).
