@@ -71,17 +71,18 @@ the split tails, gate gr1 (gr2) from the diode MQ1 (MQ2)
 whose source is their midpoint m1 (m2): I*R grows only as
 sqrt(ib), ~ 0.17 V narrow, ~ 0.35 V wide (doc/notes
 ota-dda-accuracy). No DC current in them at balance
-but MQ's ib/16 each.} -640 -10 0 0 0.2 0.2 {}
+but MQ's ib/16 each. W=0.7u with MQ at W=1u keeps R of
+the 0.5u/0.5u pair (R ~ L/(W Vov), Vov / sqrt 2).} -640 -10 0 0 0.2 0.2 {}
 N -400 -120 -400 -60 {lab=s1a}
 N -400 -60 -340 -60 {lab=s1a}
 N -400 -60 -400 70 {lab=s1a}
 N -200 -120 -200 -60 {lab=s1b}
 N -200 -60 -260 -60 {lab=s1b}
 N -200 -60 -200 70 {lab=s1b}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 -30 0 0 {name=MR1a l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -30 0 0 {name=MR1a l=8u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l9 lab=gr1}
 C {lab_pin.sym} -340 -30 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 -30 0 1 {name=MR1b l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -30 0 1 {name=MR1b l=8u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -30 0 1 {name=l11 lab=gr1}
 C {lab_pin.sym} -260 -30 0 0 {name=l12 lab=vss}
 N -340 0 -340 30 {lab=m1}
@@ -95,10 +96,10 @@ N 400 -60 400 70 {lab=s2a}
 N 200 -120 200 -60 {lab=s2b}
 N 200 -60 260 -60 {lab=s2b}
 N 200 -60 200 70 {lab=s2b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -30 0 1 {name=MR2a l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -30 0 1 {name=MR2a l=8u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l14 lab=gr2}
 C {lab_pin.sym} 340 -30 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -30 0 0 {name=MR2b l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -30 0 0 {name=MR2b l=8u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l16 lab=gr2}
 C {lab_pin.sym} 260 -30 0 1 {name=l17 lab=vss}
 N 340 0 340 30 {lab=m2}
@@ -170,8 +171,10 @@ C {lab_pin.sym} -400 360 0 1 {name=l40 lab=vcn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=MCD l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -400 450 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -400 420 0 1 {name=l42 lab=vss}
-T {MPQ1/MPQ2: ib/8 legs from MPB into
-the degeneration diodes MQ1/MQ2.} -240 200 0 0 0.2 0.2 {}
+T {MPQ1/MPQ2: ib/8 legs from MPB into the degeneration
+diodes MQ1/MQ2 (W=1u L=12u: gr1 sits 0.09 V lower than
+at 0.5u, so MPQ keeps 0.26 V at ss_hot wide, where
+0.17 V cut its current 4% and the output CM to -5.1 mV).} -240 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 300 0 0 {name=MPQ1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 270 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} -240 300 0 0 {name=l44 lab=pb}
@@ -182,7 +185,7 @@ N -240 420 -260 420 {lab=gr1}
 N -260 420 -260 360 {lab=gr1}
 N -260 360 -200 360 {lab=gr1}
 C {lab_pin.sym} -200 360 0 1 {name=l46 lab=gr1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 420 0 0 {name=MQ1 l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 420 0 0 {name=MQ1 l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 450 0 0 {name=l47 lab=m1}
 C {lab_pin.sym} -200 420 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 300 0 0 {name=MPQ2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -195,7 +198,7 @@ N -40 420 -60 420 {lab=gr2}
 N -60 420 -60 360 {lab=gr2}
 N -60 360 0 360 {lab=gr2}
 C {lab_pin.sym} 0 360 0 1 {name=l52 lab=gr2}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 420 0 0 {name=MQ2 l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 420 0 0 {name=MQ2 l=12u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l53 lab=m2}
 C {lab_pin.sym} 0 420 0 1 {name=l54 lab=vss}
 T {Wire load (estimated) on cma,

@@ -18,3 +18,12 @@
   the Vds of MT; MPB as two 2u fingers. Output CM error now -3.1..+2.4 mV over tt, ss_cold, ss_hot, ff_hot,
   both ranges (ota_loop op point, schematic, branch cmfix); separately at tt wide: vcmo cascode alone 10.2 mV,
   plus MPB fingers 8.2, plus MD W=4u 1.4 mV.
+- Second failure, after the merge with the drawn core (ota_core's fingers as drawn, main at def4b87):
+  ss_hot wide read -5.09 mV (extracted core, ota_loop ocm1_mv 594.91; all other corners and ranges
+  -1.3..+1.1). Cause: the MQ legs. MQ1's diode (W=0.5u L=12u at ib/8, strong inversion) put gr1 at 912 mV
+  with vdd at 1.08 V: MPQ1 had 168 mV and delivered 4% less (0.478 of ib/4), and since the MQ current
+  comes out of the DDA tails, MB took it and the loop settled low. Fix: MQ1/MQ2 W=1u (Vov / sqrt 2, gr1
+  -91 mV at ss_hot wide) and MR1a..MR2b W=0.5u -> 0.7u, so R ~ L/(W Vov) stays: CM-loop crossover 1.219
+  against 1.218 MHz tt wide, 0.507 against 0.518 narrow; vocm_fs 596.3..601.1 mV (ss_cold, tt, both
+  ranges). Output CM error now -1.08..+1.25 mV over the four corners, both ranges (ota_loop network op
+  point, schematic core and ota_cm, scratch run on def4b87 with this change).
