@@ -2,7 +2,9 @@
 #   make netlist                 xschem leaf cells -> build/netlist/*.spice
 #   make typ RANGE=wide|narrow   installs what the project imports; the filter and vocm benches at typical,
 #                                side by side; figures and a PNG under build/
-#   make corners RANGE=...       the filter at every corner side by side, vocm under 10 fixed-seed mismatch samples
+#   make corners RANGE=...       the filter at every corner side by side, vocm under 10 fixed-seed mismatch samples,
+#                                and the mismatch records (offset, pm_dm) in doc/records/
+#   make crossings               each block's shortest bench at the crossing corners, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
 #   make test                    pytest of the measurement code and the charge model
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
@@ -17,11 +19,13 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 space := $(subst ,, )
-# wall time of one filter run (schematic; updated from the runs named in the README)
-TYP_MIN := $(if $(filter narrow,$(RANGE)),13,9)
-CORNERS_MIN := $(if $(filter narrow,$(RANGE)),16,12)
+# wall times printed up front, from the runs the README names (OTA core extracted, 8 cores)
+TYP_MIN := 12
+CORNERS_MIN := 13
+MISMATCH_MIN := 10
+CROSSINGS_MIN := 5
 
-.PHONY: netlist requirements typ corners layout test check clean
+.PHONY: netlist requirements typ corners crossings layout test check clean
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
@@ -33,18 +37,28 @@ requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 typ: netlist requirements
-	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (125 clock periods; about $(TYP_MIN) min on one core)"
-	@echo "  and vocm with its 10 mismatch samples (11 runs of 45 periods, a few minutes on the other cores); then the PNG"
+	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (113 clock periods, one core)"
+	@echo "  and vocm with its 10 mismatch samples (11 short runs on the other cores): about $(TYP_MIN) min; then the PNG"
 	@rm -f build/typ_$(RANGE).txt
 	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/typ_$(RANGE).txt filter vocm
 	$(PYTHON) -m jialf.plot build/signoff/jialf.sim.filter+vocm build/typ_$(RANGE).png
 
-corners: netlist requirements
-	@echo "make corners RANGE=$(RANGE): the filter at $(CORNERS) side by side (about $(CORNERS_MIN) min on 4 cores),"
-	@echo "  then vocm at tt with its 10 mismatch samples (a few minutes)"
+corners: netlist build/gds/ota_core.gds requirements
+	@echo "make corners RANGE=$(RANGE): the filter at $(CORNERS) side by side with vocm at tt and its 10 mismatch"
+	@echo "  samples (about $(CORNERS_MIN) min on 8 cores); then the mismatch records, 10 fixed seeds at tt: the filter's"
+	@echo "  untrimmed offset (DC input 0) and pm_dm (about $(MISMATCH_MIN) min), into doc/records/mismatch_$(RANGE).txt"
 	@rm -f build/corners_$(RANGE).txt
-	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner $(subst $(space),$(comma),$(CORNERS)) --log build/corners_$(RANGE).txt filter
-	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/corners_$(RANGE).txt vocm
+	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner $(subst $(space),$(comma),$(CORNERS)) --log build/corners_$(RANGE).txt filter & \
+	  f=$$!; $(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/corners_$(RANGE).txt vocm; v=$$?; \
+	  wait $$f && [ $$v -eq 0 ]
+	RANGES=$(NARROW) scripts/mismatch.sh
+
+# Crossings, once, outside CI: each block's shortest bench at the four crossing corners of
+# benches/crossings.toml (schematics), into doc/records/crossings.txt.
+crossings: netlist
+	@echo "make crossings: ota_loop, settle, vocm, bias_dc, clkgen_timing, tg_ron at ss/bcs, ff/wcs, ff 1.08 V 85 C and"
+	@echo "  ff 1.32 V -20 C, both ranges: 44 runs, one thread each, every core (about $(CROSSINGS_MIN) min)"
+	scripts/crossings.sh
 
 # The drawn OTA core: a KLayout script over the kit's PCells (klayout's Python: $PYTHON_EXE); it draws what
 # the netlist of ota_core holds.

@@ -53,7 +53,7 @@ def main(argv=None):
     bottom.set_ylabel("dBV")
     bottom.set_ylim(-100, 0)
     bottom.legend(fontsize=7)
-    fig.suptitle(f"Jialf filter bench, schematic, {table.parent.name} ({1e6 * tclk:.0f} us clock)", fontsize=9)
+    fig.suptitle(f"Jialf filter bench, OTA core extracted, {table.parent.name} ({1e6 * tclk:.0f} us clock)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=90)
     print(f"plot: {argv[1]} from {table}")
