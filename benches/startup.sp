@@ -1,12 +1,13 @@
 * Jialf start-up bench: the whole filter on transistors; vdd, iref, vcmi and vcmo ramp from 0 in 10 us,
-* the clock starts at 10 us and en rises at 12 us; 60 us in all. The post script (python3 -m jialf.post
+* the clock starts at 10 us and en rises at 12 us; 45 us in all (60 before
+* the extracted core: CI time, R13; t_start reads 19 us wide and 30 us narrow, and a later one reads as no value). The post script (python3 -m jialf.post
 * startup) samples both OTAs' output common modes at the end of each phase 2 and prints t_start_us, the
 * time from the start of the ramp after which every sample stays within 600 +- 30 mV.
 .param tclk = {1u + 3u*narrow}
 .param tstart = 10u tramp = 10u vinit = 0 ten = 12u dcin = 0 tone = 0
 .include $ROOT/benches/fixture.spi
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst)
-.csparam tstep = {tclk/200} tstop = {60u} tmax = {tstepmax}
+.csparam tstep = {tclk/200} tstop = {45u} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -56,12 +56,15 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - high
      - Rz is a long NMOS (L = 4 um) in triode, vrz = the first-stage level (PMOS replica of a
        second-stage unit at ib/4) plus the Vgs of an NMOS diode of the same L. At ib/4 that diode's Vgs
-       put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 and the
-       OTA's Rz is 20 um wide. The 0.1 V overdrive of the plan is not reached in narrow (about 40-70 mV);
-       Rz then works in weak inversion, where its conductance still scales with the diode current and so
-       with gm2. Rz*gm2 spans 0.60 (ss_cold narrow) to 1.44 (ff_hot wide) against the 1-1.5 aim.
-     - ota_loop prints rz_gm2 and rz_vov_mv and holds pm_dm_deg at all four corners, both ranges (CI).
-       Planted fault cc_bypasses_rz (Cc wired past Rz) must fail pm_dm.
+       put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 a finger
+       (8 fingers since the start-up fix, doc/notes bias-vrz-start) and the OTA's Rz is 20 um wide, drawn
+       as two 10 um fingers. The 0.1 V overdrive of the plan is not reached in narrow (12-46 mV); Rz then
+       works in weak inversion, where its conductance still scales with the diode current and so with
+       gm2. Rz*gm2 spans 0.88 (ss_cold narrow) to 2.12 (ff_hot narrow) against the 1-1.5 aim
+       (``signoff sim signoff/jialf.toml ota_op --schematic``, four corners, both ranges, commit def4b87).
+     - The op deck ota_op prints rz_gm2 and rz_vov_mv (no row reads it, R11); ota_loop holds pm_dm_deg at
+       all four corners, both ranges, on the extracted core (CI, both configurations). Planted fault
+       cc_bypasses_rz (Rz shorted by a label) is caught by lvs in signoff/ota.toml (R14).
    * - R6
      - With clocks stopped (reset, en low) the OTA inputs float near vss: a latch the DDA can't undo.
      - high
@@ -70,7 +73,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        starts the first whole phase after en rises (a p2). The whole-filter benches ramp vdd, iref,
        vcmi and vcmo together from 0 V (10 us in the startup bench, 2 us in the others) and raise en after
        the ramp. The first CI run found a zero-current state in the OTA's bias that the ramp reached
-       at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone.
+       at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone. MNBC came
+       back for the output-CM repair with its gate on vcmo, a reference from outside, so no loop forms
+       (doc/notes ota-output-cm-offset); startup at ss_cold still passes (CI).
      - startup bench at all four corners, both ranges (CI). The control logic is not built yet; its rule
        (clocks at most 2 cycles after bias) stands in signoff/pending.
    * - R7
@@ -81,15 +86,15 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - R8
      - CI over its time budget.
      - high
-     - Cycles are trimmed (45 settling and 80 sampled periods), tolerances are not loosened; the fault
-       aims at ota_loop.
+     - Cycles are trimmed (30 settling and 80 sampled periods since the extracted core, R13), tolerances
+       are not loosened; the faults aim at ota_loop.
      - First figures recorded below (seconds per clock period of a filter run, CPU minutes of CI).
    * - R9
      - The bias bank's legs alone exceed its budget.
      - med.
      - Bias budget 10 uA wide; its own overhead 0.54 uA; replica at ib/4 + ib/32.
-     - bias_dc block bench: 9.5 uA wide, 2.6 uA narrow at tt (benches/blocks/bias_dc.sp); filter idd_ua
-       at tt, both ranges (CI).
+     - bias_dc block bench: 10.4 uA wide, 2.8 uA narrow at tt since the vrz feed grew to ib/4
+       (benches/blocks/bias_dc.sp, run on c37630b); filter idd_ua at tt, both ranges (CI).
    * - R10
      - The model is linear at 0.4 Vpp, so thd_db is a numerical floor.
      - med.

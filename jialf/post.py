@@ -16,10 +16,11 @@ import numpy as np
 from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample
 from jialf.waves import WaveError, read_table
 
-# The filter bench: 30 periods to settle, then 80 sampled periods; the tones fc/4, fc and 4 fc are
-# bins 1, 4 and 16 of 80 samples because fc = fs/20 in both ranges. 30, not 45 (CI time with the extracted
-# core, R13): on one tt wide run of the extracted core the three gains moved by at most 0.0011 dB.
-SETTLE, COUNT, BINS = 30, 80, (1, 4, 16)
+# The filter bench: 25 periods to settle, then 80 sampled periods; the tones fc/4, fc and 4 fc are
+# bins 1, 4 and 16 of 80 samples because fc = fs/20 in both ranges. 25, not 45 (CI time with the extracted
+# core, R13): on one tt wide run of the extracted core the three gains moved by at most 0.01 dB
+# (gain at fc by 0.003 dB).
+SETTLE, COUNT, BINS = 25, 80, (1, 4, 16)
 VOCM_CENTRE = 0.600
 STARTUP_WINDOW = 0.030
 

@@ -3,7 +3,8 @@
 * cb on its complement, a and b on 0.6 V), 6 tg on rst/rstb. clk from a 0/vdd source with 2 ns
 * edges through 200 ohm; period 1 us (wide) or 4 us (narrow).
 *  u: free-running clk; en rises at 2.25 T (middle of a clk-high half); rst_release_ok = 1 if rst
-*     was high and falls within 10 ns of the first phase (a whole p2); steady figures over
+*     was high and falls at the clk edge that starts the first phase (a whole p2): no earlier than the
+*     non-overlap (+ 5 ns) before p2 rises, no later than 10 ns after; steady figures over
 *     5.25 T .. 8.25 T; idd over the three whole periods 5 T .. 8 T (u's own supply only).
 *  w: clk stops high at 3 T; en falls at 4 T (clk stopped high), rises at 4.5 T (clk still high),
 *     clk falls at 5 T and stops low; en falls at 6 T (clk stopped low). enoff_ok = 1 if, 50 ns
@@ -262,12 +263,14 @@ let rst_release_ok = 0
 if tfp2 > ten
   if tfp2 < tfp1
     if vrst_before > v90
-      if abs(rdel) < 10
+      if rdel < 10
+      if rdel > -(nonoverlap_ns + 5)
         if vrst_after < v10
           if vrstb_after > v90
             let rst_release_ok = 1
           end
         end
+      end
       end
     end
   end

@@ -12,7 +12,7 @@ SZ = dict(
     nor_wp=0.6,                     # NOR series PMOS
     dl_wn=0.15, dl_wp=0.3,          # long-L delay inverters
     f1_l=4.0, f2_l=4.0, f3_l=1.0,   # front chain (sets the non-overlap)
-    d1_l=4.0, d2_l=3.0, d3_l=0.5,   # lag chain (sets p1d-p1 lag); d2_l 2.0 -> 3.0: 2.8 ns at ff 1.32 V -20 C
+    d1_l=4.0, d2_l=2.5, d3_l=0.5,   # lag chain (sets p1d-p1 lag); d2_l 2.0 -> 2.5: 2.8 ns at ff 1.32 V -20 C (3.0 stalled the solver)
     dr_wn=0.6, dr_wp=1.2,           # output drivers
     pd_wn=0.15, pd_wp=0.3,          # stage before the drivers
     cw=20,                          # wire load on each output, fF
@@ -79,8 +79,8 @@ for ph, cin, fb in (("1", "ckn", "p2d"), ("2", "ck", "p1d")):
     inv(f"if{ph}c", f"f{ph}b", f"f{ph}c", S["dl_wn"], S["dl_wp"], S["f3_l"], why="L = 1u: tapers the edge back to logic speed")
     inv(f"if{ph}d", f"f{ph}c", f"a{ph}", S["pd_wn"], S["pd_wp"], why=f"a{ph} = phase, drives p{ph}b driver and the lag chain; minimum")
     inv(f"if{ph}e", f"a{ph}", f"a{ph}n", S["pd_wn"], S["pd_wp"], why=f"a{ph}n drives the p{ph} driver (p{ph}b leads p{ph} by one small stage, about 0.08 ns)")
-    inv(f"id{ph}a", f"a{ph}", f"g{ph}a", S["dl_wn"], S["dl_wp"], S["d1_l"], why=f"lag delay p{ph} -> p{ph}d: L = 4u, then 3u and 0.5u tapering (5.1 ns rise / 7.2 ns fall lag, tt; 3.7 ns rise at the crossing ff 1.32 V -20 C, where 2u gave 2.8 ns)")
-    inv(f"id{ph}b", f"g{ph}a", f"g{ph}b", S["dl_wn"], S["dl_wp"], S["d2_l"], why="lag delay, L = 3u (2u left 2.8 ns of lag at ff 1.32 V -20 C, doc/notes clkgen-lag-ff-cold)")
+    inv(f"id{ph}a", f"a{ph}", f"g{ph}a", S["dl_wn"], S["dl_wp"], S["d1_l"], why=f"lag delay p{ph} -> p{ph}d: L = 4u, then 2.5u and 0.5u tapering (4.5 ns rise / 6.3 ns fall lag, tt; 3.2 ns rise at the crossing ff 1.32 V -20 C, where 2u gave 2.8 ns)")
+    inv(f"id{ph}b", f"g{ph}a", f"g{ph}b", S["dl_wn"], S["dl_wp"], S["d2_l"], why="lag delay, L = 2.5u (2u left 2.8 ns of lag at ff 1.32 V -20 C; 3u stalled the filter's ramp at ss_cold narrow, doc/notes clkgen-lag-ff-cold)")
     inv(f"id{ph}c", f"g{ph}b", f"g{ph}c", S["dl_wn"], S["dl_wp"], S["d3_l"], why="lag delay, L = 0.5u (edge back to logic speed)")
     inv(f"id{ph}d", f"g{ph}c", f"a{ph}d", S["pd_wn"], S["pd_wp"], why="pre-driver, minimum")
     inv(f"id{ph}e", f"a{ph}d", f"a{ph}dn", S["pd_wn"], S["pd_wp"], why="pre-driver, minimum")
@@ -117,7 +117,7 @@ rst high, no clk needed. rst = !q2: it stays high until the clk fall that starts
 Wire load (cap_cpara) on each output for the distribution to the core's switches.
 Figures (benches/blocks/clkgen_timing.sp on this schematic, dev_clk, wide unless named):
   non-overlap 8.4 ns tt, 8.4 ff_hot, 9.7 ss_cold, 12.8 ss_hot (limits >= 5 ff_hot, <= 25 ss_cold);
-  p1d/p2d lag >= 5.1 ns tt, 5.3 ff_hot, 5.6 ss_cold, 7.7 ss_hot, 3.7 at ff 1.32 V -20 C (rise; fall lag 5.3..10.6);
+  p1d/p2d lag >= 4.5 ns tt, 4.6 ff_hot, 4.9 ss_cold, 6.7 ss_hot, 3.2 at ff 1.32 V -20 C (rise);
   edges <= 0.53 ns tt, 0.45 ff_hot, 0.78 ss_cold, 0.86 ss_hot; supply current 1.10 uA tt
   (0.28 uA narrow), 1.46 ff_hot, 0.91 ss_cold, 0.95 ss_hot (limit 3 uA at 1 MHz);
   en low -> all phases low in 18 ns tt, 26 ns ss_hot (before rst was taken from q2; see the bench for now).} -1400 -700 0 0 0.3 0.3 {}""")
