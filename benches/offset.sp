@@ -1,15 +1,15 @@
 * Jialf offset bench: the whole filter on transistors with a DC input of 0 and no tone (inputs at 0.6 V
-* through 5 kohm a side), the two-phase clock from a real clock edge, the next stage as load; 45 clock
-* periods to settle, then the differential output is read 5 ns before the clock edge that ends each of the
+* through 5 kohm a side), the two-phase clock from a real clock edge, the next stage as load; 25 clock
+* periods to settle (as the filter bench), then the differential output is read 5 ns before the clock edge that ends each of the
 * next 5 phases 2 (output valid) and averaged. Prints offset_mv: the untrimmed differential output offset.
 * Run under mismatch (fixed seeds) by benches/mismatch.toml; no CI row reads it.
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0
 .include $ROOT/benches/fixture.spi
 .save v(outp) v(outn)
-.csparam ts1 = {tstart + 46*tclk - 5n} ts2 = {tstart + 47*tclk - 5n} ts3 = {tstart + 48*tclk - 5n}
-.csparam ts4 = {tstart + 49*tclk - 5n} ts5 = {tstart + 50*tclk - 5n}
-.csparam tstep = {tclk/200} tstop = {tstart + 50*tclk} tmax = {tstepmax}
+.csparam ts1 = {tstart + 26*tclk - 5n} ts2 = {tstart + 27*tclk - 5n} ts3 = {tstart + 28*tclk - 5n}
+.csparam ts4 = {tstart + 29*tclk - 5n} ts5 = {tstart + 30*tclk - 5n}
+.csparam tstep = {tclk/200} tstop = {tstart + 30*tclk} tmax = {tstepmax}
 .control
 tran $&tstep $&tstop 0 $&tmax
 let vout = v(outp) - v(outn)
