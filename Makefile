@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-typ: netlist requirements
+typ: netlist build/gds/ota_core.gds requirements
 	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (108 clock periods, one core)"
 	@echo "  and vocm with its 10 mismatch samples (11 short runs on the other cores): about $(TYP_MIN) min; then the PNG"
 	@rm -f build/typ_$(RANGE).txt

@@ -37,7 +37,10 @@ def check(text, benches, narrow, ranges):
         if not lines:
             problems.append(f"{bench}: signoff printed no summary line")
         for line in lines:
-            if re.search(r"runs? failed|no line 'name = number'|=none\b|Error|see \S+\.log", line):
+            # a run that gave figures prints "name=number, ..."; anything else (a missing file, a crash, a
+            # void run, "=none") is a bench with no figures
+            figures = line.split(": ", 1)[1]
+            if not re.search(r"\w+=-?[\d.]", figures) or re.search(r"runs? failed|no line 'name = number'|=none\b|Error", figures):
                 problems.append(f"{bench}: no figures: {line}")
     notes = []
     for name, status in re.findall(r"(?m)^row (\w+), (\w+)", text):

@@ -1,0 +1,32 @@
+"""scripts/sim.py (make typ/corners): a bench with no figures fails, rows of the other range are marked."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import sim  # noqa: E402
+
+RANGES = {"idd_narrow": {1.0}, "gain_fc": {0.0, 1.0}}
+
+
+def test_figures_pass_and_other_range_rows_are_marked():
+    text = ("filter tt narrow=0.0: gain_lo_db=-0.0029, gain_fc_db=-3.0146, idd_ua=89.6\n"
+            "row gain_fc, met on the schematic: -3.0146 dB (at least -3.5) at tt narrow=0.0\n"
+            "row idd_narrow, missed on the schematic: 89.6 uA (at most 50) at tt narrow=0.0\n")
+    problems, notes = sim.check(text, ["filter"], 0.0, RANGES)
+    assert problems == []
+    assert len(notes) == 1 and "idd_narrow" in notes[0]
+
+
+def test_missing_layout_is_no_figures():
+    # the line signoff printed when make typ ran before the GDS was drawn (a clean clone)
+    text = "filter tt narrow=0.0: layout of ota_core: there is no file build/gds/ota_core.gds\n"
+    problems, _ = sim.check(text, ["filter"], 0.0, RANGES)
+    assert len(problems) == 1
+
+
+def test_failed_samples_none_and_absent_bench_fail():
+    text = ("vocm tt narrow=0.0: vocm_mv=600.4\n"
+            "vocm tt narrow=0.0 mismatch: 10 of 10 runs failed: ngspice: timestep too small\n"
+            "filter tt narrow=0.0: gain_fc_db=none\n")
+    problems, _ = sim.check(text, ["vocm", "filter", "startup"], 0.0, RANGES)
+    assert len(problems) == 3
