@@ -48,17 +48,18 @@ nofig=0; missed=0
     f="$out/$b.$c.$n.txt"
     echo
     echo "== $b at $c, narrow=$n"
-    if grep -q "^$b $c narrow=$n.0: " "$f"; then
+    # a figure line holds "name=number" after its colon; a time-out or a crash prints a line without one
+    if grep "^$b $c narrow=$n.0: " "$f" | sed 's/^[^:]*: //' | grep -qE '^[A-Za-z_][A-Za-z0-9_]*=-?[0-9.]'; then
       grep -v '^Not a sign-off' "$f"
     else
       nofig=$((nofig + 1))
       echo "NO FIGURE: the run failed; signoff printed:"
       sed 's/^/  /' "$f"
     fi
-    missed=$((missed + $(grep -c '^row .*, missed' "$f")))
+    missed=$((missed + $(grep -cE '^row .*, (missed|not measured)' "$f")))
   done < "$out/runs.txt"
   echo
-  echo "Summary: $(wc -l < "$out/runs.txt") runs, $nofig without a figure, $missed row verdicts missed."
+  echo "Summary: $(wc -l < "$out/runs.txt") runs, $nofig without a figure, $missed row verdicts missed or not measured."
 } > "$rec"
 echo "crossings: wrote $rec ($nofig runs without a figure, $missed rows missed)"
 [ "$nofig" -eq 0 ] && [ "$missed" -eq 0 ]

@@ -65,7 +65,7 @@ bad=0
     echo
     echo "== what signoff printed for $b"
     grep -v '^Not a sign-off' "$out/$b.txt"
-    grep -q '^row .*, missed' "$out/$b.txt" && bad=1
+    grep -qE '^row .*, (missed|not measured)' "$out/$b.txt" && bad=1
   done
 } > "$rec"
 echo "mismatch: wrote $rec"
