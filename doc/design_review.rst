@@ -2,7 +2,8 @@ Jialf design review table
 =========================
 
 The plan was reviewed before design by reviewers who had no part in it (findings R1-R10); a second
-review of the plan added cases S1 and S2. Each finding was worked into the plan or the circuit; no limit
+review of the plan added cases S1 and S2, and a second round R11-R15 on the plan of the drawn core,
+the model and the control logic. Each finding was worked into the plan or the circuit; no limit
 was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it, with the state of that coverage in this revision. Figures are
 schematic simulations unless a row says otherwise; "CI" means ``signoff run signoff/jialf.toml`` as
@@ -121,17 +122,125 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - clkgen_timing block bench (benches/blocks, tt, wide, schematic, run once for this revision):
        enoff_ok = 1 with clk stopped high and stopped low; p1d low 17.7 ns after en falls. The
        control-logic rule stands in signoff/pending (row ctrl).
+   * - R11
+     - ota_loop read device operating points by name; with ota_core extracted the devices are renumbered
+       and every ota_loop run is void.
+     - high
+     - No row's deck reads a device: ota_loop and its network (benches/ota_net.spi) print only node
+       voltages and loop figures; Rz*gm2, Rz's overdrive and the output-CM error moved to the op deck
+       ota_op, which no row uses and which runs with ``--schematic``. x1, x2 are labelled in ota_core's
+       layout.
+     - ``signoff sim signoff/jialf.toml ota_loop --corner tt --at narrow=0`` with ota_core's layout key:
+       pm_dm_deg 62.3, no Error line, "Schematic of bias, tg, ota_cm" (ota_core extracted; run on def4b87).
+       Every ota_loop row of both configurations in CI (clean clone of 5c1de64): met, no void run.
+   * - R12
+     - An analog configuration listing undrawn cells can never pass pm_dm ("has no layout yet").
+     - high
+     - signoff/ota.toml lists ota_core alone with its layout; the ota_loop network .includes the netlists
+       of ota_cm, bias and tg as its fixture (signoff/jialf.toml, where they are cells, drops those
+       copies and simulates its own).
+     - ``signoff run signoff/ota.toml`` in CI: DRC, LVS, extraction, pm_dm at the four corners, both
+       ranges, and its two faults (clean clone of 5c1de64): SIGNOFF PASS, pm_dm 62.3 .. 73.2 deg.
+   * - R13
+     - The extracted core (about 114 devices an OTA against 18) makes each whole-filter run 2-3 times
+       slower; CI passes 30 minutes.
+     - high
+     - Timed first: one ss_hot wide filter run took 11 min 53 s extracted against 6 min 03 s on the
+       schematic (128 periods, ``signoff sim``, layout branch at f0cab64). The first whole CI run with the
+       extracted core (clean clone of c6e06fc, loaded by two other simulations) took 40 min 12 s and 207.5
+       CPU minutes; cycles were then trimmed, never tolerances: filter 25 settling periods (the gains
+       moved by at most 0.01 dB on a tt run), startup 45 us, vocm 10 periods narrow (the same value within
+       0.1 mV), vocm_fs 20 periods (within 1.1 mV). CI has 8 cores; the two-core figure is dropped.
+     - ``bash .ci/run`` on a clean clone of 5c1de64: 20 min 29 s, 153.5 CPU minutes (README, R8 figures below).
+   * - R14
+     - cc_bypasses_rz patched ota.sch, which the split removes; in the models configuration a slip in
+       ota_core's schematic moves no row (the unchanged layout is simulated). A model fault aimed at the
+       stretch row thd is never judged.
+     - med.
+     - cc_bypasses_rz now labels CC1/CC2's top plates x1/x2 in ota_core.sch and is caught by lvs in
+       signoff/ota.toml; pair_drain_via_mirrored, a slip in the layout script (the pair's x1 strap via
+       placed on the x2 trunk), is caught by lvs there too; dda_load_gate_on_cmb (MA's gate labelled
+       cmb in ota_cm) is the ota_loop circuit fault of signoff/jialf.toml, caught by pm_cm. The model
+       fault (aimed at noise) belongs to the model, not built yet.
+     - The faults check of both configurations in CI (5c1de64): cc_bypasses_rz and pair_drain_via_mirrored
+       caught by lvs, dda_load_gate_on_cmb caught by pm_cm (-26.1 .. -19.4 deg). The model fault stands in
+       signoff/pending (fault-model).
+   * - R15
+     - The model's command has no parameters in a clean clone.
+     - med.
+     - Belongs to the model.
+     - Not built yet (signoff/pending).
+
+Repairs after the review of the first landing
+---------------------------------------------
+
+Each repair with its case, its fix and the run that covers it. Figures name their run; "schematic" and
+"extracted" say which core was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - case
+     - fix
+     - covering test or run
+   * - F1
+     - Output common mode 10-18 mV above vcmo at every corner by design (ota_loop op point, 614.4 mV tt
+       wide); the 10-seed vocm run reached 624.7 mV.
+     - ota_cm: MNB cascoded by MNBC with its gate on vcmo (no loop, so no zero-current state), the DDA
+       inputs at the input pair's density, MPB as two 2 um fingers; then MQ1/MQ2 at W = 1 um and the MR
+       devices at 0.7 um, which keep MPQ out of its headroom limit at ss_hot wide (doc/notes
+       ota-output-cm-offset; ota-dc-gain corrected).
+     - ota_loop's ocm1_mv on the extracted core at the four corners, both ranges (CI, report.json):
+       598.9 .. 601.2 mV (tt 600.2 wide, 600.4 narrow), clean clone of 5c1de64; vocm_mismatch 591.6 .. 610.2 mV. vocm and vocm_mismatch rows (CI). startup at ss_cold, both ranges (CI).
+   * - F2
+     - pm_dm had 4.7 degrees of margin before any wiring.
+     - Nothing needed mending: extracted, pm_dm is at least 61.9 degrees (layout branch, e944652); the
+       drawn Rz is two 10 um fingers, whose higher threshold raised Rz*gm2 (doc/notes ota-pm-extracted).
+     - ``signoff run signoff/ota.toml`` (CI): pm_dm extracted 62.3 .. 73.2 deg over the four corners, both ranges (tt 62.3 wide, 65.3 narrow), clean
+       clone of 5c1de64.
+   * - F3
+     - Leaf schematics were device symbols with pin labels and no wires.
+     - ota_core and ota_cm are drawn with the signal path wired (pair, loads, second stage, Rz and Cc;
+       the DDA pairs, degeneration and diode loads), labels for supplies and bias nets, sizing reasons
+       beside the devices. bias and clkgen remain typed out by their generators.
+     - ``make netlist``: xschem netlists both (CI); LVS of ota_core against its layout (CI).
+   * - F4
+     - Output spikes at phase edges in the first three clock periods (tt wide: +155 mV at 6.30 us).
+     - Cause: vrz, the Rz gate, came up about 6 us after en (one PMOS finger at ib/32 charging four
+       Rz gates), and the OTAs ran uncompensated meanwhile. The vrz feed and replica diode are 8 fingers
+       each (same density, same vrz), so vrz follows the bias (doc/notes bias-vrz-start).
+     - A 9-period copy of the filter deck at tt, both ranges (scratch, not committed): OTA1 within
+       -57..+159 mV wide (was -555..+353 mV); bias_dc at tt, ss_cold, ff_hot, both ranges (c37630b).
+   * - F5
+     - The pending row r8-two-cores was no longer asked for.
+     - Removed.
+     - signoff/pending.
+   * - F6
+     - make typ failed in the wide range (signoff sim judged narrow-only rows and exited 1) and in the
+       narrow range (matplotlib missing); make corners stopped at its first corner.
+     - make typ installs requirements.txt; typ, corners and layout go through scripts/sim.py, which fails
+       only when a bench gives no figures and marks the rows judged outside their range; the signoff
+       behaviour is a 'tool:' row in signoff/pending (sim-range). Targets say up front what runs and
+       about how long, and run independent benches side by side.
+     - The make typ and make corners runs named in the README, each range, clean clones. The first make
+       typ on a clean clone of bf4c010 failed at once, correctly (no figures: the target did not draw
+       the GDS the filter configuration needs, and scripts/sim.py then caught only the vocm line); typ
+       now depends on the GDS and sim.py reads a summary line without figures as a failure
+       (tests/test_sim.py).
 
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit 2c76d15 (8 cores, empty HOME), the run whose
-figures the README's table gives:
+Recorded from ``bash .ci/run`` on a clean clone of commit 5c1de64 (8 cores, empty HOME), the run whose
+figures the README's table gives, with the OTA core extracted:
 
-* filter bench: 128 clock periods a run; the eight filter runs (four corners, both ranges), eight runs
-  side by side with one thread each, took 418-487 s, that is 3.3-3.8 s per clock period, wide and narrow
-  alike (the time step is held to 50 ns in both ranges, doc/notes filter-solver-tolerance);
-* whole CI: ``make check`` 991 s wall clock, of which signoff's spec check 984 s and the faults check 3 s;
-  120.1 CPU minutes (user 119.7, system 0.3) of the processes it waited for, as ``.ci/run`` prints.
+* filter bench: 108 clock periods a run (25 settling, 80 sampled); the eight filter runs, side by side with
+  one thread each, ended about 14 minutes after the spec check started;
+* whole CI: 20 min 29 s wall clock, ``make check`` 1228 s, of which signoff's spec check of jialf 1204 s and
+  its faults check 6 s; 153.5 CPU minutes of the processes it waited for, as ``.ci/run`` prints.
 
-Not yet recorded: the same run on two cores (``taskset -c 0,1``), listed in signoff/pending.
+Earlier: on 2c76d15 (schematic core, 128 periods a filter run) CI took 991 s and 120.1 CPU minutes; on
+c6e06fc (extracted core, 113 periods, two other simulations on the machine) 40 min 12 s and 207.5 CPU
+minutes, which led to the trims of R13. The plan's two-core figure is no longer asked for.
