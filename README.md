@@ -121,6 +121,10 @@ run signoff/ota.toml`, the filter at tt on the extraction), `make test` (pytest 
 
 ## CI time
 
+The last run, on a clean clone of bb375be (the commit before this text, whose only later change is the
+own pending row cm-vs-vcmi): exit 0, 22 min 49 s wall clock, `make check` 1368 s, 168.2 CPU minutes; ota
+SIGNOFF PASS, jialf SIGNOFF OPEN, 48 pytest cases passed. The table above is from the run before it:
+
 Recorded for the review findings on CI time (R8, R13), from the run on 5c1de64 (8 cores, empty HOME,
 clean clone): `bash .ci/run` took 20 min 29 s wall clock, `make check` 1228 s of it (signoff's spec check
 of jialf 1204 s, faults 6 s; the ota configuration about 20 s), and the processes it waited for used 153.5
