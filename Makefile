@@ -19,7 +19,8 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot
 comma := ,
 space := $(subst ,, )
-# wall times printed up front, from the runs the README names (OTA core extracted, 8 cores)
+# wall times printed up front: estimates for this target alone on 8 cores, from the per-run times of the CI run
+# on 5c1de64 (OTA core extracted); the make runs the README names ran side by side and took longer
 TYP_MIN := 12
 CORNERS_MIN := 13
 MISMATCH_MIN := 10
