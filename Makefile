@@ -7,6 +7,8 @@
 #   make crossings               each block's shortest bench at the crossing corners, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
 #   make test                    pytest of the measurement code and the charge model
+#   make params                  the model bench at tt in both ranges: jialf/params/wide.json, narrow.json (generated)
+#   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
 # pipefail: a failed run that is piped through tee still fails the target
 SHELL := /bin/bash
@@ -26,7 +28,7 @@ CORNERS_MIN := 13
 MISMATCH_MIN := 10
 CROSSINGS_MIN := 5
 
-.PHONY: netlist requirements typ corners crossings layout test check clean
+.PHONY: netlist requirements typ corners crossings layout test check clean params thd
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
@@ -77,6 +79,16 @@ layout: build/gds/ota_core.gds netlist requirements
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# ---- The model (jialf/model.py): its committed parameter files and the THD record (R10, R15)
+params: netlist build/gds/ota_core.gds requirements
+	@echo "make params: the model bench at tt (block benches, the fit, a 47-period fc-tone run of the whole filter)"
+	@echo "  in both ranges side by side: about 5 min wide, 9 min narrow"
+	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
+
+thd: netlist build/gds/ota_core.gds requirements
+	@echo "make thd RANGE=$(RANGE): the whole filter at tt with one tone at fc/4, 0.4 Vpp (105 periods) beside the model's THD"
+	scripts/model_record.sh thd $(RANGE)
 
 # CI: the GDS is drawn from the script, then every configuration in signoff/ is run whole (the drawn core
 # first: DRC, LVS, extraction, pm_dm), the own kit-rules script on the GDS, and pytest.

@@ -55,6 +55,19 @@ def filter_gains(t, vin, vout, strobe, level, settle, count, bins, before=5e-9):
     return [gain_db(xs, ys, k) for k in bins]
 
 
+def thd_db(y, k, harmonics=9):
+    """THD of the sequence y whose tone is bin k: harmonics 2..`harmonics` (those below half the record),
+    in dB against the tone. y must hold a whole number of periods of bin k."""
+    y = np.asarray(y, float)
+    if k < 1 or y.size < 4 * k + 1:
+        raise MeasureError(f"bin {k} and its second harmonic can't be taken from {y.size} samples")
+    tone = abs(bin_phasor(y, k))
+    if tone < 1e-6:
+        raise MeasureError(f"no tone in bin {k}")
+    power = sum(abs(bin_phasor(y, h * k)) ** 2 for h in range(2, harmonics + 1) if h * k < y.size / 2)
+    return float(10 * np.log10(max(power, 1e-30) / tone ** 2))
+
+
 def farther(values, centre):
     """The value farthest from `centre` (the worst of several common modes)."""
     values = [float(v) for v in values]

@@ -3,6 +3,7 @@
     python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc)
     python3 -m jialf.post vocm [FOLDER]     vocm_mv: the OTA output common mode farther from 600 mV
     python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
+    python3 -m jialf.post thd [FOLDER]      thd_tran_db: THD of the sampled output (one tone, bin 1 of 80)
 
 FOLDER defaults to $SIGNOFF_DIR. Each prints "name = number" lines and exits non-zero, printing no
 figure, when the table is missing, garbled or can't be measured.
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample
+from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample, thd_db
 from jialf.waves import WaveError, read_table
 
 # The filter bench: 25 periods to settle, then 80 sampled periods; the tones fc/4, fc and 4 fc are
@@ -61,7 +62,21 @@ def startup_figures(folder):
     return {"t_start_us": 1e6 * edges[first], "samples_inside": float(inside.size - first)}
 
 
-JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures}
+def thd_figures(folder):
+    """THD of the output sampled at the end of each phase 2 (benches/model/thd_tran.sp: one tone, bin 1 of
+    80 samples after 25 periods), harmonics 2 to 9, and the tone's gain."""
+    data = read_table(Path(folder) / "thd_tran.dat", wanted=("vin", "vout", "p2", "vdd"))
+    edges = falling_edges(data["time"], data["p2"], 0.5 * float(data["vdd"][-1]))
+    if edges.size < SETTLE + COUNT:
+        raise MeasureError(f"{edges.size} phase-2 edges, fewer than the {SETTLE} + {COUNT} needed")
+    at = edges[SETTLE:SETTLE + COUNT] - 5e-9
+    ys = sample(data["time"], data["vout"], at)
+    (gain,) = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
+                           SETTLE, COUNT, (1,))
+    return {"thd_tran_db": thd_db(ys, 1), "gain_tone_db": gain}
+
+
+JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures, "thd": thd_figures}
 
 
 def main(argv=None):

@@ -1,0 +1,371 @@
+"""The model of Jialf: the charge equations of the core as drawn, with the OTAs and switches as measured.
+
+    python -m jialf.model --range wide|narrow --tone HZ [--params FILE]
+
+prints the gain at the tone, the settling error of a full-scale step and the in-band output noise, from the
+committed parameter file of the range (jialf/params/RANGE.json, written by the tt run of the model bench)
+or from FILE. It reads nothing under build/. A range, tone or parameter file it can't handle is refused
+with a message and exit status 1, never a number.
+
+The equations (differential voltages relative to vcmi, caps in farads; spice/core.sp's header gives the
+ideal form). Period n is phase 1 then phase 2; OTA2 integrates on phase 1 and holds on phase 2, OTA1
+integrates on phase 2 and holds on phase 1. Each integrator's summing node carries the charge of its
+integrating cap CI, its parasitic Cp and, while it integrates, its input caps Ck. With the OTA's input
+error e = -eps(Vo) (eps: the input voltage that the OTA needs for the output Vo, from its DC transfer;
+eps(Vo) = Vo/A0 for a linear OTA), charge conservation of the summing node over an integrating phase is
+
+    CI*Vo + (CI + Cp + sum Ck)*eps(Vo) = Q + Qin,        Q = CI*Vo' + (CI + Cp)*eps(Vo')    (held, Vo')
+    Qin (OTA2, phase 1) = C12*V1 - C4*V4        V4: what C4 sampled of V2 in the last phase 2
+    Qin (OTA1, phase 2) = C1*Vin - C3*V3        V3: what C3 sampled of V2 at the end of phase 1
+
+Settling: the output moves from Vo' towards that solution Vo with one pole at the loop crossover
+(tau = 1/(2 pi f_u), f_u = beta*GBW from ota_loop) and a slew limit, for the integrating phase less the
+non-overlap; it ends short by delta. Caps that sample the OTA while it integrates (C3 from OTA2) take
+Vo - delta. The input caps leave with the summing node off by delta*CI/Csum, so the held charge is
+Q_new = Q_f - delta*CI*sum(Ck)/Csum, and the held output solves CI*Vo + (CI + Cp)*eps(Vo) = Q_new.
+Switch charge: when an integrating phase ends, the top-plate switch of each input cap opens at the
+summing node (level vcmi + e/2 on one side, vcmi - e/2 on the other) and puts q(level) on it; q(v) comes
+from the tg bench, so the two sides differ by q(vcmi + e/2) - q(vcmi - e/2). The switches that open at
+vcmi put equal charges on both sides, and the bottom-plate switches open after the top plates float:
+neither moves the differential charge.
+Noise: every sampling cap takes kT/C twice a period (sampling and transfer) on each side, a differential
+charge of variance 4kTC a period; each OTA adds its closed-loop output noise (the integral of its .noise
+density in the integrating network, folded into 0..fs/2 by the sampling) to every sample taken of its
+output. Each enters the period's equations where it acts; its transfer to the output sampled once a
+period comes from the equations linearised about zero, and the in-band noise integrates 0..fc.
+"""
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+from jialf import biquad, measure
+
+K_BOLTZMANN = 1.380649e-23
+PARAMS = Path(__file__).resolve().parent / "params"
+RANGES = {"wide": 1.0e6, "narrow": 0.25e6}     # clock frequency of each range; fc = fs/20
+VCM = 0.6                                       # vcmi, the level of every top-plate switch
+FULL_SCALE = 0.4                                # differential peak of the full-scale output (0.8 Vpp)
+NOISE_KEYS = ("qc1", "qc3", "qc12", "qc4", "n1i", "n1h", "n2i", "n2h")
+
+
+class ParamError(ValueError):
+    """A parameter file, range or tone the model can't handle."""
+
+
+# ---- parameters ---------------------------------------------------------------------------------------
+
+def _number(table, key, where, positive=False):
+    value = table.get(key) if isinstance(table, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamError(f"{where}: {key} is missing or not a finite number")
+    if positive and value <= 0:
+        raise ParamError(f"{where}: {key} must be positive, not {value}")
+    return float(value)
+
+
+def check_params(params, where="parameters"):
+    """The parameter set, checked: every number the model uses is there, finite and of the right sign."""
+    if not isinstance(params, dict):
+        raise ParamError(f"{where}: not a table of parameters")
+    if params.get("range") not in RANGES:
+        raise ParamError(f"{where}: range must be one of {', '.join(RANGES)}, not {params.get('range')!r}")
+    fs = _number(params, "fs_hz", where, positive=True)
+    if not math.isclose(fs, RANGES[params["range"]], rel_tol=1e-6):
+        raise ParamError(f"{where}: fs_hz {fs:g} is not the clock of the {params['range']} range")
+    for key in ("temp_c", "cap_unit_f", "cp_f", "t_nonoverlap_s", "slew_v_per_s"):
+        _number(params, key, where, positive=key != "temp_c")
+    for ota in ("ota1", "ota2"):
+        table = params.get(ota)
+        for key in ("ugf_hz", "noise_integ_vrms", "noise_hold_vrms"):
+            _number(table, key, f"{where}: {ota}", positive=True)
+        _number(table, "pm_deg", f"{where}: {ota}")            # printed; the settling takes one pole
+        poly = table.get("eps_poly")
+        if not isinstance(poly, list) or len(poly) < 1 or not all(
+                isinstance(c, (int, float)) and not isinstance(c, bool) and math.isfinite(c) for c in poly):
+            raise ParamError(f"{where}: {ota}: eps_poly must be a list of finite numbers (input volts against output volts)")
+        if not 0 < poly[0] < 0.1:
+            raise ParamError(f"{where}: {ota}: eps_poly[0] = 1/A0 = {poly[0]} is not a gain above 20 dB")
+    tg = params.get("tg_charge")
+    levels = tg.get("levels_v") if isinstance(tg, dict) else None
+    charges = tg.get("q_c") if isinstance(tg, dict) else None
+    if not (isinstance(levels, list) and isinstance(charges, list) and len(levels) == len(charges) >= 3
+            and all(isinstance(x, (int, float)) and math.isfinite(x) for x in levels + charges)):
+        raise ParamError(f"{where}: tg_charge needs levels_v and q_c, three or more finite numbers each")
+    if not min(levels) <= VCM <= max(levels):
+        raise ParamError(f"{where}: tg_charge levels do not span vcmi ({VCM} V)")
+    if params["t_nonoverlap_s"] >= 0.5 / fs:
+        raise ParamError(f"{where}: the non-overlap leaves no integrating phase")
+    return params
+
+
+def load_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"no parameter file at {path}")
+    try:
+        params = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{path}: not JSON: {error}") from None
+    return check_params(params, str(path))
+
+
+def committed_params(range_name):
+    if range_name not in RANGES:
+        raise ParamError(f"range must be one of {', '.join(RANGES)}, not {range_name!r}")
+    params = load_params(PARAMS / f"{range_name}.json")
+    if params["range"] != range_name:
+        raise ParamError(f"{PARAMS / (range_name + '.json')} holds the {params['range']} range")
+    return params
+
+
+def ideal_params(range_name, gain=1e12):
+    """Parameters of OTAs with a gain of `gain`, endless bandwidth and silent switches (tests, checks)."""
+    return check_params({
+        "range": range_name, "fs_hz": RANGES[range_name], "temp_c": 27.0, "cap_unit_f": 1e-13, "cp_f": 1e-14,
+        "t_nonoverlap_s": 1e-9, "slew_v_per_s": 1e15,
+        "ota1": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
+                 "noise_hold_vrms": 1e-12},
+        "ota2": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
+                 "noise_hold_vrms": 1e-12},
+        "tg_charge": {"levels_v": [0.35, 0.6, 0.85], "q_c": [0.0, 0.0, 0.0]},
+    }, "ideal parameters")
+
+
+# ---- the model -----------------------------------------------------------------------------------------
+
+class Integrator:
+    """One OTA with its integrating cap CI, summing-node parasitic Cp and input caps (sum Ck)."""
+
+    def __init__(self, ci, cp, c_in, ota, t_int, slew, tg_poly):
+        self.ci, self.cp, self.c_in = ci, cp, c_in
+        self.c_sum = ci + cp + c_in
+        self.eps_poly = np.asarray(ota["eps_poly"], float)      # eps(V) = sum eps_poly[k] * V**(k+1)
+        self.tau = 1.0 / (2 * np.pi * ota["ugf_hz"])
+        self.t_int, self.slew, self.tg_poly = t_int, slew, tg_poly
+
+    def eps(self, v):
+        return sum(c * v ** (k + 1) for k, c in enumerate(self.eps_poly))
+
+    def charge(self, v):
+        """Held charge Q of an output v."""
+        return self.ci * v + (self.ci + self.cp) * self.eps(v)
+
+    def solve(self, q, c_total):
+        """The output v with ci*v + c_total*eps(v) = q (Newton from the ideal q/ci)."""
+        v = q / self.ci
+        for _ in range(20):
+            slope = self.ci + c_total * sum((k + 1) * c * v ** k for k, c in enumerate(self.eps_poly))
+            step = (self.ci * v + c_total * self.eps(v) - q) / slope
+            v -= step
+            if abs(step) < 1e-15:
+                break
+        return v
+
+    def residual(self, step):
+        """What a step of `step` volts lacks at the end of the integrating phase (single pole, slew limit)."""
+        size, t, tau = abs(step), self.t_int, self.tau
+        if size <= self.slew * tau:
+            return step * math.exp(-t / tau)
+        t_slew = size / self.slew - tau
+        if t >= t_slew:
+            return math.copysign(self.slew * tau * math.exp(-(t - t_slew) / tau), step)
+        return math.copysign(size - self.slew * t, step)
+
+    def integrate(self, v_old, q_in, noise=0.0):
+        """One integrating phase from the held output v_old with the input charge q_in and the OTA's
+        output noise `noise` at its end: (output at the end of the phase, held output after it)."""
+        q_old = self.charge(v_old)
+        v_f = self.solve(q_old + q_in, self.c_sum)
+        delta = self.residual(v_f - v_old) - noise
+        e_end = -self.eps(v_f) + delta * self.ci / self.c_sum       # the summing node, short by delta
+        q_new = self.charge(v_f) - delta * self.ci * self.c_in / self.c_sum
+        q_new -= self.n_switches * (self.tg_poly(VCM + e_end / 2) - self.tg_poly(VCM - e_end / 2))
+        return v_f - delta, self.solve(q_new, self.ci + self.cp)
+
+
+class Model:
+    """Jialf's core at one range and corner: caps from spice/core.sp, OTAs and switches from `params`."""
+
+    def __init__(self, params, core=biquad.CORE):
+        self.params = check_params(params)
+        counts = biquad.read_core(core)[0]
+        unit = params["cap_unit_f"]
+        self.c1, self.c3, self.ca = (unit * counts[k] for k in ("n1", "n3", "na"))
+        self.c12, self.c4, self.cb = (unit * counts[k] for k in ("n12", "n4", "nb"))
+        self.counts, self.fs = counts, params["fs_hz"]
+        self.fc = self.fs / 20
+        t_int = 0.5 / self.fs - params["t_nonoverlap_s"]
+        tg = params["tg_charge"]
+        tg_poly = np.poly1d(np.polyfit(tg["levels_v"], tg["q_c"], 2))
+        cp = params["cp_f"]
+        self.ota1 = Integrator(self.ca, cp, self.c1 + self.c3, params["ota1"], t_int, params["slew_v_per_s"], tg_poly)
+        self.ota2 = Integrator(self.cb, cp, self.c12 + self.c4, params["ota2"], t_int, params["slew_v_per_s"], tg_poly)
+        self.ota1.n_switches = self.ota2.n_switches = 2      # input caps' top-plate switches at each summing node
+        self.kt = K_BOLTZMANN * (params["temp_c"] + 273.15)
+
+    # One clock period: state (V1 held, V2 held, V4 held on C4). noise (NOISE_KEYS, zero for a clean run):
+    # qc* the kT/C charge of each cap; n*i an OTA's output noise at the end of its integrating phase (on
+    # what is sampled then, and on the charge its input caps leave with), n*h its noise while it holds.
+    def period(self, state, vin, noise=None):
+        v1, v2, v4 = state
+        n = dict.fromkeys(NOISE_KEYS, 0.0) if noise is None else noise
+        # phase 1: OTA2 integrates C12 (OTA1's held output) and C4 (damping); C1 samples the input
+        q_in2 = self.c12 * (v1 + n["n1h"]) - self.c4 * v4 + n["qc12"] + n["qc4"]
+        v3, v2 = self.ota2.integrate(v2, q_in2, n["n2i"])     # C3 samples OTA2 while it integrates
+        # phase 2: OTA1 integrates C1 (the input) and C3 (the output, crossed); C4 and the next stage sample
+        q_in1 = self.c1 * vin - self.c3 * v3 + n["qc1"] + n["qc3"]
+        _, v1 = self.ota1.integrate(v1, q_in1, n["n1i"])
+        out = v2 + n["n2h"]
+        return (v1, v2, out), out
+
+    def run(self, vin):
+        """Output sampled once a period (end of phase 2) for the input samples vin (end of phase 1)."""
+        state, out = (0.0, 0.0, 0.0), []
+        for x in np.asarray(vin, float):
+            state, y = self.period(state, x)
+            out.append(y)
+        return np.array(out)
+
+    def linear(self, h=1e-6):
+        """State-space matrices (A, B, C, D) of the period about zero: B's first column is the input,
+        the others the noise sources in NOISE_KEYS order (charges in coulombs, voltages in volts)."""
+        names = ("vin",) + NOISE_KEYS
+        scale = {"vin": h, "n1i": h, "n1h": h, "n2i": h, "n2h": h}
+
+        def step(state, inputs):
+            noise = {k: inputs[i + 1] for i, k in enumerate(NOISE_KEYS)}
+            new, out = self.period(tuple(state), inputs[0], noise)
+            return np.array(new), out
+
+        zero_s, zero_u = np.zeros(3), np.zeros(len(names))
+        base, base_out = step(zero_s, zero_u)
+        a, c = np.zeros((3, 3)), np.zeros((1, 3))
+        for j in range(3):
+            s = zero_s.copy()
+            s[j] = h
+            new, out = step(s, zero_u)
+            a[:, j], c[0, j] = (new - base) / h, (out - base_out) / h
+        b, d = np.zeros((3, len(names))), np.zeros((1, len(names)))
+        for j, name in enumerate(names):
+            size = scale.get(name, h * 1e-13)
+            u = zero_u.copy()
+            u[j] = size
+            new, out = step(zero_s, u)
+            b[:, j], d[0, j] = (new - base) / size, (out - base_out) / size
+        return a, b, c, d
+
+    def transfer(self, f, column=0, matrices=None):
+        """Transfer at the frequencies f (Hz) from input column `column` of B to the sampled output."""
+        a, b, c, d = matrices or self.linear()
+        f = np.atleast_1d(np.asarray(f, float))
+        out = []
+        for z in np.exp(2j * np.pi * f / self.fs):
+            out.append((c @ np.linalg.solve(z * np.eye(3) - a, b[:, column]) + d[0, column])[0])
+        # the output is taken half a period after the input sample: a delay, which the gain ignores
+        return np.array(out)
+
+    def gain_db(self, f):
+        check_tone(f, self.fs)
+        return float(20 * np.log10(abs(self.transfer(f)[0])))
+
+    def corner_frequency(self):
+        """The -3 dB frequency of the sampled output, against its DC gain (bisection in 0..fs/4)."""
+        dc = abs(self.transfer(1e-9 * self.fs)[0])
+        lo, hi = 1e-6 * self.fs, 0.25 * self.fs
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if abs(self.transfer(mid)[0]) > dc / math.sqrt(2):
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+    def settle_error_pct(self):
+        """Dynamic settling error at the end of the integrating phase for the largest full-scale step of
+        each OTA (both input caps at full scale, opposite signs), the worse of the two OTAs."""
+        steps = ((self.ota1, (self.c1 + self.c3) * FULL_SCALE / self.ca),
+                 (self.ota2, (self.c12 + self.c4) * FULL_SCALE / self.cb))
+        return max(100 * abs(ota.residual(step) / step) for ota, step in steps)
+
+    def noise_uvrms(self):
+        """In-band (0..fc) noise of the output sampled once a period, differential: (total, kT/C part,
+        OTA part), in uVrms."""
+        matrices = self.linear()
+        variance = {"qc1": 4 * self.kt * self.c1, "qc3": 4 * self.kt * self.c3,
+                    "qc12": 4 * self.kt * self.c12, "qc4": 4 * self.kt * self.c4,
+                    "n1i": self.params["ota1"]["noise_integ_vrms"] ** 2, "n1h": self.params["ota1"]["noise_hold_vrms"] ** 2,
+                    "n2i": self.params["ota2"]["noise_integ_vrms"] ** 2, "n2h": self.params["ota2"]["noise_hold_vrms"] ** 2}
+        f = np.linspace(0.0, self.fc, 801)
+        parts = {}
+        for j, name in enumerate(NOISE_KEYS):
+            h = self.transfer(f, j + 1, matrices)
+            # a white sequence of variance s2 has the density s2/(fs/2) over 0..fs/2
+            parts[name] = variance[name] / (self.fs / 2) * integrate.trapezoid(abs(h) ** 2, f)
+        ktc = sum(parts[k] for k in ("qc1", "qc3", "qc12", "qc4"))
+        ota = sum(parts[k] for k in ("n1i", "n1h", "n2i", "n2h"))
+        return 1e6 * math.sqrt(ktc + ota), 1e6 * math.sqrt(ktc), 1e6 * math.sqrt(ota)
+
+    def sampled_tone(self, f, amplitude, settle, count):
+        """Input and output samples of a tone (differential peak `amplitude`), `count` after `settle`."""
+        n = np.arange(settle + count)
+        vin = amplitude * np.sin(2 * np.pi * f * n / self.fs)
+        return vin[settle:], self.run(vin)[settle:]
+
+    def thd_db(self, amplitude=0.2, cycles=1, count=80, settle=400, harmonics=9):
+        """THD of the sampled output for a tone in bin `cycles` of `count` samples (fc/4 by default)."""
+        _, y = self.sampled_tone(self.fs * cycles / count, amplitude, settle, count)
+        return measure.thd_db(y, cycles, harmonics)
+
+
+def check_tone(f, fs):
+    if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or not 0 < f < fs / 2:
+        raise ParamError(f"tone {f!r} Hz is not between 0 and fs/2 = {fs / 2:g} Hz")
+
+
+def report(params, tone):
+    model = Model(params)
+    gain = model.gain_db(tone)
+    total, ktc, ota = model.noise_uvrms()
+    return {"gain_db": gain, "settle_err_pct": model.settle_error_pct(), "noise_uvrms": total,
+            "noise_ktc_uvrms": ktc, "noise_ota_uvrms": ota, "fc_hz": model.corner_frequency()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jialf.model", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--range", required=True, help="wide (1 MHz clock) or narrow (250 kHz clock)")
+    parser.add_argument("--tone", required=True, help="tone frequency in Hz, between 0 and fs/2")
+    parser.add_argument("--params", help="a parameter file (default: the committed file of the range)")
+    args = parser.parse_args(argv)
+    try:
+        if args.range not in RANGES:
+            raise ParamError(f"range must be one of {', '.join(RANGES)}, not {args.range!r}")
+        try:
+            tone = float(args.tone)
+        except ValueError:
+            raise ParamError(f"tone {args.tone!r} is not a number") from None
+        check_tone(tone, RANGES[args.range])
+        params = load_params(args.params) if args.params else committed_params(args.range)
+        if params["range"] != args.range:
+            raise ParamError(f"{args.params} holds the {params['range']} range, not {args.range}")
+        figures = report(params, tone)
+    except (ParamError, biquad.NetlistError) as error:
+        print(f"jialf.model: {error}", file=sys.stderr)
+        return 1
+    source = args.params or f"jialf/params/{args.range}.json"
+    print(f"Jialf model, {args.range} range (fs {RANGES[args.range] / 1e3:g} kHz), parameters {source}"
+          f" ({params.get('corner', '?')} corner, commit {params.get('commit', '?')})")
+    print(f"gain_db = {figures['gain_db']:.4f}   (at {tone:g} Hz)")
+    print(f"settle_err_pct = {figures['settle_err_pct']:.3g}   (full-scale step, end of the integrating phase)")
+    print(f"noise_uvrms = {figures['noise_uvrms']:.2f}   (0..fc, sampled once a period, differential;"
+          f" kT/C {figures['noise_ktc_uvrms']:.2f}, OTAs {figures['noise_ota_uvrms']:.2f})")
+    print(f"fc_hz = {figures['fc_hz']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

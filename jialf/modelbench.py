@@ -1,0 +1,294 @@
+"""The command benches of the model (signoff/jialf.toml: model, noise, thd).
+
+    python3 -m jialf.modelbench model|noise|thd
+
+Run by signoff in the project's root with SIGNOFF_HEADER (models, temperature, vdd, narrow),
+SIGNOFF_NETLIST (the cells, the OTA core extracted) and SIGNOFF_DIR (the run's folder, where every deck,
+log and table goes). Each block bench is a plain deck under benches/ (or benches/model/), run once at the
+run's corner through ngspice, one thread:
+
+    ota_loop.sp            loop crossover (beta*GBW, loaded) and phase margin of each OTA
+    model/ota_dc.sp        DC transfer of each OTA in its integrating network: A0 and its fall against Vout
+    model/ota_noise.sp     .noise of each OTA closed in its integrating network (integrated, V rms)
+    model/tg_charge.sp     the charge of one tg opening, at five levels
+    model/cap_unit.sp      the unit cap_cmim
+    settle.sp              the full-scale step of OTA2, and its steepest slope (the slew limit)
+
+The fit turns their figures into the model's parameters (params.json in the run's folder, naming its
+run). Then:
+    model  the model's gain at fc, and a transistor run of the whole filter with the fc tone alone
+           (benches/model/fc_tone.sp, the fixture of benches/filter.sp): agree_db = |model - transistors|
+    noise  noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts
+    thd    thd_db of the model at 0.4 Vpp differential, fc/4
+A simulation that fails, a table that can't be read or a fit that can't be made ends the bench with a
+message on stderr and exit status 1, printing no figure.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+from jialf import biquad, model as jmodel
+from jialf.measure import MeasureError, filter_gains
+from jialf.waves import WaveError, read_table
+
+FC_SETTLE, FC_COUNT = 25, 20          # fc_tone.sp: 25 periods to settle, 20 sampled (fc is bin 1 of 20)
+DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (full scale is +-0.4 V)
+# The integrating phase is the half period less the non-overlap: the clock generator's upper bound (25 ns at
+# ss_cold, architecture; its bench clkgen_timing runs a minute, so it is not rerun here). Settling at the
+# loop crossovers measured takes under a tenth of the phase, so this bound moves no figure.
+NONOVERLAP = 25e-9
+NEXT_STAGE = 0.5e-12                  # the next stage's sampling cap (benches/fixture.spi)
+LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector"
+                    r"|measure.*failed|unable to open|undefined parameter|^Too (few|many) parameters")
+SLOPE = """
+* appended by jialf.modelbench: the steepest slope of the step after the phase-1 edges (p1d ends at 415 ns)
+.control
+let vd2 = v(o2p) - v(o2n)
+let dvd = deriv(vd2)
+meas tran slope_max max dvd from=420n to=880n
+meas tran slope_min min dvd from=420n to=880n
+let slope = max(abs(slope_max), abs(slope_min))
+echo "slope_v_us = $&slope"
+.endc
+"""
+
+
+class BenchError(RuntimeError):
+    """A block simulation failed, or its figures can't be read or fitted."""
+
+
+class Run:
+    """The run's environment: where decks go, and what each includes."""
+
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(k)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        self.root = Path.cwd()
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        try:
+            self.narrow = int(float(os.environ["SIGNOFF_NARROW"]))
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            raise BenchError("SIGNOFF_NARROW or SIGNOFF_TEMP is not set to a number") from None
+        if self.narrow not in (0, 1):
+            raise BenchError(f"narrow must be 0 or 1, not {self.narrow}")
+        self.range = "narrow" if self.narrow else "wide"
+        self.seconds = {}
+
+    def expand(self, path, top=True):
+        """A deck's lines with its includes read in ($ROOT is the project's root), less the title and
+        .end; the netlists of the cells (build/netlist/) are left out: $SIGNOFF_NETLIST holds them."""
+        path = Path(path)
+        lines = path.read_text().replace("$ROOT", str(self.root)).splitlines()
+        if top:
+            lines = lines[1:]
+        out = []
+        for line in lines:
+            match = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
+            if match:
+                name = Path(match[1])
+                if "build/netlist/" in str(name):
+                    continue
+                out += self.expand(name if name.is_absolute() else path.parent / name, top=False)
+            elif line.strip().lower() != ".end":
+                out.append(line)
+        return out
+
+    def simulate(self, name, deck, extra="", minutes=10):
+        """Write and run one deck; its figures ("name = number" lines of its log)."""
+        text = "\n".join([f"* {name} at {self.corner}, {self.range}: written by jialf.modelbench from {deck}",
+                          f'.include "{self.header}"', f'.include "{self.netlist}"',
+                          *self.expand(self.root / deck), extra, ".end", ""])
+        (self.dir / f"{name}.sp").write_text(text)
+        start = time.monotonic()
+        with open(self.dir / f"{name}.log", "w") as log:
+            try:
+                done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=60 * minutes)
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{name}: ngspice ran longer than {minutes} min") from None
+        self.seconds[name] = time.monotonic() - start
+        print(f"modelbench: {name} ran {self.seconds[name]:.1f} s", file=sys.stderr, flush=True)
+        log_text = (self.dir / f"{name}.log").read_text(errors="replace")
+        bad = ERRORS.search(log_text)
+        if done.returncode != 0 or bad:
+            where = bad.group(0).strip() if bad else f"exit status {done.returncode}"
+            raise BenchError(f"{name}: the simulation failed ({where}); see {self.dir / (name + '.log')}")
+        return figures(log_text)
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text):
+        found.setdefault(name.lower(), []).append(float(value))
+    return found
+
+
+def one(found, name, deck):
+    values = found.get(name)
+    if not values or not np.isfinite(values[-1]):
+        raise BenchError(f"{deck}: no figure {name}")
+    return values[-1]
+
+
+def fit_dc(path):
+    """eps_poly (input volts against output volts, offset removed, powers 1..5) and A0 in dB."""
+    k = "1" if "dc1" in path.name else "2"
+    try:
+        lines = path.read_text().split("\n")
+        names = lines[0].split()
+        table = np.loadtxt(lines[1:], ndmin=2)
+        vid, vo = table[:, names.index(f"vid{k}")], table[:, names.index(f"vo{k}")]
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"{path.name}: not a DC table with vid{k} and vo{k}: {error}") from None
+    if vo.size < 20 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name}: too few rows, or a value that is not finite")
+    inside = np.abs(vo) <= DC_WINDOW
+    if inside.sum() < 20 or vo[inside].min() > -0.4 or vo[inside].max() < 0.4:
+        raise BenchError(f"{path.name}: the OTA does not swing +-0.4 V differential in its DC transfer "
+                         f"(output {vo.min():.3f} .. {vo.max():.3f} V)")
+    vid, vo = vid[inside], vo[inside]
+    if np.any(np.diff(vo) <= 0):
+        raise BenchError(f"{path.name}: the output does not rise with the input inside +-{DC_WINDOW} V")
+    offset = float(np.interp(0.0, vo, vid))
+    powers = np.vstack([vo ** p for p in range(1, 6)]).T
+    poly, *_ = np.linalg.lstsq(powers, vid - offset, rcond=None)
+    if not poly[0] > 0:
+        raise BenchError(f"{path.name}: the fitted gain is not positive")
+    return [float(c) for c in poly], float(-20 * np.log10(poly[0])), offset
+
+
+def sampled_noise(path, pole_hz):
+    """The integral (V rms) of an OTA's output noise density (ngspice's onoise_spectrum, V/rtHz) as a cap
+    samples it through its switches: one pole at pole_hz."""
+    try:
+        table = np.loadtxt(path.read_text().split("\n")[1:], ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: not a noise table: {error}") from None
+    if table.shape[0] < 20 or table.shape[1] < 2 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path.name}: too few rows, a value that is not finite, or frequency not rising")
+    f, density = table[:, 0], table[:, 1]
+    return float(np.sqrt(integrate.trapezoid(density ** 2 / (1 + (f / pole_hz) ** 2), f)))
+
+
+def block_parameters(run):
+    """Run every block bench and fit the model's parameters."""
+    loop = run.simulate("ota_loop", "benches/ota_loop.sp")
+    run.simulate("ota_dc", "benches/model/ota_dc.sp")
+    noise = run.simulate("ota_noise", "benches/model/ota_noise.sp")
+    tg = run.simulate("tg_charge", "benches/model/tg_charge.sp")
+    cap = run.simulate("cap_unit", "benches/model/cap_unit.sp")
+    settle = run.simulate("settle", "benches/settle.sp", extra=SLOPE)
+    totals = noise.get("onoise_total", [])
+    if len(totals) != 4 or not all(np.isfinite(totals)) or min(totals) <= 0:
+        raise BenchError(f"ota_noise: expected four integrated noise figures (onoise_total), got {totals}")
+    # Each cap samples an OTA through two switches in series (ron each); the next stage samples OTA2's held
+    # output through one switch onto 0.5 pF (the fixture's load, benches/fixture.spi).
+    ron = 1e3 * one(tg, "ron_kohm", "tg_charge")
+    unit = 1e-15 * one(cap, "cap_unit_ff", "cap_unit")
+    counts = biquad.read_core(run.root / "spice" / "core.sp")[0]
+    pole = {name: 1 / (2 * np.pi * 2 * ron * unit * counts[name]) for name in ("n1", "n12", "n4")}
+    poles = {"integ1": pole["n1"], "hold1": pole["n12"], "integ2": pole["n12"], "hold2": 1 / (2 * np.pi * ron * NEXT_STAGE)}
+    sampled = {name: sampled_noise(run.dir / f"ota_noise_{name}.dat", hz) for name, hz in poles.items()}
+    otas = {}
+    for k in (1, 2):
+        poly, a0_db, offset = fit_dc(run.dir / f"ota_dc{k}.dat")
+        otas[f"ota{k}"] = {"eps_poly": poly, "a0_db": a0_db, "offset_v": offset,
+                           "ugf_hz": 1e6 * one(loop, f"ugf_dm{k}_mhz", "ota_loop"),
+                           "pm_deg": one(loop, f"pm_dm{k}_deg", "ota_loop"),
+                           "noise_integ_vrms": sampled[f"integ{k}"], "noise_hold_vrms": sampled[f"hold{k}"],
+                           "noise_integ_total_vrms": totals[k - 1], "noise_hold_total_vrms": totals[k + 1],
+                           "noise_integ_pole_hz": poles[f"integ{k}"], "noise_hold_pole_hz": poles[f"hold{k}"]}
+    charges = [1e-15 * one(tg, f"q{k}_fc", "tg_charge") for k in range(1, 6)]
+    core = (run.root / "spice" / "core.sp").read_text()
+    wire = re.search(r"(?im)^x\w+\s+x1p\s+vss\s+cparasitic\s+c=([\d.]+)f", core)
+    if not wire:
+        raise BenchError("spice/core.sp: no wire load on the summing node x1p")
+    return {
+        "range": run.range, "fs_hz": jmodel.RANGES[run.range], "temp_c": run.temp,
+        "cap_unit_f": 1e-15 * one(cap, "cap_unit_ff", "cap_unit"), "cp_f": 1e-15 * float(wire[1]),
+        "t_nonoverlap_s": NONOVERLAP,
+        "slew_v_per_s": 1e6 * one(settle, "slope_v_us", "settle"),
+        "settle_err_pct_transistors": one(settle, "settle_err_pct", "settle"),
+        "ron_ohm": ron, "ota1": otas["ota1"], "ota2": otas["ota2"],
+        "tg_charge": {"levels_v": LEVELS, "q_c": charges},
+    }
+
+
+def commit(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def write_params(run, params, job):
+    params = {"generated": f"by `python3 -m jialf.modelbench {job}`, the command of bench {job} in "
+                           f"signoff/jialf.toml; do not edit (make params writes jialf/params/)",
+              "configuration": "signoff/jialf.toml", "corner": run.corner, "commit": commit(run.root),
+              "netlist": "OTA core extracted (C only), ota_cm, bias, clkgen and tg schematics",
+              **params}
+    jmodel.check_params(params, "the fitted parameters")
+    (run.dir / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params
+
+
+def transistor_gain_fc(run):
+    run.simulate("fc_tone", "benches/model/fc_tone.sp", minutes=40)
+    data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "p2", "vdd"))
+    (gain,) = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
+                           FC_SETTLE, FC_COUNT, (1,))
+    return gain
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("model", "noise", "thd"):
+        print("usage: python3 -m jialf.modelbench model|noise|thd", file=sys.stderr)
+        return 2
+    job = argv[0]
+    try:
+        run = Run()
+        params = write_params(run, block_parameters(run), job)
+        the_model = jmodel.Model(params)
+        out = {}
+        if job == "model":
+            model_db = the_model.gain_db(the_model.fc)
+            tran_db = transistor_gain_fc(run)
+            out = {"agree_db": abs(model_db - tran_db), "model_gain_fc_db": model_db, "tran_gain_fc_db": tran_db,
+                   "model_settle_err_pct": the_model.settle_error_pct()}
+        elif job == "noise":
+            total, ktc, ota = the_model.noise_uvrms()
+            out = {"noise_uvrms": total, "noise_ktc_uvrms": ktc, "noise_ota_uvrms": ota}
+        else:
+            out = {"thd_db": the_model.thd_db(amplitude=0.2)}
+        out |= {"a0_ota1_db": params["ota1"]["a0_db"], "a0_ota2_db": params["ota2"]["a0_db"],
+                "ugf_ota1_mhz": 1e-6 * params["ota1"]["ugf_hz"], "ugf_ota2_mhz": 1e-6 * params["ota2"]["ugf_hz"]}
+    except (BenchError, WaveError, MeasureError, jmodel.ParamError) as error:
+        print(f"modelbench {job}: {error}", file=sys.stderr)
+        return 1
+    for name, seconds in run.seconds.items():
+        print(f"# {name}: {seconds:.1f} s")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
