@@ -26,13 +26,16 @@ Q_new = Q_f - delta*CI*sum(Ck)/Csum, and the held output solves CI*Vo + (CI + Cp
 Switch charge: when an integrating phase ends, the top-plate switch of each input cap opens at the
 summing node (level vcmi + e/2 on one side, vcmi - e/2 on the other) and puts q(level) on it; q(v) comes
 from the tg bench, so the two sides differ by q(vcmi + e/2) - q(vcmi - e/2). The switches that open at
-vcmi put equal charges on both sides, and the bottom-plate switches open after the top plates float:
-neither moves the differential charge.
+vcmi put equal charges on both sides; the bottom-plate switches open after the top plates float, so
+their charge reaches a cap's top plate only through parasitics: the model leaves both out.
 Noise: every sampling cap takes kT/C twice a period (sampling and transfer) on each side, a differential
-charge of variance 4kTC a period; each OTA adds its closed-loop output noise (the integral of its .noise
-density in the integrating network, folded into 0..fs/2 by the sampling) to every sample taken of its
-output. Each enters the period's equations where it acts; its transfer to the output sampled once a
-period comes from the equations linearised about zero, and the in-band noise integrates 0..fc.
+charge of variance 4kTC a period into the integrator it feeds. Each OTA's noise comes from .noise of its
+differential output, integrated through the pole of the switches and cap that sample it (the fit's work):
+in its integrating network it rides on what is sampled at the end of that phase and, through the summing
+node (CI/Csum of it), on the charge the input caps leave with; in its holding network it rides on the
+samples taken while it holds (C12 of OTA1; C4 and the output of OTA2). A sampled noise is white over
+0..fs/2 (folded). Each enters the period's equations where it acts; its transfer to the output sampled
+once a period comes from the equations linearised about zero, and the in-band noise integrates 0..fc.
 """
 import argparse
 import json
