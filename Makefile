@@ -83,7 +83,7 @@ test:
 # ---- The model (jialf/model.py): its committed parameter files and the THD record (R10, R15)
 params: netlist build/gds/ota_core.gds requirements
 	@echo "make params: the model bench at tt (block benches, the fit, a 47-period fc-tone run of the whole filter)"
-	@echo "  in both ranges side by side: about 5 min wide, 9 min narrow"
+	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 
 thd: netlist build/gds/ota_core.gds requirements
