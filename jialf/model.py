@@ -82,6 +82,11 @@ def check_params(params, where="parameters"):
         raise ParamError(f"{where}: fs_hz {fs:g} is not the clock of the {params['range']} range")
     for key in ("temp_c", "cap_unit_f", "cp_f", "t_nonoverlap_s", "slew_v_per_s"):
         _number(params, key, where, positive=key != "temp_c")
+    # units: a figure a million off (V/us taken as V/s, fF as F) is refused, not modelled
+    for key, low, high in (("slew_v_per_s", 1e5, 1e10), ("cap_unit_f", 1e-15, 1e-11), ("cp_f", 0, 1e-11),
+                           ("temp_c", -60, 160)):
+        if not low <= params[key] <= high:
+            raise ParamError(f"{where}: {key} = {params[key]:g} lies outside {low:g} .. {high:g}")
     for ota in ("ota1", "ota2"):
         table = params.get(ota)
         for key in ("ugf_hz", "noise_integ_vrms", "noise_hold_vrms"):
@@ -130,7 +135,7 @@ def ideal_params(range_name, gain=1e12):
     """Parameters of OTAs with a gain of `gain`, endless bandwidth and silent switches (tests, checks)."""
     return check_params({
         "range": range_name, "fs_hz": RANGES[range_name], "temp_c": 27.0, "cap_unit_f": 1e-13, "cp_f": 1e-14,
-        "t_nonoverlap_s": 1e-9, "slew_v_per_s": 1e15,
+        "t_nonoverlap_s": 1e-9, "slew_v_per_s": 1e10,
         "ota1": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
                  "noise_hold_vrms": 1e-12},
         "ota2": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,

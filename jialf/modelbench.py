@@ -49,13 +49,14 @@ LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector"
                     r"|measure.*failed|unable to open|undefined parameter|^Too (few|many) parameters")
 SLOPE = """
-* appended by jialf.modelbench: the steepest slope of the step after the phase-1 edges (p1d ends at 415 ns)
+* appended by jialf.modelbench: the steepest slope of the step after the phase-1 edges (p1d ends at 415 ns), in
+* V/us: the slew rate where the step slews, else its linear rate (a lower bound of the slew rate)
 .control
 let vd2 = v(o2p) - v(o2n)
 let dvd = deriv(vd2)
 meas tran slope_max max dvd from=420n to=880n
 meas tran slope_min min dvd from=420n to=880n
-let slope = max(abs(slope_max), abs(slope_min))
+let slope = max(abs(slope_max), abs(slope_min))/1e6
 echo "slope_v_us = $&slope"
 .endc
 """

@@ -172,6 +172,8 @@ def test_a_garbled_parameter_file_fails(case, capsys):
     lambda p: p["ota1"].update(ugf_hz="fast"),
     lambda p: p.update(t_nonoverlap_s=1e-6),
     lambda p: p["tg_charge"].update(q_c=[0.0, 0.0]),
+    lambda p: p.update(slew_v_per_s=4.4e12),       # 4.4 V/us taken a million times too large
+    lambda p: p.update(cap_unit_f=100.0),           # fF written as F
 ])
 def test_check_params_refuses(change):
     p = json.loads(json.dumps(model.ideal_params("wide")))
