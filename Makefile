@@ -7,8 +7,6 @@
 #   make crossings               each block's shortest bench at the crossing corners, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
 #   make test                    pytest of the measurement code and the charge model
-#   make params                  the model bench at tt in both ranges: jialf/params/wide.json, narrow.json (generated)
-#   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
 # pipefail: a failed run that is piped through tee still fails the target
 SHELL := /bin/bash
@@ -28,7 +26,7 @@ CORNERS_MIN := 13
 MISMATCH_MIN := 10
 CROSSINGS_MIN := 5
 
-.PHONY: netlist requirements typ corners crossings layout test check clean params thd
+.PHONY: netlist requirements typ corners crossings layout test check clean
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
@@ -81,6 +79,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- The model (jialf/model.py): its committed parameter files and the THD record (R10, R15)
+#   make params                  the model bench at tt in both ranges: jialf/params/wide.json, narrow.json (generated)
+#   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
+.PHONY: params thd
 params: netlist build/gds/ota_core.gds requirements
 	@echo "make params: the model bench at tt (block benches, the fit, a 47-period fc-tone run of the whole filter)"
 	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
