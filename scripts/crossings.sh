@@ -48,8 +48,9 @@ nofig=0; missed=0
     f="$out/$b.$c.$n.txt"
     echo
     echo "== $b at $c, narrow=$n"
-    # a figure line holds "name=number" after its colon; a time-out or a crash prints a line without one
-    if grep "^$b $c narrow=$n.0: " "$f" | sed 's/^[^:]*: //' | grep -qE '^[A-Za-z_][A-Za-z0-9_]*=-?[0-9.]'; then
+    # scripts/sim.py's check(): a summary line with no "name=number" (a time-out, a crash) is a run with no figure
+    if python3 -c 'import sys; sys.path.insert(0, "scripts"); import sim
+sys.exit(1 if sim.check(open(sys.argv[1]).read(), [sys.argv[2]], 0, {})[0] else 0)' "$f" "$b"; then
       grep -v '^Not a sign-off' "$f"
     else
       nofig=$((nofig + 1))
