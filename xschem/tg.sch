@@ -15,21 +15,25 @@ Sizes (bench benches/blocks/tg_ron.sp on this schematic, dev_clk, wide):
   Wn/Wp chosen so the NMOS and PMOS channel/overlap charges nearly cancel at 0.6 V
   (Wn = 2u, Wp = 5u gave 1.7 fC). Gate area 0.9 + 1.2 um2 (clock load: the core has
   about 80 of these). Wider switches = repeated instances, never m=.} -200 -400 0 0 0.25 0.25 {}
-C {iopin.sym} -200 -100 0 0 {name=p1 lab=a}
-C {iopin.sym} -200 -80 0 0 {name=p2 lab=b}
-C {ipin.sym} -200 -60 0 0 {name=p3 lab=c}
-C {ipin.sym} -200 -40 0 0 {name=p4 lab=cb}
-C {iopin.sym} -200 -20 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 0 0 0 {name=p6 lab=vss}
+C {iopin.sym} -120 -100 0 0 {name=p1 lab=a}
+C {iopin.sym} -120 100 0 0 {name=p2 lab=b}
+C {ipin.sym} -100 0 0 0 {name=p3 lab=c}
+C {ipin.sym} 200 0 0 0 {name=p4 lab=cb}
+C {iopin.sym} -200 -200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 -180 0 0 {name=p6 lab=vss}
+N -120 -100 20 -100 {lab=a}
+N 20 -100 320 -100 {lab=a}
+N 20 -100 20 -30 {lab=a}
+N 320 -100 320 -30 {lab=a}
+N -120 100 20 100 {lab=b}
+N 20 100 320 100 {lab=b}
+N 20 100 20 30 {lab=b}
+N 320 100 320 30 {lab=b}
+N -100 0 -20 0 {lab=c}
+N 200 0 280 0 {lab=cb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS half: passes the low end; W/L = 3/0.3} -40 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=c}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS half: passes the high end; W/L = 4/0.3} 160 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=a}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=cb}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=b}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
+T {NMOS half: passes the low end; W/L = 3/0.3} -40 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS half: passes the high end; W/L = 4/0.3} 260 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 0 2 0 {name=l8 lab=vdd}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes xschem/bias.sch, the bias bank: the schematic is generated from this description (device by device,
-with the reason for each size) so that every pin label sits on its pin. Edit this file, not bias.sch:
+with the reason for each size) so that every pin label sits on its pin; wires join each stack down its column
+and each diode's gate to its drain, and the gate rails between legs are labels. Edit this file, not bias.sch:
     python3 xschem/gen/bias_sch.py [OUT]
 """
 import sys
@@ -13,9 +14,13 @@ ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "iref"), ("ipin", "wide"),
 for i, (s, n) in enumerate(ports):
     L.append(f'C {{{s}.sym}} -400 {-400 + 20*i} 0 0 {{name=p{i+1} lab={n}}}')
 lab = [0]
-def pin(x, y, net):
+PINS = []      # (x, y, net) of every device pin, for the wires drawn at the end
+DIODES = []    # (x, y, kind) of each diode-connected MOS
+def pin(x, y, net, device=True):
     lab[0] += 1
     L.append(f'C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{lab[0]} lab={net}}}')
+    if device:
+        PINS.append((x, y, net))
 def text(x, y, s):
     L.append(f'T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}')
 def mos(kind, name, x, y, d, g, s, b, w, l, ng, why):
@@ -27,11 +32,13 @@ def mos(kind, name, x, y, d, g, s, b, w, l, ng, why):
     else:
         pin(x+20, y+30, d); pin(x+20, y-30, s)
     pin(x-20, y, g); pin(x+20, y, b)
+    if g == d:
+        DIODES.append((x, y, kind, d))
     if why:
         text(x+60, y-20, why)
 def cap(name, x, y, net, c):
     L.append(f'C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c} spiceprefix=X}}')
-    pin(x, y-30, net); pin(x, y+30, "vss")
+    pin(x, y-30, net, False); pin(x, y+30, "vss", False)
 
 text(-400, -640, "bias: 1 uA iref -> ib1, ib2 (1 uA narrow, 4 uA wide each, sourced into the OTAs' NMOS-diode ib pins)\n"
      "and vrz (gate of the OTAs' triode NMOS nulling resistors). No amplifier, no self-bias: iref starts it.\n"
@@ -123,5 +130,22 @@ text(2400, 1780, "wire loads: pg, gpw run along the PMOS row; iref, nref along t
 for i, (n, c) in enumerate([("pg", "5f"), ("gpw", "5f"), ("iref", "3f"), ("nref", "5f"), ("vx", "2f"),
                             ("vrz", "3f"), ("ib1", "3f"), ("ib2", "3f")]):
     cap(f"C{i+1}", 2400 + 100*i, 1900, n, c)
+# ---------------- wires: the stacks (a device's drain or source on the next one's, straight down a column)
+# and the diode connections (gate to drain); gate rails between legs stay labels, since a wire across a row
+# would run over the devices' body pins.
+def wire(x1, y1, x2, y2, net):
+    L.append(f'N {x1} {y1} {x2} {y2} {{lab={net}}}')
+cols = {}
+for x, y, net in PINS:
+    cols.setdefault(x, []).append((y, net))
+for x, pins in cols.items():
+    pins.sort()
+    for (y1, n1), (y2, n2) in zip(pins, pins[1:]):
+        if n1 == n2 and y2 - y1 <= 200 and n1 not in ("vdd", "vss"):
+            wire(x, y1, x, y2, n1)
+for x, y, kind, d in DIODES:
+    yd = y - 30 if kind == "n" else y + 30
+    wire(x-20, y, x-20, yd, d)
+    wire(x-20, yd, x+20, yd, d)
 open(out, "w").write("\n".join(L) + "\n")
 print("wrote", out)

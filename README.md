@@ -106,7 +106,7 @@ run signoff/ota.toml`, the filter at tt on the extraction), `make test` (pytest 
 
 | path | what |
 |---|---|
-| xschem/ota_core.sch, ota_cm.sch, bias.sch, clkgen.sch, tg.sch | leaf cells, one block a file, sizing reasons beside the devices; ota_core and ota_cm draw the signal path with wires; bias and clkgen are typed out by xschem/gen/*.py, committed beside them |
+| xschem/ota_core.sch, ota_cm.sch, bias.sch, clkgen.sch, tg.sch | leaf cells, one block a file, sizing reasons beside the devices; each draws its signal path with wires (bias: its stacks and diodes, gate rails as labels; clkgen: each gate wired, chains joined, one row a section); bias and clkgen are typed out by xschem/gen/*.py, committed beside them |
 | spice/ota.sp, core.sp, jialf.sp | the OTA over its two leaves, the biquad core and the top cell `jialf`, hand-written SPICE |
 | scripts/ota_core_layout.py | the drawn OTA core: KLayout Python over the kit's PCells, placed one at a time (GDS under build/, never committed) |
 | scripts/kit_rules.py | the own check of two kit rules on the GDS (LU.b; wide-metal spacing on Metal1-5 and TopMetal2), run in CI |
