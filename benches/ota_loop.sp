@@ -44,6 +44,19 @@ let hcm1 = (v(o1p)+v(o1n))/(v(cs1p)+v(cs1n))
 let hcm2 = (v(o2p)+v(o2n))/(v(cs2p)+v(cs2n))
 let hdm1 = ac1.hdm1
 let hdm2 = ac1.hdm2
+* the loop gains for the datasheet's Bode plot (python3 -m jialf.figures): magnitude in dB, unwrapped phase
+let bode_f = real(frequency)
+let dm1_db = db(hdm1)
+let dm1_deg = 180*cph(hdm1)/pi
+let dm2_db = db(hdm2)
+let dm2_deg = 180*cph(hdm2)/pi
+let cm1_db = db(hcm1)
+let cm1_deg = 180*cph(hcm1)/pi
+let cm2_db = db(hcm2)
+let cm2_deg = 180*cph(hcm2)/pi
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop_bode.dat dm1_db dm1_deg dm2_db dm2_deg cm1_db cm1_deg cm2_db cm2_deg
 let g1db = db(ac1.adm1[0])
 let g2db = db(ac1.adm2[0])
 echo "dc_gain1_db = $&g1db"

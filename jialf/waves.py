@@ -13,8 +13,9 @@ class WaveError(ValueError):
     """The waveform table can't be read as a bench's output."""
 
 
-def read_table(path, wanted=(), min_rows=2):
-    """{name: array} of a wrdata table; `wanted` names must all be there."""
+def read_table(path, wanted=(), min_rows=2, scale="time"):
+    """{name: array} of a wrdata table; `wanted` names must all be there; `scale` is the first column
+    (time for a transient, frequency for an AC table), which must rise."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"no waveform table at {path}")
@@ -22,8 +23,8 @@ def read_table(path, wanted=(), min_rows=2):
     if not lines:
         raise WaveError(f"{path} is empty")
     names = [name.lower() for name in lines[0]]
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: the header does not start with time: {' '.join(lines[0][:4])}")
+    if not names or names[0] != scale:
+        raise WaveError(f"{path}: the header does not start with {scale}: {' '.join(lines[0][:4])}")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -38,7 +39,7 @@ def read_table(path, wanted=(), min_rows=2):
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: a value that is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveError(f"{path}: time does not rise")
+        raise WaveError(f"{path}: {scale} does not rise")
     data = {name: table[:, i] for i, name in enumerate(names)}
     missing = [name for name in wanted if name.lower() not in data]
     if missing:
