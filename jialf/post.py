@@ -3,6 +3,7 @@
     python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc)
     python3 -m jialf.post vocm [FOLDER]     vocm_mv: the OTA output common mode farther from 600 mV
     python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
+    python3 -m jialf.post vcmi [FOLDER]     vocm_lo_mv vocm_hi_mv: vocm with vcmi at 0.55 V and at 0.70 V
 
 FOLDER defaults to $SIGNOFF_DIR. Each prints "name = number" lines and exits non-zero, printing no
 figure, when the table is missing, garbled or can't be measured.
@@ -45,6 +46,20 @@ def vocm_figures(folder, name="vocm.dat"):
     return {"vocm_mv": 1e3 * farther(cms, VOCM_CENTRE), "vocm1_mv": 1e3 * cms[0], "vocm2_mv": 1e3 * cms[1]}
 
 
+def vcmi_figures(folder):
+    """vocm_figures of the two runs of the vcmi bench (vcmi at 0.55 V, then 0.70 V), each checked to have
+    run at its vcmi."""
+    figures = {}
+    for end, name, level in (("lo", "vocm_lo.dat", 0.55), ("hi", "vocm_hi.dat", 0.70)):
+        vcmi = read_table(Path(folder) / name, wanted=("vcmi_v",))["vcmi_v"][-1]
+        if abs(vcmi - level) > 0.005:
+            raise MeasureError(f"{name}: vcmi ends at {vcmi:.3f} V, not {level:.2f} V")
+        run = vocm_figures(folder, name)
+        figures.update({f"vocm_{end}_mv": run["vocm_mv"], f"vocm1_{end}_mv": run["vocm1_mv"],
+                        f"vocm2_{end}_mv": run["vocm2_mv"]})
+    return figures
+
+
 def startup_figures(folder):
     """Time from the start of the ramp after which both common modes, sampled at the end of each
     phase 2, stay within 600 +- 30 mV; refused when the last sample is outside."""
@@ -61,7 +76,7 @@ def startup_figures(folder):
     return {"t_start_us": 1e6 * edges[first], "samples_inside": float(inside.size - first)}
 
 
-JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures}
+JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures, "vcmi": vcmi_figures}
 
 
 def main(argv=None):
