@@ -87,5 +87,16 @@ check: netlist build/gds/ota_core.gds
 	signoff run $(CONFIG)
 	$(PYTHON) -m pytest -q tests
 
+# ---- The control logic (ctrl): its benches outside signoff, each in about a second and a minute
+#   make ctrl    the Icarus self-checking bench and reset test on rtl/ctrl.sv (logs in build/ctrl)
+#   make flow    ctrl through the kit's stock OpenROAD flow, slow and fast corners (work in build/flow)
+.PHONY: ctrl flow
+ctrl:
+	benches/ctrl/run.sh
+
+flow:
+	rm -rf build/flow
+	flow/run.sh
+
 clean:
 	rm -rf build
