@@ -14,13 +14,14 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
      top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (two 10u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
   C  MLC1/MLC2, two-finger units (6.5u) A B A B, a dummy at each end.
-  F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 6,
-     ML1/ML2 13 each, in five rows of two-finger units around a shared drain (sources vss), mirrored unit
+  F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
+     ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
      for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
      ends in one ML1 finger on the left and one ML2 finger on the right, with separate end dummies.
-  D  input pair M1/M2, four 4u x 4u fingers each in one row ABBA ABBA, a dummy at each end.
+  D  input pair M1/M2, four 12u x 4u fingers each in one row ABBA ABBA, a dummy at each end.
   E  PMOS in one NWell ringed by its ntap: M3 | MF1/MF2 + MC1/MC2 array x1 x2 x2 x1 x1 x2 (drains,
-     two fingers each; MF1/MF2 the middle pair, a dummy at each end) | M4.
+     two fingers each; MF1/MF2 the middle pair, a dummy at each end) | M4; the array repeated in three
+     rows (MC1/MC2 15 fingers, MF1/MF2 3), an ntap row above each.
 A substrate tie (ptap row) lies between every two NMOS rows and under row A, so that every N+ area
 outside the well is within 10 um of one (LU.b asks 20 um). Dummies have gate, drain and source on the
 supply of their row, so LVS drops them. Every port is a labelled Metal2 or Metal3 shape in the top
@@ -187,30 +188,37 @@ taps = []                                  # ptap rows that reach the vss trunks
 # ======== Row A: crossings, MRZ1/MRZ2, the MIM halves ========================================
 ptap_row(-EDGE, EDGE, 0.0), taps.append(0.0)
 Y_Z1, Y_Z2, Y_OUTP, Y_OUTN, Y_VRZ = (2.0 + k * PITCH for k in range(5))
-MW, MH, GAP, YB = 25.0, 12.5, 2.4, 7.2     # half: 25u x 12.5u (LVS sums the halves' area); gap; bottom
+MW, MH, GAP, YB = 25.0, 56.18, 2.4, 7.2    # half: 25u x 56.18u (LVS sums the halves' area); gap; bottom
+MHD = 13.1                                 # CD1/CD2 (differential output load): one 25u x 13.1u half a side
 X_CAP = GAP / 2 + MW + 2.6                 # the via stacks that take each half down to Metal2
 X_ZA, X_ON, X_ZB = X_CAP + 1.5, X_CAP + 2.5, X_CAP + 3.5   # tracks (left at -x): lower half's top plate,
                                            # its bottom plate, upper half's top plate
 cmim = pcell("cmim", w=f"{MW:g}u", l=f"{MH:g}u")
+cmim_d = pcell("cmim", w=f"{MW:g}u", l=f"{MHD:g}u")
+Y_CD = YB + 2 * (MH + GAP)                 # the CD halves' bottom, above the Miller halves
 for sx in (-1, 1):
-    for row in (0, 1):
+    for row in (0, 1, 2):
         x0 = GAP / 2 if sx > 0 else -GAP / 2 - MW
         y0 = YB + row * (MH + GAP)
-        place(cmim, x0, y0)
+        place(cmim_d if row == 2 else cmim, x0, y0)
         xo, xs = sx * (GAP / 2 + MW), sx * X_CAP  # outer edge of the MIM, via stacks
-        yz, yo = y0 + MH - 2.5, y0 + 2.5           # top-plate strap, bottom-plate tab
+        yz, yo = y0 + (MHD if row == 2 else MH) - 2.5, y0 + 2.5   # top-plate strap, bottom-plate tab
         rect("TopMetal1", xo - sx * 2.0, yz - 1.0, xs + sx * 0.9, yz + 1.0)
         stack(xs, yz, "Metal2", "TopMetal1")
         rect("Metal5", xo + sx * 0.6, yo - 1.0, xs + sx * 0.7, yo + 1.0)
         stack(xs, yo, "Metal2", "Metal5")
-        if row == 1:   # upper halves: top plate (z1 left, z2 right) to track ZB, bottom plate (outp/outn) to the trunk
+        if row == 2:   # CD: top plate (outp left, outn right) to the trunk, bottom plate (outn/outp) to ON
+            hbus(yz, xs, sx * X_OUT), via(2, sx * X_OUT, yz)
+            hbus(yo, xs, sx * X_ON), via(2, sx * X_ON, yo)
+        elif row == 1:   # upper halves: top plate (z1 left, z2 right) to track ZB, bottom plate (outp/outn) to the trunk
             hbus(yz, xs, sx * X_ZB), via(2, sx * X_ZB, yz)
             hbus(yo, xs, sx * X_OUT), via(2, sx * X_OUT, yo)
         else:          # lower halves: top plate (z2 left, z1 right) to track ZA, bottom plate (outn/outp) to ON
             hbus(yz, xs, sx * X_ZA), via(2, sx * X_ZA, yz)
             hbus(yo, xs, sx * X_ON), via(2, sx * X_ON, yo)
 # tracks down to the crossings: left ZB = z1, ZA = z2, ON = outn; right ZB = z2, ZA = z1, ON = outp
-Y_UPPER_Z, Y_LOWER_Z, Y_LOWER_O = YB + 2 * MH + GAP - 2.5, YB + MH - 2.5, YB + 2.5
+# (ON starts at the CD half's bottom plate and takes the lower Miller half's on its way)
+Y_UPPER_Z, Y_LOWER_Z, Y_LOWER_O = YB + 2 * MH + GAP - 2.5, YB + MH - 2.5, Y_CD + 2.5
 for x, y1, y2 in ((-X_ZB, Y_UPPER_Z, Y_Z1), (X_ZB, Y_UPPER_Z, Y_Z2), (-X_ZA, Y_LOWER_Z, Y_Z2), (X_ZA, Y_LOWER_Z, Y_Z1),
                   (-X_ON, Y_LOWER_O, Y_OUTN), (X_ON, Y_LOWER_O, Y_OUTP)):
     vtrack(x, y1, y2), via(2, x, y2)
@@ -239,7 +247,7 @@ hbus(Y_VRZ, -x_vrz, x_vrz)
 label("Metal2", "vrz", 0.0, Y_VRZ)
 
 # ======== Row C: MLC1/MLC2 units (lp outp lp / ln outn ln), gate vcn ========================
-Y_TAP_AC = YB + 2 * MH + GAP + 1.6
+Y_TAP_AC = Y_CD + MHD + 1.6
 ptap_row(-EDGE, EDGE, Y_TAP_AC), taps.append(Y_TAP_AC)
 YC0 = Y_TAP_AC + TAP + 0.25 + 1.15
 Y_VCN = YC0 - 1.0
@@ -270,7 +278,7 @@ hbus(Y_OUTP_C, -X_OUT, c_units[2].strip(1)), via(2, -X_OUT, Y_OUTP_C)
 hbus(Y_OUTN_C, c_units[1].strip(1), X_OUT), via(2, X_OUT, Y_OUTN_C)
 ptap_row(-EDGE, EDGE, tap_c), taps.append(tap_c)
 
-# ======== Rows F: the NMOS mirror family (MB0 4, MT 6, ML1 13, ML2 13 fingers of 4u x 8u, gate ib) ====
+# ======== Rows F: the NMOS mirror family (MB0 4, MT 18, ML1 13, ML2 13 fingers of 4u x 8u, gate ib) ===
 # Each unit is two fingers around one drain; sources are vss. Units mirror onto units of the same device
 # (MT, MB0) or of its partner (ML1 <-> ML2); the row "ends" adds one ML1 finger on its left drain end and one
 # ML2 finger on its right (13 is odd) and separate end dummies; the other rows have a dummy finger at each end.
@@ -279,6 +287,8 @@ FAMILY = [(["ln", "lp", "ln", "lp"], False),      # from the bottom: ML2 ML1 ML2
           (["lp", "ln", "lp", "ln"], False),      # ML1 ML2 ML1 ML2
           (["lp", "ib", "ln"], False),            # ML1 MB0 ML2
           (["tail", "ib", "tail"], False),        # MT MB0 MT
+          (["tail"] * 4, False),                  # MT x4
+          (["tail"] * 2, False),                  # MT x2
           (["ln", "tail", "lp"], True)]           # (ML1) ML2 MT ML1 (ML2)
 y0 = Y_NEXT
 bus_ys = {}                                       # net -> ys of its buses, for the vertical tracks
@@ -330,8 +340,8 @@ for net in ("lp", "ln"):
     x = VERT[net][0]
     vtrack(x, Y_LP_C if net == "lp" else Y_LN_C, max(bus_ys[net]))
 
-# ======== Row D: input pair ABBA ABBA (strips x1 t x2 t x1 t x2 t x1), a dummy at each end ===
-pair = Mos("nmos", 4.0, 4.0, 8, -17.67, YD0)
+# ======== Row D: input pair ABBA ABBA (strips x1 t x2 t x1 t x2 t x1), 12u fingers, a dummy at each end
+pair = Mos("nmos", 12.0, 4.0, 8, -17.67, YD0)
 (Y_TAIL, Y_X1_D, Y_X2_D), tap_d, _, _ = channel(pair.top, 3, 1)
 for i, net in enumerate(["x1", "t", "x2", "t", "x1", "t", "x2", "t", "x1"]):
     pair.up(i, {"x1": Y_X1_D, "x2": Y_X2_D, "t": Y_TAIL}[net])
@@ -348,44 +358,63 @@ for x in VERT["tail"]:
 hbus(Y_X1_D, -X_X1, X_X1), hbus(Y_X2_D, -X_X1, X_X1)
 via(2, -X_X1, Y_X1_D), via(2, X_X1, Y_X2_D)
 for sx in (-1, 1):
-    dummy = Mos("nmos", 4.0, 4.0, 1, 18.17, YD0, mirror=sx < 0)
+    dummy = Mos("nmos", 12.0, 4.0, 1, 18.17, YD0, mirror=sx < 0)
     dummy.up(0, tap_d + TAP / 2, bus=False), dummy.up(1, tap_d + TAP / 2, bus=False)
     dummy.gate_down(0, taps[-1] + TAP / 2, bus=False)
 ptap_row(-EDGE, EDGE, tap_d), taps.append(tap_d)
 
-# ======== Row E: PMOS in one NWell with an ntap ring =========================================
+# ======== Row E: PMOS in one NWell with an ntap ring; the load array in three equal rows =====
+# Each array row is the same 14 fingers of 2u x 4u (a dummy at each end; MC1/MC2 five fingers each, MF1/MF2
+# one each, 2u as the DDA's diode MA): three rows make MC1/MC2 15 and MF1/MF2 3 fingers. An ntap row above
+# each array row takes its sources (vdd); Metal3 tracks tie the rows' cma (x = -X_CMA) and pb (x = 0) buses.
 Y_NW = tap_d + TAP + 1.5
 RING_X = 47.0
+X_CMA = 20.0
 ring_bottom = Y_NW + 0.5
 YE0 = ring_bottom + TAP + 0.25 + 1.15 + 2 * PITCH
-Y_XG, Y_CMA, Y_PB = (YE0 - 1.0 - k * PITCH for k in range(3))
-array = Mos("pmos", 2.0, 4.0, 14, -30.81, YE0)
-Y_X1_E, Y_X2_E, Y_OUT_E = (array.top + 0.6 + k * PITCH for k in range(3))
-ring_top = Y_OUT_E + W / 2 + 0.45
-drains = {2: Y_X1_E, 8: Y_X1_E, 10: Y_X1_E, 4: Y_X2_E, 6: Y_X2_E, 12: Y_X2_E}   # x1 x2 x2 x1 x1 x2
-for i in range(15):
-    if i in drains:
-        array.up(i, drains[i])
-    else:
-        array.up(i, ring_top + TAP / 2, bus=False)
-for j in range(14):
-    if j in (0, 13):
-        array.gate_down(j, ring_bottom + TAP / 2, bus=False)
-    else:
-        array.gate_down(j, Y_PB if j in (6, 7) else Y_CMA)      # MF1 = finger 7, MF2 = finger 6
-hbus(Y_PB, array.gate(6), array.gate(7))
-hbus(Y_CMA, array.gate(1), array.gate(12))
-label("Metal2", "pb", 0.0, Y_PB)
-label("Metal2", "cma", array.gate(1), Y_CMA)
-hbus(Y_X1_E, -X_X1, X_X1), hbus(Y_X2_E, -X_X1, X_X1)
-via(2, -X_X1, Y_X1_E), via(2, X_X1, Y_X2_E)
-for sx in (-1, 1):                      # M3 (left, mirrored) and M4: 13 fingers 1u x 0.5u
+Y_XG = YE0 - 1.0
+drains = {2: "x1", 8: "x1", 10: "x1", 4: "x2", 6: "x2", 12: "x2"}   # x1 x2 x2 x1 x1 x2
+y0, below, cma_ys, pb_ys = YE0, ring_bottom, [], []
+for k in range(3):
+    y_cma, y_pb = y0 - 1.0 - (k == 0) * PITCH, y0 - 1.0 - (1 + (k == 0)) * PITCH
+    array = Mos("pmos", 2.0, 4.0, 14, -30.81, y0)
+    ys = {"x1": array.top + 0.6, "x2": array.top + 0.6 + PITCH}
+    if k == 0:
+        Y_OUT_E = array.top + 0.6 + 2 * PITCH
+    ntap_y = array.top + 0.6 + (2 if k == 0 else 1) * PITCH + W / 2 + 0.45
+    for i in range(15):
+        if i in drains:
+            array.up(i, ys[drains[i]])
+        else:
+            array.up(i, ntap_y + TAP / 2, bus=False)
+    for j in range(14):
+        if j in (0, 13):
+            array.gate_down(j, below + TAP / 2, bus=False)
+        else:
+            array.gate_down(j, y_pb if j in (6, 7) else y_cma)      # MF1 = finger 7, MF2 = finger 6
+    hbus(y_pb, array.gate(6), array.gate(7)), via(2, 0.0, y_pb)
+    hbus(y_cma, array.gate(1), array.gate(12)), via(2, -X_CMA, y_cma)
+    hbus(ys["x1"], -X_X1, X_X1), hbus(ys["x2"], -X_X1, X_X1)
+    via(2, -X_X1, ys["x1"]), via(2, X_X1, ys["x2"])
+    if k < 2:                           # the ntap row between two array rows (the ring's sides hold its ends)
+        ntap(-RING_X + TAP + 0.3, ntap_y, RING_X - TAP - 0.3, ntap_y + TAP)
+        rect("Metal1", -RING_X + 0.1, ntap_y + 0.1, RING_X - 0.1, ntap_y + TAP - 0.1)
+    cma_ys.append(y_cma), pb_ys.append(y_pb)
+    if k == 0:
+        label("Metal2", "pb", 0.0, y_pb)
+        label("Metal2", "cma", array.gate(1), y_cma)
+        row0_ntap = ntap_y
+    below = ntap_y
+    y0 = ntap_y + TAP + 0.25 + 1.15 + PITCH
+ring_top, Y_X2_TOP = ntap_y, ys["x2"]
+vtrack(-X_CMA, cma_ys[0], cma_ys[-1]), vtrack(0.0, pb_ys[0], pb_ys[-1])
+for sx in (-1, 1):                      # M3 (left, mirrored) and M4: 13 fingers 1u x 0.5u, beside array row 0
     m = Mos("pmos", 1.0, 0.5, 13, 32.31, YE0, mirror=sx < 0)
     for i in range(14):
         if i % 2:
             m.up(i, Y_OUT_E)
         else:
-            m.up(i, ring_top + TAP / 2, bus=False)
+            m.up(i, row0_ntap + TAP / 2, bus=False)
     for j in range(13):
         m.gate_down(j, Y_XG)
     hbus(Y_XG, m.gate(0), sx * X_X1), via(2, sx * X_X1, Y_XG)
@@ -404,7 +433,7 @@ label("Metal2", "vdd", 0.0, ring_top + TAP / 2)
 
 # ======== Long tracks: x1/x2 and outp/outn trunks, vss trunks with a tie at every ptap row ===
 for sx in (-1, 1):
-    vtrack(sx * X_X1, mrz_ups[1], Y_X2_E)
+    vtrack(sx * X_X1, mrz_ups[1], Y_X2_TOP)
     vtrack(sx * X_OUT, Y_OUTP, Y_OUT_E)
     vtrack(sx * X_VSS, TAP / 2, taps[-1] + TAP / 2)
     for y in taps:
