@@ -30,8 +30,14 @@
   in two halves with opposite plates: it loads the differential mode only (2 pF a side), not the CM loop.
   1 pF there (655 um2) did more than 1.4 pF more on each Cc (1870 um2 in all: K3cc). The cell grows from 107 x 115 to 107 x 256 um; each OTA
   draws 51.6 uA wide (39.1 before).
-- Extracted (`signoff sim signoff/jialf.toml noise --corner tt --at narrow=0`, OTA core extracted, the
-  others schematics, on this commit): noise_uvrms = 112.7 (kT/C 80.8, OTAs 78.5).
+- Extracted (OTA core extracted by signoff, C only; the other blocks schematics; commit 39b4fb5, whose
+  circuit this is), `signoff sim signoff/jialf.toml BENCH --corner C --at narrow=0`:
+  noise (tt) 112.7 uV (kT/C 80.8, OTAs 78.5); ota_loop tt: dc_gain 72.4 dB, pm_dm 69.9, pm_cm 59.9 deg,
+  output CM 603.1 mV, 51.6 uA an OTA; ss_hot: 68.3 dB, 72.1, 63.9 deg; settle 0.0056 % (tt), 0.0092 %
+  (ss_hot); vocm (tt) 603.3 mV; filter (tt): 0 dB -0.008, fc -3.012, stop band -23.26 dB, idd 114.6 uA.
+  `signoff run signoff/ota.toml` passes (DRC, LVS, both faults); pm_dm extracted, wide / narrow: tt
+  69.9 / 69.9, ss_cold 62.5 / 58.1, ss_hot 72.1 / 69.1, ff_hot 82.1 / 88.6 deg (ota-pm-extracted.md's
+  table is of the former core).
 - Seen, not mended (the bench is the model's): below 1 kHz the densities of benches/model/ota_noise.sp
   rise as 1/f (11 uV/rtHz at 10 Hz before, 19 in K3, about sqrt of the pair's gate area): the pair's
   gate-current noise integrating on the summing node, which only the 1 GH hold ties at DC. The model folds
