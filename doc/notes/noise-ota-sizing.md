@@ -34,7 +34,9 @@
   circuit this is), `signoff sim signoff/jialf.toml BENCH --corner C --at narrow=0`:
   noise (tt) 112.7 uV (kT/C 80.8, OTAs 78.5); ota_loop tt: dc_gain 72.4 dB, pm_dm 69.9, pm_cm 59.9 deg,
   output CM 603.1 mV, 51.6 uA an OTA; ss_hot: 68.3 dB, 72.1, 63.9 deg; settle 0.0056 % (tt), 0.0092 %
-  (ss_hot); vocm (tt) 603.3 mV; filter (tt): 0 dB -0.008, fc -3.012, stop band -23.26 dB, idd 114.6 uA.
+  (ss_hot); vocm (tt) 603.3 mV; filter (tt): 0 dB -0.008, fc -3.012, stop band -23.26 dB, idd 114.6 uA;
+  narrow (filter, tt, `--at narrow=1`): -0.003, -3.009, -23.26 dB, idd 29.5 uA (the 25 uA stretch row is
+  lost; idd_narrow <= 50 holds).
   `signoff run signoff/ota.toml` passes (DRC, LVS, both faults); pm_dm extracted, wide / narrow: tt
   69.9 / 69.9, ss_cold 62.5 / 58.1, ss_hot 72.1 / 69.1, ff_hot 82.1 / 88.6 deg (ota-pm-extracted.md's
   table is of the former core).
