@@ -32,6 +32,19 @@ netlist: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $*
 
+# gates: the control logic's gate netlist, rtl/ctrl.sv mapped by Yosys to the kit's standard cells
+netlist: build/netlist/ctrl.spice
+build/netlist/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $@
+
+# gates: a range change while running (R7), both orders, ss_hot, outside CI: four whole-filter runs, two at a
+# time, into doc/records/range_change.txt
+.PHONY: range-change
+range-change: netlist build/gds/ota_core.gds requirements
+	@echo "make range-change: narrow to wide and wide to narrow at ss_hot, each against a run that stays in the"
+	@echo "  final range (4 whole-filter runs, 2 at a time); then doc/records/range_change.txt"
+	scripts/range_change.sh
+
 # make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and then
 # exits 1); scripts/sim.py fails them when a bench gives no figures, and says which rows it judged out of range.
 requirements:

@@ -4,7 +4,9 @@
 * samples the output at the end of each phase 2 and prints the gain at the three tones.
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
+* without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
 .include $ROOT/benches/fixture.spi
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(xdut.rst) v(vdd) i(vdd)
 .csparam t0 = {tstart + 26*tclk} t1 = {tstart + 106*tclk}
 .csparam tstep = {tclk/200} tstop = {tstart + 108*tclk} tmax = {tstepmax}

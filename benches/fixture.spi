@@ -9,7 +9,10 @@
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/jialf.sp
 .param fs = {1/tclk}
-xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf
+* The deck instantiates the IP as xdut (its nodes are named xdut.* below): jialf, the top cell with its control
+* logic and the pin rdy (loaded as a logic pin: 100 fF of wire and the next input), or jialf_blocks, the pins
+* straight to the blocks, where the logic does nothing after en rises (R13: it makes a whole-filter run
+* about 3 times as long; doc/records/ctrl.txt).
 * supplies: the IP's own (measured) and the bench's
 vdd vdd 0 pwl(0 {vinit*vdd} {tramp} {vdd})
 vddb vddb 0 pwl(0 {vinit*vdd} {tramp} {vdd})

@@ -5,7 +5,9 @@
 * Run under mismatch (fixed seeds) by benches/mismatch.toml; no CI row reads it.
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0
+* without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
 .include $ROOT/benches/fixture.spi
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn)
 .csparam ts1 = {tstart + 26*tclk - 5n} ts2 = {tstart + 27*tclk - 5n} ts3 = {tstart + 28*tclk - 5n}
 .csparam ts4 = {tstart + 29*tclk - 5n} ts5 = {tstart + 30*tclk - 5n}

@@ -4,7 +4,9 @@
 * last period and prints vocm_mv, the one farther from 600 mV. Run under mismatch too (10 fixed seeds).
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0
+* without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
 .include $ROOT/benches/fixture.spi
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
 .csparam tclkv = {tclk}
 .csparam tstep = {tclk/200} tstop = {tstart + (15 - 5*narrow)*tclk} tmax = {tstepmax}
