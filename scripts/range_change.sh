@@ -4,18 +4,22 @@
 # benches/ctrl_runs.toml, the OTA core extracted; four runs, two at a time), then the comparison
 # (python3 -m jialf.range_change) into doc/records/range_change.txt. Exits 1 when a run or a comparison gave
 # no figure (the record is written either way, failures too).
-# Usage: scripts/range_change.sh   (after make netlist and the GDS; CORNER=... for another corner, default ss_hot)
+# Usage: scripts/range_change.sh   (after make netlist and the GDS; CORNER=... for another corner, default ss_hot;
+#        RECORD_ONLY=1 writes the record again from the runs already in build/range_change)
 set -uo pipefail
 cd "$(dirname "$0")/.."
 corner=${CORNER:-ss_hot}
 out=build/range_change
 rec=doc/records/range_change.txt
-rm -rf "$out"
-mkdir -p "$out" "$(dirname "$rec")"
-start=$(date +%s)
-signoff sim benches/ctrl_runs.toml range_change --corner "$corner" --at w2n=0,1 --at stay=0,1 -j 2 \
-  --out "$out/sim" > "$out/sim.txt" 2>&1
-mins=$(( ($(date +%s) - start + 59) / 60 ))
+if [ "${RECORD_ONLY:-0}" != 1 ]; then
+  rm -rf "$out"
+  mkdir -p "$out" "$(dirname "$rec")"
+  start=$(date +%s)
+  signoff sim benches/ctrl_runs.toml range_change --corner "$corner" --at w2n=0,1 --at stay=0,1 -j 2 \
+    --out "$out/sim" > "$out/sim.txt" 2>&1
+  echo $(( ($(date +%s) - start + 59) / 60 )) > "$out/minutes.txt"
+fi
+mins=$(cat "$out/minutes.txt")
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- . ':!doc/records' || commit="$commit with uncommitted changes"
 fail=0
@@ -32,8 +36,8 @@ fail=0
   grep -E "^range_change " "$out/sim.txt" || { echo "(none: see below)"; fail=1; }
   for w in 0 1; do
     [ "$w" = 0 ] && what="narrow to wide" || what="wide to narrow"
-    changed=$(ls -d "$out"/sim/spec/range_change/*w2n_$w*stay_0* 2>/dev/null | head -1)
-    stayed=$(ls -d "$out"/sim/spec/range_change/*w2n_$w*stay_1* 2>/dev/null | head -1)
+    changed=$(ls -d "$out"/sim/spec/range_change/*/ 2>/dev/null | grep "w2n_$w" | grep "stay_0" | head -1)
+    stayed=$(ls -d "$out"/sim/spec/range_change/*/ 2>/dev/null | grep "w2n_$w" | grep "stay_1" | head -1)
     echo
     echo "== $what (w2n = $w) at $corner: samples taken while rdy = 1"
     if [ -z "$changed" ] || [ -z "$stayed" ]; then
