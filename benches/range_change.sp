@@ -70,8 +70,11 @@ xnrn vcmo nsn xdut.xj.p1 xdut.xj.p1b vddb 0 tg
 xcnn nsn 0 cap_cmim w=18.26u l=18.26u
 xwop outp 0 cparasitic C=100f
 xwon outn 0 cparasitic C=100f
-* integration as in benches/fixture.spi: gear, reltol 1e-4, no step over 50 ns
-.option method=gear reltol=1e-4
+* integration: gear, no step over 50 ns as in benches/fixture.spi, with the tighter tolerances of
+* benches/blocks/ctrl_stop.sp (reltol 1e-5, abstol 1e-14 A, vntol 0.1 uV): at reltol 1e-4 both runs that
+* change range stopped at a clk edge inside the logic's flip-flops (doc/records/range_change.txt); not yet
+* run with these.
+.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
 .save v(outp) v(outn) v(xdut.xj.p2) v(rdy) v(vdd) v(wide) v(clk)
 .csparam tendv = {tend} tcv = {tc} twv = {tw}
 .control

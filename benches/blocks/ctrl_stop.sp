@@ -44,8 +44,10 @@ xnrn vcmo nsn xdut.p1 xdut.p1b vddb 0 tg
 xcnn nsn 0 cap_cmim w=18.26u l=18.26u
 xwop outp 0 cparasitic C=100f
 xwon outn 0 cparasitic C=100f
-* integration as in benches/fixture.spi: gear, reltol 1e-4, no step over 50 ns
-.option method=gear reltol=1e-4
+* integration: gear, no step over 50 ns as in benches/fixture.spi, with tighter tolerances (reltol 1e-5, abstol
+* 1e-14 A, vntol 0.1 uV): at the fixture's reltol 1e-4 both runs stopped at a clk edge inside the logic's
+* flip-flops ("timestep too small", doc/notes/ctrl-kit-flop-timestep.md); with these they ran through.
+.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
 .save v(en) v(clk) v(rdy) v(xdut.bias_en) v(xdut.ph_en) v(xdut.rst) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d) v(vdd) i(vdd)
 .csparam toffv = {toff} tendv = {tend}
 .control

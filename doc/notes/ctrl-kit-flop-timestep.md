@@ -16,6 +16,10 @@
   gear maxord=2, trap, itl4=100, trtol=1, KLU, rshunt=1e12, cshunt=1e-16, abstol=1e-14 (alone and with
   vntol=1e-7), the cells extracted from the kit's layout (C only, through signoff); on the ten flops, 1 fF
   or 1 Gohm from every net12 to ground (a test only). reltol=1e-3 fails sooner. reltol=1e-5 with
-  abstol=1e-14 and vntol=1e-7 ran the 440 us through once (a tighter setting, not an eased one).
+  abstol=1e-14 and vntol=1e-7 ran the 440 us through once (a tighter setting, not an eased one), and so
+  did both ctrl_stop runs at tt (45 us, wide: about 19.5 min each; a 45 us startup run at reltol 1e-4
+  took 154 s, narrow, ss_cold).
 - Standing: the decks where the logic does nothing after en rises instantiate jialf_blocks (no logic);
-  startup, ctrl_stop and range_change carry the logic and may stop this way; no cure is in place.
+  ctrl_stop and range_change carry the logic at the tighter tolerances (range_change not yet run so);
+  startup carries it at the fixture's (ran through at ss_cold narrow). Not a proven cure: the failure
+  moves with every setting tried, and the tighter one has been seen to pass, not shown to always pass.
