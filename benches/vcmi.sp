@@ -7,6 +7,8 @@
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0
 .include $ROOT/benches/fixture.spi
+* without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(vcmi)
 .csparam tclkv = {tclk} trampv = {tramp}
 .csparam tstep = {tclk/200} tstop = {tstart + (15 - 5*narrow)*tclk} tmax = {tstepmax}

@@ -4,6 +4,8 @@
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
 .include $ROOT/benches/fixture.spi
+* without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .param tone_lo = 0 tone_hi = 0
 .save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(vdd)
 .csparam tstep = {tclk/200} tstop = {tstart + 47*tclk} tmax = {tstepmax}
