@@ -3,7 +3,7 @@
 *   tclk   clock period (1 us wide, 4 us narrow)    tstart  when the clock starts
 *   tramp  supply and reference ramp time            vinit   share of vdd at t = 0 (1: no ramp)
 *   ten    when en rises (after the ramp)               dcin    differential DC input (V)
-*   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (bins 1, 4, 16 of 80)
+*   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (1/80, 4/80 and 16/80 of the clock)
 * A deck that wants other amplitudes for single tones sets tone_lo, tone_fc, tone_hi after including this
 * file (the last .param wins); they default to tone.
 * Everything the IP gets comes through a real impedance with real edges; the next stage loads the output.

@@ -1,4 +1,5 @@
-"""Measurements on sampled-data waveforms: sampling instants, single-bin DFT, gains, common mode.
+"""Measurements on sampled-data waveforms: sampling instants, single-bin DFT, a least-squares fit of known
+tones, gains, common mode.
 
 Every function refuses input it can't measure (raises MeasureError) rather than return a number.
 """
@@ -42,6 +43,42 @@ def gain_db(x, y, k):
     if ax < 1e-6:
         raise MeasureError(f"no input tone in bin {k}")
     return 20 * np.log10(abs(bin_phasor(y, k)) / ax)
+
+
+def tone_phasors(x, freqs):
+    """Complex amplitudes of the tones at `freqs` (cycles per sample) in the sequence x, fitted together with
+    a constant by least squares (a cosine of amplitude A at a given frequency gives |A|). Unlike the DFT it
+    needs no whole number of periods of each tone; the record must be long enough to tell them apart."""
+    x = np.asarray(x, float)
+    freqs = [float(f) for f in freqs]
+    if not freqs or any(not 0 < f < 0.5 for f in freqs) or len(set(freqs)) != len(freqs):
+        raise MeasureError(f"tones {freqs} must be distinct and between 0 and half the sample rate")
+    n = np.arange(x.size)
+    cols = [np.ones(x.size)]
+    for f in freqs:
+        cols += [np.cos(2 * np.pi * f * n), np.sin(2 * np.pi * f * n)]
+    a = np.array(cols).T
+    if x.size < 2 * a.shape[1] or np.linalg.cond(a) > 1e3:
+        raise MeasureError(f"{x.size} samples can't tell the tones {freqs} apart")
+    c = np.linalg.lstsq(a, x, rcond=None)[0]
+    return [complex(c[1 + 2 * i], -c[2 + 2 * i]) for i in range(len(freqs))]
+
+
+def tone_gains(t, vin, vout, strobe, level, settle, count, freqs, before=5e-9):
+    """Gains in dB at `freqs` (cycles per sample) from vin to vout, both sampled `before` the falling edges
+    of `strobe` (the end of the output-valid phase), skipping `settle` periods and keeping `count`; each
+    tone's amplitude by tone_phasors."""
+    edges = falling_edges(t, strobe, level)
+    if edges.size < settle + count:
+        raise MeasureError(f"{edges.size} strobe edges, fewer than the {settle} + {count} needed")
+    at = edges[settle:settle + count] - before
+    xs, ys = tone_phasors(sample(t, vin, at), freqs), tone_phasors(sample(t, vout, at), freqs)
+    gains = []
+    for f, x, y in zip(freqs, xs, ys):
+        if abs(x) < 1e-6:
+            raise MeasureError(f"no input tone at {f} cycles per sample")
+        gains.append(20 * np.log10(abs(y) / abs(x)))
+    return gains
 
 
 def filter_gains(t, vin, vout, strobe, level, settle, count, bins, before=5e-9):

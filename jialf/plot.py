@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from jialf.measure import falling_edges, sample
-from jialf.post import BINS, COUNT, SETTLE
+from jialf.measure import falling_edges, sample, tone_phasors
+from jialf.post import COUNT, SETTLE, TONES
 from jialf.waves import read_table
 
 
@@ -35,7 +35,6 @@ def main(argv=None):
     edges = falling_edges(t, data["p2"], 0.5 * float(data["vdd"][-1]))[SETTLE:SETTLE + COUNT] - 5e-9
     ys, xs = sample(t, data["vout"], edges), sample(t, data["vin"], edges)
     tclk = float(np.median(np.diff(edges)))
-    spectrum = lambda v: 20 * np.log10(np.maximum(np.abs(np.fft.rfft(v)) * 2 / v.size, 1e-9))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
     top.plot(1e6 * t, 1e3 * data["vin"], lw=0.6, label="input (source, differential)")
     top.plot(1e6 * t, 1e3 * data["vout"], lw=0.6, label="output (differential)")
@@ -43,15 +42,15 @@ def main(argv=None):
     top.set_xlabel("time (us)")
     top.set_ylabel("mV")
     top.legend(fontsize=7, loc="upper right")
-    bins = np.arange(COUNT // 2 + 1)
-    freq = bins / (COUNT * tclk) / 1e3
-    bottom.plot(freq, spectrum(xs), "o-", ms=3, lw=0.6, label="input, sampled")
-    bottom.plot(freq, spectrum(ys), "s-", ms=3, lw=0.6, label="output, sampled")
-    for k in BINS:
-        bottom.axvline(k / (COUNT * tclk) / 1e3, color="grey", lw=0.4)
-    bottom.set_xlabel("frequency (kHz), 80 samples at the clock rate")
+    # the three tones as the filter bench measures them: amplitudes fitted to the sampled record
+    freq = np.array(TONES) / tclk / 1e3
+    dbv = lambda v: 20 * np.log10(np.maximum(np.abs(tone_phasors(v, TONES)), 1e-9))
+    bottom.stem(freq, dbv(xs), linefmt="C0-", markerfmt="C0o", basefmt=" ", bottom=-100, label="input, sampled")
+    bottom.stem(freq * 1.03, dbv(ys), linefmt="C1-", markerfmt="C1s", basefmt=" ", bottom=-100, label="output, sampled")
+    bottom.set_xscale("log")
+    bottom.set_xlabel(f"frequency (kHz): the tones fc/4, fc, 4 fc fitted to {COUNT} samples at the clock rate")
     bottom.set_ylabel("dBV")
-    bottom.set_ylim(-100, 0)
+    bottom.set_ylim(-60, 0)
     bottom.legend(fontsize=7)
     fig.suptitle(f"Jialf filter bench, OTA core extracted, {table.parent.name} ({1e6 * tclk:.0f} us clock)", fontsize=9)
     fig.tight_layout()

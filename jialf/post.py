@@ -15,14 +15,20 @@ from pathlib import Path
 
 import numpy as np
 
-from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample, thd_db
+from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample, thd_db, tone_gains
 from jialf.waves import WaveError, read_table
 
-# The filter bench: 25 periods to settle, then 80 sampled periods; the tones fc/4, fc and 4 fc are
-# bins 1, 4 and 16 of 80 samples because fc = fs/20 in both ranges. 25, not 45 (CI time with the extracted
-# core, R13): on one tt wide run of the extracted core the three gains moved by at most 0.01 dB
-# (gain at fc by 0.003 dB).
-SETTLE, COUNT, BINS = 25, 80, (1, 4, 16)
+# The filter bench: 25 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
+# 4/80 and 16/80 cycles per sample because fc = fs/20 in both ranges, and their amplitudes are fitted
+# together by least squares (half a period of fc/4 is enough: no whole number of periods is needed).
+# 25 settling periods, not 45, and 40 samples, not 80 (CI time with the extracted core and the larger model
+# bench, R13): on one tt wide run of the extracted core 25 periods moved the three gains by at most 0.01 dB;
+# on four runs of 80 samples (tt and ss_hot, both ranges) the fit of the first 40 gave the DFT's figures of
+# all 80 within 0.005 dB at fc/4, 0.003 dB at fc and 0.009 dB at 4 fc (doc/notes/filter-bench-tone-fit.md).
+SETTLE, COUNT, TONES = 25, 40, (1 / 80, 4 / 80, 16 / 80)
+# The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples after 25 periods (a DFT: the
+# harmonics need the whole period).
+THD_SETTLE, THD_COUNT = 25, 80
 VOCM_CENTRE = 0.600
 STARTUP_WINDOW = 0.030
 
@@ -30,7 +36,7 @@ STARTUP_WINDOW = 0.030
 def filter_figures(folder):
     data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "p2", "vdd"))
     level = 0.5 * float(data["vdd"][-1])
-    lo, fc, hi = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, BINS)
+    lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, TONES)
     return {"gain_lo_db": lo, "gain_fc_db": fc, "gain_hi_db": hi}
 
 
@@ -82,12 +88,12 @@ def thd_figures(folder):
     80 samples after 25 periods), harmonics 2 to 9, and the tone's gain."""
     data = read_table(Path(folder) / "thd_tran.dat", wanted=("vin", "vout", "p2", "vdd"))
     edges = falling_edges(data["time"], data["p2"], 0.5 * float(data["vdd"][-1]))
-    if edges.size < SETTLE + COUNT:
-        raise MeasureError(f"{edges.size} phase-2 edges, fewer than the {SETTLE} + {COUNT} needed")
-    at = edges[SETTLE:SETTLE + COUNT] - 5e-9
+    if edges.size < THD_SETTLE + THD_COUNT:
+        raise MeasureError(f"{edges.size} phase-2 edges, fewer than the {THD_SETTLE} + {THD_COUNT} needed")
+    at = edges[THD_SETTLE:THD_SETTLE + THD_COUNT] - 5e-9
     ys = sample(data["time"], data["vout"], at)
     (gain,) = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
-                           SETTLE, COUNT, (1,))
+                           THD_SETTLE, THD_COUNT, (1,))
     return {"thd_tran_db": thd_db(ys, 1), "gain_tone_db": gain}
 
 

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from jialf.measure import MeasureError, falling_edges, farther, filter_gains, gain_db
+from jialf.measure import MeasureError, falling_edges, farther, filter_gains, gain_db, tone_gains, tone_phasors
 
 GAINS = {1: 0.0, 4: -3.0, 16: -23.0}   # dB the synthetic filter applies at bins 1, 4, 16 of 80
 
@@ -90,3 +90,53 @@ def test_farther_picks_the_worst_in_either_order(values):
 def test_farther_needs_values():
     with pytest.raises(MeasureError):
         farther([], 0.6)
+
+
+# ---- the least-squares tone fit that the filter bench uses (40 samples, less than a period of fc/4)
+TONES = (1 / 80, 4 / 80, 16 / 80)
+
+
+@pytest.mark.parametrize("tclk", [1e-6, 4e-6])
+def test_tone_fit_known_gains_from_half_a_period(tclk):
+    t, vin, vout, p2 = synthetic_run(tclk)
+    got = tone_gains(t, vin, vout, p2, 0.6, 45, 40, TONES)
+    assert got == pytest.approx([0.0, -3.0, -23.0], abs=0.02)
+
+
+def test_tone_fit_agrees_with_the_dft_on_whole_periods():
+    t, vin, vout, p2 = synthetic_run(1e-6, gains={1: -0.4, 4: -3.3, 16: -21.0})
+    assert tone_gains(t, vin, vout, p2, 0.6, 45, 80, TONES) == pytest.approx(
+        filter_gains(t, vin, vout, p2, 0.6, 45, 80, (1, 4, 16)), abs=1e-6)
+
+
+def test_tone_fit_sees_a_factor_of_two_and_a_swap():
+    t, vin, vout, p2 = synthetic_run(1e-6)
+    assert tone_gains(t, vin, 2 * vout, p2, 0.6, 45, 40, TONES)[1] == pytest.approx(-3.0 + 6.02, abs=0.02)
+    assert tone_gains(t, vout, vin, p2, 0.6, 45, 40, TONES)[2] == pytest.approx(23.0, abs=0.1)
+
+
+def test_tone_fit_wrong_edge_gives_wrong_answer():
+    t, vin, vout, p2 = synthetic_run(1e-6)
+    wrong = tone_gains(t, vin, vout, 1.2 - p2, 0.6, 45, 40, TONES)
+    assert abs(wrong[1] + 3.0) > 0.5 or abs(wrong[0]) > 0.5
+
+
+def test_tone_fit_unequal_ranges_in_both_orders():
+    runs = {tclk: synthetic_run(tclk, gains={1: 0.0, 4: -2.6 if tclk == 1e-6 else -3.4, 16: -23.0})
+            for tclk in (1e-6, 4e-6)}
+    first = [tone_gains(*runs[k], 0.6, 45, 40, TONES)[1] for k in (1e-6, 4e-6)]
+    second = [tone_gains(*runs[k], 0.6, 45, 40, TONES)[1] for k in (4e-6, 1e-6)]
+    assert first == pytest.approx([-2.6, -3.4], abs=0.02) and second == first[::-1]
+
+
+def test_tone_fit_refuses_a_record_too_short_to_tell_the_tones_apart():
+    with pytest.raises(MeasureError):
+        tone_phasors(np.ones(10), TONES)
+    with pytest.raises(MeasureError):
+        tone_phasors(np.ones(40), (1 / 80, 1 / 80))
+
+
+def test_tone_fit_refuses_a_missing_input_tone():
+    t, vin, vout, p2 = synthetic_run(1e-6)
+    with pytest.raises(MeasureError):
+        tone_gains(t, 0 * vin, vout, p2, 0.6, 45, 40, TONES)
