@@ -13,6 +13,9 @@
 .include $ROOT/benches/fixture.spi
 xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo rdy jialf
 xwrdy rdy 0 cparasitic C=100f
+* tighter tolerances than the fixture's (reltol 1e-4): at those the kit flip-flops stopped five of eight runs
+* with "timestep too small" at a clk edge (doc/notes/ctrl-kit-flop-timestep.md)
+.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst) v(en) v(xdut.ph_en) v(xdut.p1)
 .csparam tstep = {tclk/200} tstop = {45u} tmax = {tstepmax} tclkv = {tclk}
 .control
