@@ -107,7 +107,7 @@ test:
 #   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
 .PHONY: params thd
 params: netlist build/gds/ota_core.gds requirements
-	@echo "make params: the model bench at tt (block benches, the fit, a 47-period fc-tone run of the whole filter)"
+	@echo "make params: the model bench at tt (block benches, the fit, a 37-period fc-tone run of the whole filter)"
 	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 

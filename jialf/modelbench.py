@@ -35,10 +35,11 @@ import numpy as np
 from scipy import integrate
 
 from jialf import biquad, model as jmodel
-from jialf.measure import MeasureError, filter_gains
+from jialf.measure import MeasureError, tone_gains
 from jialf.waves import WaveError, read_table
 
-FC_SETTLE, FC_COUNT = 25, 20          # fc_tone.sp: 25 periods to settle, 20 sampled (fc is bin 1 of 20)
+FC_SETTLE, FC_COUNT = 25, 10          # fc_tone.sp: 25 periods to settle, 10 sampled, the fc tone (1/20 of the clock)
+#                                       fitted by least squares over half its period (CI time, R13; doc/notes/filter-bench-tone-fit.md)
 DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (full scale is +-0.4 V)
 # The integrating phase is the half period less the non-overlap: the clock generator's upper bound (25 ns at
 # ss_cold, architecture; its bench clkgen_timing runs a minute, so it is not rerun here). Settling at the
@@ -253,8 +254,8 @@ def write_params(run, params, job):
 def transistor_gain_fc(run):
     run.simulate("fc_tone", "benches/model/fc_tone.sp", minutes=40)
     data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "p2", "vdd"))
-    (gain,) = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
-                           FC_SETTLE, FC_COUNT, (1,))
+    (gain,) = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
+                         FC_SETTLE, FC_COUNT, (1 / 20,))
     return gain
 
 

@@ -9,3 +9,5 @@
   core, noise and gates branches) the fit of the first 40 samples gave the 80-sample DFT's gains within
   0.005 dB at fc/4, 0.003 dB at fc and 0.009 dB at 4 fc; tests/test_measure.py holds the fit to known answers.
   Cycles were cut, never a tolerance.
+- The model bench's fc-tone run went the same way: 10 samples fitted (37 periods a run, not 47); on the four
+  runs at hand the fit of 10 gave the 20-sample DFT's gain at fc within 0.012 dB (the agreement row allows 0.3).
