@@ -33,13 +33,26 @@ netlist: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $*
 
+# gates: the control logic's gate netlist, rtl/ctrl.sv mapped by Yosys to the kit's standard cells
+netlist: build/netlist/ctrl.spice
+build/netlist/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py $@
+
+# gates: a range change while running (R7), both orders, ss_hot, outside CI: four whole-filter runs, two at a
+# time, into doc/records/range_change.txt
+.PHONY: range-change
+range-change: netlist build/gds/ota_core.gds requirements
+	@echo "make range-change: narrow to wide and wide to narrow at ss_hot, each against a run that stays in the"
+	@echo "  final range (4 whole-filter runs, 2 at a time); then doc/records/range_change.txt"
+	scripts/range_change.sh
+
 # make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and then
 # exits 1); scripts/sim.py fails them when a bench gives no figures, and says which rows it judged out of range.
 requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 typ: netlist build/gds/ota_core.gds requirements
-	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (108 clock periods, one core)"
+	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (68 clock periods, one core)"
 	@echo "  and vocm with its 10 mismatch samples (11 short runs on the other cores): about $(TYP_MIN) min; then the PNG"
 	@rm -f build/typ_$(RANGE).txt
 	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/typ_$(RANGE).txt filter vocm
@@ -94,7 +107,7 @@ test:
 #   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
 .PHONY: params thd
 params: netlist build/gds/ota_core.gds requirements
-	@echo "make params: the model bench at tt (block benches, the fit, a 47-period fc-tone run of the whole filter)"
+	@echo "make params: the model bench at tt (block benches, the fit, a 37-period fc-tone run of the whole filter)"
 	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 

@@ -3,7 +3,7 @@
 *   tclk   clock period (1 us wide, 4 us narrow)    tstart  when the clock starts
 *   tramp  supply and reference ramp time            vinit   share of vdd at t = 0 (1: no ramp)
 *   ten    when en rises (after the ramp)               dcin    differential DC input (V)
-*   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (bins 1, 4, 16 of 80)
+*   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (1/80, 4/80 and 16/80 of the clock)
 * A deck that wants other amplitudes for single tones sets tone_lo, tone_fc, tone_hi after including this
 * file (the last .param wins); they default to tone.
 * Everything the IP gets comes through a real impedance with real edges; the next stage loads the output.
@@ -11,7 +11,10 @@
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/jialf.sp
 .param fs = {1/tclk}
-xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf
+* The deck instantiates the IP as xdut (its nodes are named xdut.* below): jialf, the top cell with its control
+* logic and the pin rdy (loaded as a logic pin: 100 fF of wire and the next input), or jialf_blocks, the pins
+* straight to the blocks, where the logic does nothing after en rises (R13: it makes a whole-filter run
+* about 3 times as long; doc/records/ctrl.txt).
 * supplies: the IP's own (measured) and the bench's
 vdd vdd 0 pwl(0 {vinit*vdd} {tramp} {vdd})
 vddb vddb 0 pwl(0 {vinit*vdd} {tramp} {vdd})

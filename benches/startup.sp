@@ -6,6 +6,9 @@
 .param tclk = {1u + 3u*narrow}
 .param tstart = 10u tramp = 10u vinit = 0 ten = 12u dcin = 0 tone = 0
 .include $ROOT/benches/fixture.spi
+* without the control logic: at the fixture's tolerances its flip-flops stopped one of two runs with it
+* (ss_cold wide, doc/notes/ctrl-kit-flop-timestep.md); benches/startup_ctrl.sp is this bench with it (R6)
+xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst)
 .csparam tstep = {tclk/200} tstop = {45u} tmax = {tstepmax}
 .control
