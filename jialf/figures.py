@@ -1,12 +1,17 @@
 """The datasheet's plots, from the run folders of a `signoff run` (or `signoff sim`) of signoff/jialf.toml.
 
-    python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER
+    python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER [THD_FOLDER]
 
 SPEC_FOLDER is the runs' folder (build/signoff/jialf/spec after `signoff run signoff/jialf.toml`). Writes
-OUT_FOLDER/ota_loop_bode.png (ota_loop at tt, wide: each OTA's differential and common-mode loop gain) and
-OUT_FOLDER/startup.png (startup at tt, both ranges: both OTAs' output common modes). A missing run or table
-stops it with an error; nothing is drawn from a part of the data.
+OUT_FOLDER/ota_loop_bode.png (ota_loop at tt, wide: each OTA's differential and common-mode loop gain),
+OUT_FOLDER/startup.png (startup at tt, both ranges: both OTAs' output common modes) and
+OUT_FOLDER/response.png (the model's gain against frequency from the committed parameter files, both ranges,
+with the filter bench's three gains at tt from SPEC_FOLDER/values.csv as points). With THD_FOLDER (a run
+folder of bench thd_tran, holding thd_tran.dat: `make thd` leaves it under build/thd_RANGE/spec/thd_tran/),
+also OUT_FOLDER/spectrum.png: the spectrum of the output sampled at the end of each phase 2. A missing run,
+table or figure stops it with an error; nothing is drawn from a part of the data.
 """
+import csv
 import sys
 from pathlib import Path
 
@@ -68,10 +73,65 @@ def startup(spec, out, plt):
     fig.savefig(out / "startup.png", dpi=90)
 
 
+def response(spec, out, plt):
+    from jialf import model
+    rows = {}
+    with open(Path(spec) / "values.csv") as f:
+        for row in csv.DictReader(f):
+            rows[(row["row"], row["where"])] = float(row["value"])
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for (name, fs), colour in zip((("wide", 1e6), ("narrow", 0.25e6)), ("C0", "C1")):
+        params = model.committed_params(name)
+        m = model.Model(params)
+        f = np.logspace(np.log10(fs / 2000), np.log10(fs / 2 * 0.98), 120)
+        ax.semilogx(f, [m.gain_db(x) for x in f], colour, lw=1,
+                    label=f"model, {name} (jialf/params/{name}.json, tt)")
+        narrow = 0 if name == "wide" else 1
+        points = []
+        for row, fr in (("passband_typ", fs / 80), ("gain_fc", fs / 20), ("stopband", fs / 5)):
+            key = (row, f"tt narrow={narrow}")
+            if key not in rows:
+                raise SystemExit(f"figures: no {row} at tt narrow={narrow} in {spec}/values.csv")
+            points.append((fr, rows[key]))
+        ax.semilogx(*zip(*points), colour[0:2] + "o", ms=5, mfc="none",
+                    label=f"transistors, {name} (filter bench, tt, OTA core extracted)")
+    ax.axhline(-3, color="0.7", lw=0.5)
+    ax.set_ylim(-45, 3)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB), output sampled at the end of phase 2")
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title("Frequency response: fc = 50 kHz (wide, 1 MHz clock), 12.5 kHz (narrow, 250 kHz)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "response.png", dpi=90)
+
+
+def spectrum(thd_folder, out, plt):
+    from jialf.measure import falling_edges, sample
+    from jialf.post import THD_COUNT, THD_SETTLE
+    folder = Path(thd_folder)
+    data = read_table(folder / "thd_tran.dat", wanted=("vin", "vout", "p2", "vdd"), min_rows=100)
+    edges = falling_edges(data["time"], data["p2"], 0.5 * float(data["vdd"][-1]))
+    if edges.size < THD_SETTLE + THD_COUNT:
+        raise SystemExit(f"figures: {edges.size} phase-2 edges in {folder}, fewer than {THD_SETTLE + THD_COUNT}")
+    at = edges[THD_SETTLE:THD_SETTLE + THD_COUNT] - 5e-9
+    ys = sample(data["time"], data["vout"], at)
+    tclk = float(np.median(np.diff(at)))
+    amp = np.abs(np.fft.rfft(ys)) * 2 / ys.size
+    freq = np.arange(amp.size) / (ys.size * tclk)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    ax.stem(freq[1:] / 1e3, 20 * np.log10(np.maximum(amp[1:], 1e-9)), basefmt=" ", bottom=-160)
+    ax.set_ylim(-160, 0)
+    ax.set_xlabel(f"frequency (kHz), {THD_COUNT} samples at the end of phase 2 ({1e-3 / tclk:g} kHz clock)")
+    ax.set_ylabel("dBV (differential)")
+    ax.set_title(f"Output spectrum, 0.4 Vpp tone at fc/4, tt, OTA core extracted ({folder.name})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "spectrum.png", dpi=90)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER [THD_FOLDER]", file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
@@ -80,7 +140,12 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     bode(spec, out, plt)
     startup(spec, out, plt)
-    print(f"figures: wrote {out}/ota_loop_bode.png, {out}/startup.png")
+    response(spec, out, plt)
+    made = ["ota_loop_bode.png", "startup.png", "response.png"]
+    if len(argv) == 3:
+        spectrum(argv[2], out, plt)
+        made.append("spectrum.png")
+    print("figures: wrote " + ", ".join(f"{out}/{m}" for m in made))
     return 0
 
 
