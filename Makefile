@@ -1,5 +1,5 @@
 # Jialf: build and run the benches of the switched-capacitor filter.
-#   make netlist                 xschem leaf cells -> build/netlist/*.spice
+#   make netlist                 xschem leaf cells -> build/netlist/*.spice; rtl/ctrl.sv -> kit cells (ctrl.spice)
 #   make typ RANGE=wide|narrow   installs what the project imports; the filter and vocm benches at typical,
 #                                side by side; figures and a PNG under build/
 #   make corners RANGE=...       the filter at every corner side by side, vocm under 10 fixed-seed mismatch samples,
@@ -7,6 +7,10 @@
 #   make crossings               each block's shortest bench at the crossing corners, into doc/records/
 #   make vcmi                    the output common mode at the ends of the vcmi window, every corner, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
+#   make params                  the model bench at tt, both ranges: the committed parameter files jialf/params/*.json
+#   make thd RANGE=...           one transistor run at 0.4 Vpp beside the model's THD, into doc/records/
+#   make ctrl / make flow        the control logic's Icarus benches / its stock OpenROAD flow
+#   make range-change            a range change while running, both orders, ss_hot, into doc/records/
 #   make test                    pytest of the measurement code and the charge model
 #   make check                   what CI runs: netlists, `signoff run` whole, pytest
 # pipefail: a failed run that is piped through tee still fails the target

@@ -85,13 +85,21 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone. MNBC came
        back for the output-CM repair with its gate on vcmo, a reference from outside, so no loop forms
        (doc/notes ota-output-cm-offset); startup at ss_cold still passes (CI).
-     - startup bench at all four corners, both ranges (CI). The control logic is not built yet; its rule
-       (clocks at most 2 cycles after bias) stands in signoff/pending.
+     - startup bench at all four corners, both ranges (CI, without the control logic: see K1). With the
+       logic (benches/startup_ctrl.sp, outside CI, doc/records/ctrl.txt): t_start 22.0 us at tt, ss_cold and
+       ff_hot narrow; ph_en rises 1.5 clock periods after en (the logic's part of the rule), the first p1
+       2.5 periods after en, since clkgen's own enable latches wait for one more edge: the plan's "at most 2"
+       is met by the logic, not by the pair (finding L2). STARTUP_TIGHT
    * - R7
      - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
      - med.
-     - Belongs to the control logic.
-     - Not built yet (signoff/pending).
+     - rtl/ctrl.sv: bias_wide = wide | its synchronised copy (a rising wide raises the bias at once); rdy
+       falls at once on any change of wide and returns 32 clk edges after the synchronised change; the
+       datasheet states the order of wide and clk.
+     - The Icarus bench (ctrl_bench, CI) checks both orders edge by edge. The transistor run (``make
+       range-change``, ss_hot, both orders, benches/range_change.sp) did not run through: both runs that
+       change range stopped with "timestep too small" in the kit flip-flops before the change (K1;
+       doc/records/range_change.txt). Open in signoff/pending (ctrl-range-change).
    * - R8
      - CI over its time budget.
      - high
@@ -132,9 +140,12 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - In this revision en drives clkgen and the bias bank directly and asynchronously: en low turns the
        phases and bias off and closes rst without a clock. The control logic, when it lands, must clear
        its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
-     - clkgen_timing block bench (benches/blocks, tt, wide, schematic, run once for this revision):
-       enoff_ok = 1 with clk stopped high and stopped low; p1d low 17.7 ns after en falls. The
-       control-logic rule stands in signoff/pending (row ctrl).
+     - The Icarus benches (CI): ctrl_bench lowers en with clk running, stopped high and stopped low and
+       checks bias_en, ph_en and rdy low without an edge; ctrl_reset starts every flop unknown and checks
+       that en low gives known outputs. On transistors (benches/blocks/ctrl_stop.sp, tt, wide, at reltol
+       1e-5: at the fixture's 1e-4 both runs stopped, K1): after en falls, bias_en 0.35 ns, ph_en 0.63-0.73
+       ns, rdy 0.96-1.06 ns, rst 1.3-1.4 ns, the phase that was on 17.9-18.0 ns; supply 88.6 -> 0.58 uA,
+       with the clock stopped high and stopped low (doc/records/ctrl.txt).
    * - R11
      - ota_loop read device operating points by name; with ota_core extracted the devices are renumbered
        and every ota_loop run is void.
@@ -165,6 +176,13 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        moved by at most 0.01 dB on a tt run), startup 45 us, vocm 10 periods narrow (the same value within
        0.1 mV), vocm_fs 20 periods (within 1.1 mV). CI has 8 cores; the two-core figure is dropped.
      - ``bash .ci/run`` on a clean clone of 5c1de64: 20 min 29 s, 153.5 CPU minutes (README, R8 figures below).
+       The control logic as kit cells (476 MOS) made one ss_hot filter run 3.1 times as long (1734 s
+       against 553 s, wide; doc/records/ctrl.txt), so the decks where the logic does nothing after en rises
+       (filter, vocm, vocm_fs, the model's fc-tone run) instantiate jialf_blocks, the same blocks with the
+       pins wired straight; the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
+       filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108) and the
+       fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
+       (doc/notes filter-bench-tone-fit). CI_R13
    * - R14
      - cc_bypasses_rz patched ota.sch, which the split removes; in the models configuration a slip in
        ota_core's schematic moves no row (the unchanged layout is simulated). A model fault aimed at the
@@ -189,6 +207,49 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        build/ and refuses a range, tone or file it can't handle (exit 1).
      - tests/test_model.py (CI, pytest): the command in a copy of the repository with no build/ prints gain,
        settling error and noise; garbled and missing parameter files fail.
+
+Findings of the third step
+--------------------------
+
+Found while building the model, the control logic and their runs; each with its case, fix and covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - case
+     - fix
+     - covering test or run
+   * - N1
+     - The model put the in-band noise at 154.8 uV (tt, wide) against 120: each OTA's sampled noise
+       (first stage about kT/(beta*Cc), second stage about kT/CL) was about twice the plan's allowance.
+     - The OTA's first stage x3, CC1/CC2 x4.5 (4.2 pF) and 1 pF across the outputs (R4 above; the
+       attempts in doc/notes noise-ota-sizing). The narrow stretch current (25 uA) is lost: 29.5 uA.
+     - noise row (CI); signoff/ota.toml on the redrawn core (107 x 256 um): DRC, LVS, pm_dm 58.1 .. 88.6
+       deg extracted (noise branch, 39b4fb5).
+   * - L1
+     - rdy compared wide with the synchroniser's second flop only: a pulse of wide that one clk edge caught
+       raised rdy again for most of a period before the count restarted (two rises of rdy).
+     - A third flop w_q (the range the count was made for); rdy needs wide and the first flop equal to it
+       (doc/notes ctrl-rdy-after-wide-pulse).
+     - ctrl_bench scenario 11(b) (CI): 2 failures on the first RTL, 0 after the fix.
+   * - L2
+     - The plan's "phases at most 2 cycles after bias": the logic's ph_en comes 1.5 clock periods after en,
+       but clkgen's own enable latches add an edge, so the first p1 comes 2.5 periods after en.
+     - None: the start-up row holds (22.0 us narrow with the logic, 50 allowed); clkgen's latches make the
+       first phase whole (R6). The datasheet gives the 2.5 periods.
+     - startup_ctrl, ss_cold narrow (doc/records/ctrl.txt).
+   * - K1
+     - With the control logic as the kit's cells (sg13g2_dfrbpq_1 flip-flops) in a whole-filter deck,
+       ngspice stops with "timestep too small" at a clk edge in most runs at the fixture's tolerances
+       (reltol 1e-4); the node it names is the first of the netlist, so most likely the solution turned
+       NaN. No solver option cured it; reltol 1e-5 with abstol 1e-14 and vntol 1e-7 let some runs through
+       (doc/notes ctrl-kit-flop-timestep).
+     - Not mended: CI's whole-filter decks run without the logic (jialf_blocks, R13); the logic runs on
+       transistors in the records outside CI, at the tighter tolerances. Open in signoff/pending
+       (ctrl-in-decks).
+     - startup_ctrl, ctrl_stop and range_change (doc/records/ctrl.txt, range_change.txt).
 
 Repairs after the review of the first landing
 ---------------------------------------------

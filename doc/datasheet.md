@@ -66,7 +66,22 @@ Discard output samples while rdy is low.
 
 ## The vcmi window
 
-VCMI_PLACEHOLDER
+The rows of this datasheet hold at vcmi = 0.60 V, the input signal's common mode. vcmi may sit between 0.55
+and 0.70 V if your input stage needs it, but the OTA input pair's tail follows vcmi while its other legs
+follow vcmo, and the sampling caps carry the difference between the input's common mode and vcmi into the
+integrators, so the output common mode moves with vcmi. Measured on the whole filter with the input's common
+mode and vcmo at 0.60 V (`make vcmi`, doc/records/vcmi.txt, OTA core extracted, the other blocks schematics):
+
+| vcmi | output common mode, farther OTA, four corners, wide | the same, narrow |
+|---|---|---|
+| 0.55 V | 591.6 .. 593.3 mV | 592.5 .. 594.2 mV |
+| 0.60 V | see the results table (vocm row) | |
+| 0.70 V | 621.9 .. 622.3 mV | 620.4 .. 622.5 mV |
+
+At 0.70 V the output common mode is 22 mV above vcmo before mismatch; the mismatch spread of the output
+common mode at 0.60 V (results table, vocm under mismatch) would take it past the 630 mV limit. Keep vcmi
+within 0.55 .. 0.65 V if you rely on the 600 +- 30 mV output common mode (0.65 V was not simulated: by
+linear interpolation between the points above the output common mode is then about 607 mV).
 
 ## Untrimmed offset
 
@@ -75,7 +90,21 @@ OFFSET_PLACEHOLDER
 ## Noise: how the figure is estimated
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise
-figure is an estimate, not a simulation of the clocked circuit. NOISE_PLACEHOLDER
+figure is an estimate, not a simulation of the clocked circuit. It comes from the Python model (jialf/model.py,
+`python -m jialf.model`), whose parameters the model bench fits from block benches at the same corner:
+
+- kT/C: every sampling capacitor takes kT/C twice a period (sampling and transfer) on each side; the model
+  carries that charge through the filter's charge equations to the output.
+- OTAs: `.noise` of each OTA's differential output in its integrating and in its holding network
+  (benches/model/ota_noise.sp), integrated through the pole of the switch and capacitor that sample it, is
+  taken as white over 0 .. fs/2 (folded) and enters the equations where it acts: on the samples taken at the
+  end of each phase, and on the charge that the input caps leave with.
+- The in-band figure integrates the output spectrum, sampled once a clock period at the end of phase 2, over
+  0 .. fc, differential.
+
+The estimate is pessimistic at low frequency: below about 1 kHz the OTA's `.noise` rises as the input pair's
+gate-current noise integrates on the summing node, which the noise bench ties to vcmi only through 1 GH; in
+the switched filter that node is reset every period. The model folds that part in as white noise.
 
 ## Plots
 
@@ -83,4 +112,12 @@ PLOTS_PLACEHOLDER
 
 ## What was not run
 
-NOTRUN_PLACEHOLDER
+- The control logic on transistors is not in CI's whole-filter benches: with the kit's flip-flops in the deck,
+  ngspice stops with "timestep too small" at a clock edge in most runs at the benches' tolerances (finding K1
+  of the design review table). CI checks the logic in Icarus (its self-checking bench and reset test) and
+  through the OpenROAD flow; on transistors it ran in the records named above, at tighter solver tolerances.
+- A range change while running was not simulated on transistors through to a result (the same stop); the order
+  of wide and clk above is from the logic's design and its Icarus bench.
+- No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
+- THD: the model's figure is a numerical floor (the model holds no switch or OTA nonlinearity that matters at
+  0.4 Vpp); the transistor figure is the recorded run.
