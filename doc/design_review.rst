@@ -89,7 +89,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        logic (benches/startup_ctrl.sp, outside CI, doc/records/ctrl.txt): t_start 22.0 us at tt, ss_cold and
        ff_hot narrow; ph_en rises 1.5 clock periods after en (the logic's part of the rule), the first p1
        2.5 periods after en, since clkgen's own enable latches wait for one more edge: the plan's "at most 2"
-       is met by the logic, not by the pair (finding L2). STARTUP_TIGHT
+       is met by the logic, not by the pair (finding L2).
+       At reltol 1e-5 (the same deck, every corner and range): every narrow run 22.0 us, wide 16.0 us at
+       ss_cold and 15.0 us at ff_hot; tt and ss_hot wide stopped at a clk edge (K1).
    * - R7
      - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
      - med.
