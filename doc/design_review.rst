@@ -184,7 +184,10 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        pins wired straight; the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
        filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108) and the
        fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
-       (doc/notes filter-bench-tone-fit). CI_R13
+       (doc/notes filter-bench-tone-fit).
+       CI on a clean clone of fcf6e88 (all of the third step in): 32 min 45 s, 216 CPU minutes, over the
+       aim; then start-up 30 us wide, vocm and vocm_fs 12 periods (each within 1.4 mV of the longer runs of
+       that CI run): on a clean clone of 6c480dc, 27 min 32 s, 196 CPU minutes, both SIGNOFF PASS.
    * - R14
      - cc_bypasses_rz patched ota.sch, which the split removes; in the models configuration a slip in
        ota_core's schematic moves no row (the unchanged layout is simulated). A model fault aimed at the
@@ -319,14 +322,15 @@ Each repair with its case, its fix and the run that covers it. Figures name thei
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit 5c1de64 (8 cores, empty HOME), the run whose
+Recorded from ``bash .ci/run`` on a clean clone of commit 6c480dc (8 cores, empty HOME), the run whose
 figures the README's table gives, with the OTA core extracted:
 
-* filter bench: 108 clock periods a run (25 settling, 80 sampled); the eight filter runs, side by side with
-  one thread each, ended about 14 minutes after the spec check started;
-* whole CI: 20 min 29 s wall clock, ``make check`` 1228 s, of which signoff's spec check of jialf 1204 s and
-  its faults check 6 s; 153.5 CPU minutes of the processes it waited for, as ``.ci/run`` prints.
+* filter bench: 68 clock periods a run (25 settling, 40 sampled and fitted); the eight filter runs took
+  512 .. 598 s each with eight runs side by side (in the run on fcf6e88);
+* model bench: eight runs of about 450 .. 505 s each (block benches about 50 s, the 37-period fc-tone run
+  the rest; run on fcf6e88, before the cuts of the start-up and vocm benches, which don't touch it);
+* whole CI: 27 min 32 s wall clock, ``make check`` 1650 s, of which signoff's spec check of jialf 1562 s and
+  its faults check 57 s; 196.2 CPU minutes of the processes it waited for, as ``.ci/run`` prints.
 
-Earlier: on 2c76d15 (schematic core, 128 periods a filter run) CI took 991 s and 120.1 CPU minutes; on
-c6e06fc (extracted core, 113 periods, two other simulations on the machine) 40 min 12 s and 207.5 CPU
-minutes, which led to the trims of R13. The plan's two-core figure is no longer asked for.
+Earlier: on 5c1de64 (extracted core, 108 periods a filter run, no model or logic) 20 min 29 s and 153.5 CPU
+minutes; on fcf6e88 32 min 45 s and 216 CPU minutes (R13 above).

@@ -11,7 +11,34 @@ schematics of the SG13G2 kit (sg13_lv MOS, cap_cmim, the kit's standard cells fo
 Every figure below names the run that made it and whether it comes from the **model**, a **schematic**
 simulation or the **extracted** OTA core in the schematic filter.
 
-RESULTS_PLACEHOLDER
+## Performance
+
+From `signoff run` of both configurations in CI, on a clean clone of commit 6c480dc (SIGNOFF PASS for both).
+**Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated with
+junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
+benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C).
+
+| parameter | condition | wide (1 MHz clock) | narrow (250 kHz clock) | limit | from |
+|---|---|---|---|---|---|
+| corner frequency fc | | 50 kHz | 12.5 kHz | | fs/20 by design |
+| gain at fc/4 (passband) | tt | -0.009 dB | +0.001 dB | -0.3 .. +0.3 dB | extracted |
+| gain at fc | four corners | -3.024 .. -3.001 dB | | -3.5 .. -2.5 dB | extracted |
+| gain at 4 fc (stopband) | four corners | -23.28 .. -23.22 dB | | <= -20 dB | extracted |
+| supply current | tt | 114.6 uA | 29.5 uA | <= 150 / <= 50 uA | extracted |
+| output common mode | four corners | 602.0 .. 604.5 mV | | 570 .. 630 mV | extracted |
+| output common mode, 10 mismatch samples | tt | 598.1 .. 606.9 mV | 598.0 .. 606.7 mV | 570 .. 630 mV | extracted |
+| output common mode, full-scale output | four corners | 601.5 .. 606.4 mV | | 570 .. 630 mV | extracted |
+| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 us | <= 50 us | extracted (without the control logic; with it, 22.0 us narrow) |
+| OTA DC gain | four corners | 68.3 .. 78.8 dB | | >= 60 dB | extracted |
+| OTA phase margin, differential / common mode | four corners | >= 58.1 / >= 59.9 deg | | >= 55 / >= 45 deg | extracted |
+| settling error, full-scale step | four corners, wide | <= 0.036 % | | <= 0.1 % | extracted |
+| in-band output noise, differential | tt, wide | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | 0..fc | <= 120 uVrms | model (an estimate, below) |
+| model against transistors, gain at fc | four corners | <= 0.0057 dB | | <= 0.3 dB | model and extracted |
+| THD at 0.4 Vpp | tt | THD_DS | | <= -60 dB (stretch) | extracted (`make thd`); the model reads -119 dB, its floor |
+| untrimmed output offset, differential | tt, 10 seeds | see below | | | extracted |
+
+The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
+kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, no routing violation).
 
 ## Pins
 
@@ -49,9 +76,12 @@ worst case with ss, best case with ff). No trim: offsets are untrimmed.
 1. Bring up vdd, iref, vcmi and vcmo with en low. While en is low the bias is off, the clock phases are
    off and the integrating capacitors are shorted, with or without a clock.
 2. Run clk at the range's rate and set wide for that range.
-3. Raise en. The bias starts at once; the control logic starts the two clock phases two clock cycles
-   later (a two-flop synchroniser), and rdy rises 32 cycles after that. The first output samples after
-   rdy are valid.
+3. Raise en. The bias starts at once; the control logic enables the clock generator at the second rising
+   clk edge after en (a two-flop synchroniser), and the clock generator starts with a whole phase at the next
+   clk fall: the first phase comes 2.5 to 3 clock periods after en (doc/records/ctrl.txt). rdy rises 32 clock
+   periods after the clock generator's enable. The output is valid while rdy is high; the filter's own
+   settling after start-up is within the start-up figure above (at most 19 us, before rdy in both ranges).
+   en must be low while the supply rises: the logic has no power-on reset of its own.
 4. Lower en to stop: bias, phases and rdy go off at once, whether the clock runs, stops high or stops
    low.
 
@@ -62,7 +92,9 @@ Range change while running (the order matters, since the bias must never be lowe
 - wide to narrow: switch clk to 250 kHz first, then lower wide; rdy falls at once, the bias falls two
   cycles later, and rdy returns 32 cycles after the synchronised change.
 
-Discard output samples while rdy is low.
+Discard output samples while rdy is low. rdy does not watch the clock: a stopped clock leaves rdy high (stop
+with en low). A glitch on wide that no clock edge catches drops rdy only while it lasts; one that the
+synchroniser takes restarts the 32-period count.
 
 ## The vcmi window
 
@@ -85,7 +117,10 @@ linear interpolation between the points above the output common mode is then abo
 
 ## Untrimmed offset
 
-OFFSET_PLACEHOLDER
+With a DC input of 0 the differential output offset, over 10 fixed mismatch seeds at tt (scripts/mismatch.sh,
+doc/records/mismatch_wide.txt and mismatch_narrow.txt, OTA core extracted), is: OFFSET_NUMBERS There is no
+trim; the offset is that of the OTAs' input pairs and the switches, referred to the output by the filter's
+0 dB DC gain.
 
 ## Noise: how the figure is estimated
 
@@ -108,7 +143,17 @@ the switched filter that node is reset every period. The model folds that part i
 
 ## Plots
 
-PLOTS_PLACEHOLDER
+Each plot is drawn by `python3 -m jialf.figures` (jialf/figures.py) from the run folders named in its caption,
+except the layout picture (scripts/ota_core_layout.py --png).
+
+- Frequency response, model line and transistor points: ![response](img/response.png)
+- Output spectrum, 0.4 Vpp at fc/4, narrow, tt (the THD record's transistor run): ![spectrum](img/spectrum.png)
+- OTA loop gains in the integrating phase (ota_loop, tt, wide): ![bode](img/ota_loop_bode.png)
+- Start-up from a supply ramp (startup, tt, both ranges): ![startup](img/startup.png)
+- The drawn OTA core (107 x 256 um): ![layout](img/ota_core_layout.png)
+
+Run folders: ota_loop, startup and the response's transistor points from the CI run on 6c480dc (tt); the
+model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` (doc/records/thd_narrow.txt).
 
 ## What was not run
 
