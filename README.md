@@ -56,7 +56,7 @@ output is valid at the end of phase 2 (see the header of spice/core.sp).
 | settling error, full-scale step, wide | <= 0.1 % | 0.0056 % at tt | | 0.0029 .. 0.036 % (ss_cold) |
 | in-band output noise, tt, wide (model: .noise plus sampled kT/C, an estimate) | <= 120 uVrms | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | | tt only |
 | model against transistors, gain at fc | <= 0.3 dB | 0.0024 dB at tt | 0.0035 dB at tt | <= 0.0057 dB, four corners |
-| THD at 0.4 Vpp (stretch, model) | <= -60 dB | -119.0 dB | -119.7 dB | the model's numerical floor; transistors: THD_TRAN |
+| THD at 0.4 Vpp (stretch, model) | <= -60 dB | -119.0 dB | -119.7 dB | the model's numerical floor; transistors at 0.4 Vpp, fc/4 (`make thd`, doc/records/thd_*.txt): -74.5 dB wide, -71.8 dB narrow |
 | control logic, Icarus: bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (16147 checks, 16814 reset samples) | | RTL |
 | control logic, stock OpenROAD flow: slack slow / fast (5 % derate), route violations | >= 0 ns, 0 | 0.61 ns / 0.10 ns (hold), 0 | | routed, C extracted |
 | clock generator: delayed-phase lag at ff 1.32 V -20 C (own row, a crossing) | >= 3 ns | 3.24 ns | | that point only |

@@ -34,7 +34,7 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 | settling error, full-scale step | four corners, wide | <= 0.036 % | | <= 0.1 % | extracted |
 | in-band output noise, differential | tt, wide | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | 0..fc | <= 120 uVrms | model (an estimate, below) |
 | model against transistors, gain at fc | four corners | <= 0.0057 dB | | <= 0.3 dB | model and extracted |
-| THD at 0.4 Vpp | tt | THD_DS | | <= -60 dB (stretch) | extracted (`make thd`); the model reads -119 dB, its floor |
+| THD at 0.4 Vpp, tone at fc/4 | tt | -74.5 dB | -71.8 dB | <= -60 dB (stretch) | extracted (`make thd`); the model reads -119 dB, its floor |
 | untrimmed output offset, differential | tt, 10 seeds | see below | | | extracted |
 
 The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
