@@ -68,7 +68,11 @@ wide_sync_no_clear (rtl/ctrl.sv) caught by ctrl_bench (44 failures) and ctrl_res
 in signoff/ota.toml cc_bypasses_rz (schematic) and pair_drain_via_mirrored (layout script) caught by lvs.
 
 Mismatch, 10 fixed seeds at tt (scripts/mismatch.sh, OTA core extracted, doc/records/mismatch_*.txt):
-MISMATCH_TEXT
+the filter's untrimmed differential output offset with a DC input of 0 has mean +0.07 mV and sigma 1.17 mV
+wide (-1.58 .. +2.51 mV; doc/records/mismatch_wide.txt, run at 4219764), mean +0.06 mV and sigma 1.18 mV
+narrow (-1.63 .. +2.50 mV; mismatch_narrow.txt, 59b0c67, a document-only descendant of 6c480dc); pm_dm with
+DC feedback at the holds (the OTA as used in the filter) is at least 66.9 deg wide and 66.7 deg narrow.
+Before the noise change (edd29bb) the offset sigma was 1.80 / 1.86 mV.
 
 Outside CI (doc/records/, each naming its commit): the vcmi window (`make vcmi`: output common mode 591.6 ..
 594.2 mV at vcmi 0.55 V and 620.4 .. 622.5 mV at 0.70 V, four corners, both ranges); the THD runs (`make

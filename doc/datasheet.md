@@ -118,7 +118,8 @@ linear interpolation between the points above the output common mode is then abo
 ## Untrimmed offset
 
 With a DC input of 0 the differential output offset, over 10 fixed mismatch seeds at tt (scripts/mismatch.sh,
-doc/records/mismatch_wide.txt and mismatch_narrow.txt, OTA core extracted), is: OFFSET_NUMBERS There is no
+doc/records/mismatch_wide.txt and mismatch_narrow.txt, OTA core extracted), is: mean +0.07 mV, sigma 1.17 mV, from -1.58 to +2.51 mV in the wide range; mean +0.06 mV, sigma
+1.18 mV, from -1.63 to +2.50 mV in the narrow range. There is no
 trim; the offset is that of the OTAs' input pairs and the switches, referred to the output by the filter's
 0 dB DC gain.
 
