@@ -22,18 +22,18 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 |---|---|---|---|---|---|
 | corner frequency fc | | 50 kHz | 12.5 kHz | | fs/20 by design |
 | gain at fc/4 (passband) | tt | -0.009 dB | +0.001 dB | -0.3 .. +0.3 dB | extracted |
-| gain at fc | four corners | -3.024 .. -3.001 dB | | -3.5 .. -2.5 dB | extracted |
-| gain at 4 fc (stopband) | four corners | -23.28 .. -23.22 dB | | <= -20 dB | extracted |
+| gain at fc | four corners, both ranges | -3.024 .. -3.001 dB | (both ranges) | -3.5 .. -2.5 dB | extracted |
+| gain at 4 fc (stopband) | four corners, both ranges | -23.28 .. -23.22 dB | (both ranges) | <= -20 dB | extracted |
 | supply current | tt | 114.6 uA | 29.5 uA | <= 150 / <= 50 uA | extracted |
-| output common mode | four corners | 602.0 .. 604.5 mV | | 570 .. 630 mV | extracted |
+| output common mode | four corners, both ranges | 602.0 .. 604.5 mV | (both ranges) | 570 .. 630 mV | extracted |
 | output common mode, 10 mismatch samples | tt | 598.1 .. 606.9 mV | 598.0 .. 606.7 mV | 570 .. 630 mV | extracted |
-| output common mode, full-scale output | four corners | 601.5 .. 606.4 mV | | 570 .. 630 mV | extracted |
-| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 us | <= 50 us | extracted (without the control logic; with it, 22.0 us narrow) |
-| OTA DC gain | four corners | 68.3 .. 78.8 dB | | >= 60 dB | extracted |
-| OTA phase margin, differential / common mode | four corners | >= 58.1 / >= 59.9 deg | | >= 55 / >= 45 deg | extracted |
+| output common mode, full-scale output | four corners, both ranges | 601.5 .. 606.4 mV | (both ranges) | 570 .. 630 mV | extracted |
+| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 .. 18.0 us | <= 50 us | extracted (without the control logic; with it, 22.0 us narrow) |
+| OTA DC gain | four corners, both ranges | 68.3 .. 78.8 dB | (both ranges) | >= 60 dB | extracted |
+| OTA phase margin, differential / common mode | four corners, both ranges | >= 58.1 / >= 59.9 deg | (both ranges) | >= 55 / >= 45 deg | extracted |
 | settling error, full-scale step | four corners, wide | <= 0.036 % | | <= 0.1 % | extracted |
-| in-band output noise, differential | tt, wide | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | 0..fc | <= 120 uVrms | model (an estimate, below) |
-| model against transistors, gain at fc | four corners | <= 0.0057 dB | | <= 0.3 dB | model and extracted |
+| in-band output noise, differential, 0 .. fc | tt | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | | <= 120 uVrms | model (an estimate, below) |
+| model against transistors, gain at fc | four corners, both ranges | <= 0.0057 dB | (both ranges) | <= 0.3 dB | model and extracted |
 | THD at 0.4 Vpp, tone at fc/4 | tt | -74.5 dB | -71.8 dB | <= -60 dB (stretch) | extracted (`make thd`); the model reads -119 dB, its floor |
 | untrimmed output offset, differential | tt, 10 seeds | see below | | | extracted |
 
@@ -107,13 +107,14 @@ mode and vcmo at 0.60 V (`make vcmi`, doc/records/vcmi.txt, OTA core extracted, 
 | vcmi | output common mode, farther OTA, four corners, wide | the same, narrow |
 |---|---|---|
 | 0.55 V | 591.6 .. 593.3 mV | 592.5 .. 594.2 mV |
-| 0.60 V | see the results table (vocm row) | |
+| 0.60 V | 602.0 .. 604.5 mV (Performance table, vocm row, both ranges) | |
 | 0.70 V | 621.9 .. 622.3 mV | 620.4 .. 622.5 mV |
 
-At 0.70 V the output common mode is 22 mV above vcmo before mismatch; the mismatch spread of the output
-common mode at 0.60 V (results table, vocm under mismatch) would take it past the 630 mV limit. Keep vcmi
-within 0.55 .. 0.65 V if you rely on the 600 +- 30 mV output common mode (0.65 V was not simulated: by
-linear interpolation between the points above the output common mode is then about 607 mV).
+At 0.70 V the output common mode is about 22 mV above vcmo before mismatch. Under mismatch at 0.60 V (10 seeds,
+tt, the vocm_mismatch row in the Performance table) the farther OTA's output common mode spread from 6 mV
+below to 3 mV above its nominal value; added to the 0.70 V figures that gives about 625.5 mV, inside the
+570 .. 630 mV limit by 4.5 mV. This is an estimate: no mismatch run was made at vcmi = 0.70 V. Keep vcmi at
+0.60 V where you can; between 0.60 and 0.70 V the output common mode moves about 0.19 mV per mV of vcmi.
 
 ## Untrimmed offset
 
