@@ -45,6 +45,16 @@ def gain_db(x, y, k):
     return 20 * np.log10(abs(bin_phasor(y, k)) / ax)
 
 
+def strobe_samples(t, waves, strobe, level, settle, count, before=5e-9):
+    """Each of `waves` sampled `before` the falling edges of `strobe` (the end of the output-valid phase),
+    skipping `settle` periods and keeping `count`."""
+    edges = falling_edges(t, strobe, level)
+    if edges.size < settle + count:
+        raise MeasureError(f"{edges.size} strobe edges, fewer than the {settle} + {count} needed")
+    at = edges[settle:settle + count] - before
+    return [sample(t, w, at) for w in waves]
+
+
 def tone_phasors(x, freqs):
     """Complex amplitudes of the tones at `freqs` (cycles per sample) in the sequence x, fitted together with
     a constant by least squares (a cosine of amplitude A at a given frequency gives |A|). Unlike the DFT it
@@ -68,11 +78,7 @@ def tone_gains(t, vin, vout, strobe, level, settle, count, freqs, before=5e-9):
     """Gains in dB at `freqs` (cycles per sample) from vin to vout, both sampled `before` the falling edges
     of `strobe` (the end of the output-valid phase), skipping `settle` periods and keeping `count`; each
     tone's amplitude by tone_phasors."""
-    edges = falling_edges(t, strobe, level)
-    if edges.size < settle + count:
-        raise MeasureError(f"{edges.size} strobe edges, fewer than the {settle} + {count} needed")
-    at = edges[settle:settle + count] - before
-    xs, ys = tone_phasors(sample(t, vin, at), freqs), tone_phasors(sample(t, vout, at), freqs)
+    xs, ys = (tone_phasors(v, freqs) for v in strobe_samples(t, (vin, vout), strobe, level, settle, count, before))
     gains = []
     for f, x, y in zip(freqs, xs, ys):
         if abs(x) < 1e-6:
@@ -84,11 +90,7 @@ def tone_gains(t, vin, vout, strobe, level, settle, count, freqs, before=5e-9):
 def filter_gains(t, vin, vout, strobe, level, settle, count, bins, before=5e-9):
     """Gains at `bins` of the filter: vin and vout sampled `before` the falling edges of `strobe`
     (the end of the output-valid phase), skipping `settle` periods and keeping `count`."""
-    edges = falling_edges(t, strobe, level)
-    if edges.size < settle + count:
-        raise MeasureError(f"{edges.size} strobe edges, fewer than the {settle} + {count} needed")
-    at = edges[settle:settle + count] - before
-    xs, ys = sample(t, vin, at), sample(t, vout, at)
+    xs, ys = strobe_samples(t, (vin, vout), strobe, level, settle, count, before)
     return [gain_db(xs, ys, k) for k in bins]
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jialf.measure import MeasureError, falling_edges, farther, filter_gains, sample, thd_db, tone_gains
+from jialf.measure import MeasureError, falling_edges, farther, gain_db, sample, strobe_samples, thd_db, tone_gains
 from jialf.waves import WaveError, read_table
 
 # The filter bench: 25 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
@@ -87,14 +87,9 @@ def thd_figures(folder):
     """THD of the output sampled at the end of each phase 2 (benches/model/thd_tran.sp: one tone, bin 1 of
     80 samples after 25 periods), harmonics 2 to 9, and the tone's gain."""
     data = read_table(Path(folder) / "thd_tran.dat", wanted=("vin", "vout", "p2", "vdd"))
-    edges = falling_edges(data["time"], data["p2"], 0.5 * float(data["vdd"][-1]))
-    if edges.size < THD_SETTLE + THD_COUNT:
-        raise MeasureError(f"{edges.size} phase-2 edges, fewer than the {THD_SETTLE} + {THD_COUNT} needed")
-    at = edges[THD_SETTLE:THD_SETTLE + THD_COUNT] - 5e-9
-    ys = sample(data["time"], data["vout"], at)
-    (gain,) = filter_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
-                           THD_SETTLE, THD_COUNT, (1,))
-    return {"thd_tran_db": thd_db(ys, 1), "gain_tone_db": gain}
+    xs, ys = strobe_samples(data["time"], (data["vin"], data["vout"]), data["p2"], 0.5 * float(data["vdd"][-1]),
+                            THD_SETTLE, THD_COUNT)
+    return {"thd_tran_db": thd_db(ys, 1), "gain_tone_db": gain_db(xs, ys, 1)}
 
 
 JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures, "vcmi": vcmi_figures,
