@@ -33,8 +33,10 @@ transistors on the gain at fc.
 
 Run: `bash .ci/run` on a clean clone of commit 6c480dc with an empty HOME (`signoff run
 signoff/ota.toml`, then `signoff run signoff/jialf.toml`): exit 0, **ota SIGNOFF PASS, jialf SIGNOFF PASS**
-(21 of 21 spec items, 4 of 4 faults caught), 103 pytest cases; the commits after it change only documents,
-records, plots and the project's own pending keys. **Extracted**: the OTA core is simulated from its C-only
+(21 of 21 spec items, 4 of 4 faults caught), 103 pytest cases. One code change followed (6c4ffd2: one
+sampling helper for the filter, fc-tone and THD measurements); CI on a clean clone of 6c4ffd2 passed again,
+exit 0, 26 min 37 s, 192.5 CPU minutes, both SIGNOFF PASS, every figure in spec/values.csv the same as
+6c480dc's; the commits after it change only documents. **Extracted**: the OTA core is simulated from its C-only
 extraction (Magic, through signoff) in every row of both configurations; ota_cm, bias, clkgen and tg are
 schematics; the model rows are the Python model with parameters fitted by block benches at the same corner.
 The whole-filter rows run the top cell without the control logic (jialf_blocks; see "Open" below). The
