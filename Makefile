@@ -47,7 +47,7 @@ build/netlist/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
 .PHONY: range-change
 range-change: netlist build/gds/ota_core.gds requirements
 	@echo "make range-change: narrow to wide and wide to narrow at ss_hot, each against a run that stays in the"
-	@echo "  final range (4 whole-filter runs, 2 at a time); then doc/records/range_change.txt"
+	@echo "  final range (4 whole-filter runs side by side); then doc/records/range_change.txt"
 	scripts/range_change.sh
 
 # make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and then

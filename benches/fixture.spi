@@ -18,8 +18,11 @@
 * supplies: the IP's own (measured) and the bench's
 vdd vdd 0 pwl(0 {vinit*vdd} {tramp} {vdd})
 vddb vddb 0 pwl(0 {vinit*vdd} {tramp} {vdd})
-* clock 0/vdd, 2 ns edges, through 200 ohm; high half first (phase 1)
-vclk clks 0 pulse(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
+* clock 0/vdd, 2 ns linear edges, through 200 ohm; high half first (phase 1). The source is benches/clock.spi:
+* the same ramp as one pulse, with a breakpoint every 0.2 ns through each edge (the kit's logic cells stopped
+* the solver when its steps grew inside an edge; doc/notes/ctrl-kit-flop-timestep.md).
+.include $ROOT/benches/clock.spi
+xclk clks 0 clock td={tstart} per={tclk}
 rclk clks clk 200
 * en (0 until ten) and the range pin, through 200 ohm
 ven ens 0 pwl(0 {ten > 0 ? 0 : vinit*vdd} {max(ten,tramp)} {ten > 0 ? 0 : vdd} {max(ten,tramp)+2n} {vdd})

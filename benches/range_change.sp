@@ -41,9 +41,11 @@ xwrdy rdy 0 cparasitic C=100f
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vddb vddb 0 pwl(0 0 {tramp} {vdd})
 * clock: the first range's square wave until tb, then the final range's (both 0 at tb: no step); the run
-* that stays has no clock before tb
-vca ca 0 pulse(0 {vdd} {tstart} 2n 2n {t1/2-2n} {t1})
-vcb cb 0 pulse(0 {vdd} {tb} 2n 2n {t2/2-2n} {t2})
+* that stays has no clock before tb. Each is the bench clock of benches/clock.spi (2 ns edges, a breakpoint
+* every 0.2 ns through them)
+.include $ROOT/benches/clock.spi
+xca ca 0 clock td={tstart} per={t1}
+xcb cb 0 clock td={tb} per={t2}
 bclk clks 0 v = time < tb ? (stay > 0.5 ? 0 : v(ca)) : v(cb)
 rclk clks clk 200
 ven ens 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
@@ -70,11 +72,8 @@ xnrn vcmo nsn xdut.xj.p1 xdut.xj.p1b vddb 0 tg
 xcnn nsn 0 cap_cmim w=18.26u l=18.26u
 xwop outp 0 cparasitic C=100f
 xwon outn 0 cparasitic C=100f
-* integration: gear, no step over 50 ns as in benches/fixture.spi, with the tighter tolerances of
-* benches/blocks/ctrl_stop.sp (reltol 1e-5, abstol 1e-14 A, vntol 0.1 uV): at reltol 1e-4 both runs that
-* change range stopped at a clk edge inside the logic's flip-flops (doc/records/range_change.txt); not yet
-* run with these.
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
+* integration: gear at reltol 1e-4, no step over 50 ns, as in benches/fixture.spi
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xdut.xj.p2) v(rdy) v(vdd) v(wide) v(clk)
 .csparam tendv = {tend} tcv = {tc} twv = {tw}
 .control

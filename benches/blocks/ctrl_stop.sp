@@ -20,8 +20,10 @@ xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo rdy jialf
 xwrdy rdy 0 cparasitic C=100f
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vddb vddb 0 pwl(0 0 {tramp} {vdd})
-* the clock: a 0/vdd square wave (2 ns edges) until tstop, then held at the level it has there (no step)
-vcp cp 0 pulse(0 {vdd} {tstart} 2n 2n {tclk/2-2n} {tclk})
+* the clock: the bench clock of benches/clock.spi (0/vdd, 2 ns edges) until tstop, then held at the level it
+* has there (no step)
+.include $ROOT/benches/clock.spi
+xcp cp 0 clock td={tstart} per={tclk}
 bclk clks 0 v = time < tstop ? v(cp) : (hi > 0.5 ? v(vddb) : 0)
 rclk clks clk 200
 ven ens 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n} 0)
@@ -44,10 +46,8 @@ xnrn vcmo nsn xdut.p1 xdut.p1b vddb 0 tg
 xcnn nsn 0 cap_cmim w=18.26u l=18.26u
 xwop outp 0 cparasitic C=100f
 xwon outn 0 cparasitic C=100f
-* integration: gear, no step over 50 ns as in benches/fixture.spi, with tighter tolerances (reltol 1e-5, abstol
-* 1e-14 A, vntol 0.1 uV): at the fixture's reltol 1e-4 both runs stopped at a clk edge inside the logic's
-* flip-flops ("timestep too small", doc/notes/ctrl-kit-flop-timestep.md); with these they ran through.
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
+* integration: gear at reltol 1e-4, no step over 50 ns, as in benches/fixture.spi
+.option method=gear reltol=1e-4
 .save v(en) v(clk) v(rdy) v(xdut.bias_en) v(xdut.ph_en) v(xdut.rst) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d) v(vdd) i(vdd)
 .csparam toffv = {toff} tendv = {tend}
 .control

@@ -1,39 +1,0 @@
-* Jialf start-up bench with the control logic (R6; outside CI, benches/ctrl_runs.toml): benches/startup.sp with
-* the top cell jialf (ctrl and rdy) in place of jialf_blocks. The whole filter on transistors; vdd, iref, vcmi and vcmo ramp from 0 in 10 us,
-* the clock starts at 10 us and en rises at 12 us; 45 us in all (60 before
-* the extracted core: CI time, R13; t_start reads 19 us wide and 30 us narrow, and a later one reads as no value). The post script (python3 -m jialf.post
-* startup) samples both OTAs' output common modes at the end of each phase 2 and prints t_start_us, the
-* time from the start of the ramp after which every sample stays within 600 +- 30 mV.
-* With the control logic (R6) the deck also prints, in clock periods from en's rise: en_phen_cycles (to the
-* clock generator's enable ph_en, the ctrl's synchroniser), en_p1_cycles (to the first rise of p1, after
-* clkgen's own enable latches); rdy (34 periods after en) comes after the end of this run.
-.param tclk = {1u + 3u*narrow}
-.param tstart = 10u tramp = 10u vinit = 0 ten = 12u dcin = 0 tone = 0
-* with the control logic (R6: the phases start 2 clk periods after en, through its synchroniser); rdy loaded as a pin
-.include $ROOT/benches/fixture.spi
-xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo rdy jialf
-xwrdy rdy 0 cparasitic C=100f
-* tighter tolerances than the fixture's (reltol 1e-4): at those the kit flip-flops stopped five of eight runs
-* with "timestep too small" at a clk edge (doc/notes/ctrl-kit-flop-timestep.md)
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
-.save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst) v(en) v(xdut.ph_en) v(xdut.p1)
-.csparam tstep = {tclk/200} tstop = {45u} tmax = {tstepmax} tclkv = {tclk}
-.control
-set wr_singlescale
-set wr_vecnames
-tran $&tstep $&tstop 0 $&tmax
-let cm1 = (v(xdut.xcore.v1p) + v(xdut.xcore.v1n))/2
-let cm2 = (v(outp) + v(outn))/2
-let p2 = v(xdut.p2)
-let vdd = v(vdd)
-wrdata startup.dat cm1 cm2 p2 vdd
-let vh = vdd[length(vdd)-1]/2
-meas tran t_en when v(en)=$&vh rise=1
-meas tran t_phen when v(xdut.ph_en)=$&vh rise=1 td=$&t_en
-meas tran t_p1 when v(xdut.p1)=$&vh rise=1 td=$&t_en
-let en_phen_cycles = (t_phen - t_en)/tclkv
-let en_p1_cycles = (t_p1 - t_en)/tclkv
-echo "en_phen_cycles = $&en_phen_cycles"
-echo "en_p1_cycles = $&en_p1_cycles"
-.endc
-.end
