@@ -85,13 +85,12 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone. MNBC came
        back for the output-CM repair with its gate on vcmo, a reference from outside, so no loop forms
        (doc/notes ota-output-cm-offset); startup at ss_cold still passes (CI).
-     - startup bench at all four corners, both ranges (CI, without the control logic: see K1). With the
-       logic (benches/startup_ctrl.sp, outside CI, doc/records/ctrl.txt): t_start 22.0 us at tt, ss_cold and
-       ff_hot narrow; ph_en rises 1.5 clock periods after en (the logic's part of the rule), the first p1
-       2.5 periods after en, since clkgen's own enable latches wait for one more edge: the plan's "at most 2"
-       is met by the logic, not by the pair (finding L2).
-       At reltol 1e-5 (the same deck, every corner and range): every narrow run 22.0 us, wide 16.0 us at
-       ss_cold and 15.0 us at ff_hot; tt and ss_hot wide stopped at a clk edge (K1).
+     - startup bench with the control logic (the top cell jialf, since K1 was mended) at all four corners,
+       both ranges (CI). Its first runs, at the fixture's tolerances (doc/records/ctrl.txt, commit e7db49c):
+       t_start 22.0 us narrow at every corner (22.009 at ss_cold), 16.0 us wide; ph_en rises 1.5 clock
+       periods after en in narrow, 2.0 in wide, where en rises on a clk edge (the logic's part of the
+       rule), the first p1 one period later, since clkgen's own enable latches wait for one more edge: the
+       plan's "at most 2" is met by the logic, not by the pair (finding L2).
    * - R7
      - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
      - med.
@@ -144,10 +143,10 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
      - The Icarus benches (CI): ctrl_bench lowers en with clk running, stopped high and stopped low and
        checks bias_en, ph_en and rdy low without an edge; ctrl_reset starts every flop unknown and checks
-       that en low gives known outputs. On transistors (benches/blocks/ctrl_stop.sp, tt, wide, at reltol
-       1e-5: at the fixture's 1e-4 both runs stopped, K1): after en falls, bias_en 0.35 ns, ph_en 0.63-0.73
-       ns, rdy 0.96-1.06 ns, rst 1.3-1.4 ns, the phase that was on 17.9-18.0 ns; supply 88.6 -> 0.58 uA,
-       with the clock stopped high and stopped low (doc/records/ctrl.txt).
+       that en low gives known outputs. On transistors (benches/blocks/ctrl_stop.sp, tt, wide, at the
+       fixture's tolerances since K1 was mended): after en falls, bias_en 0.35 ns, ph_en 0.64-0.73 ns, rdy
+       0.94-1.04 ns, rst 1.31-1.41 ns, the phase that was on 17.9-18.0 ns; supply 113.6 uA -> 0.125 uA 17 us
+       later, with the clock stopped high and stopped low (doc/records/ctrl.txt).
    * - R11
      - ota_loop read device operating points by name; with ota_core extracted the devices are renumbered
        and every ota_loop run is void.
@@ -179,9 +178,11 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        0.1 mV), vocm_fs 20 periods (within 1.1 mV). CI has 8 cores; the two-core figure is dropped.
      - ``bash .ci/run`` on a clean clone of 5c1de64: 20 min 29 s, 153.5 CPU minutes (README, R8 figures below).
        The control logic as kit cells (476 MOS) made one ss_hot filter run 3.1 times as long (1734 s
-       against 553 s, wide; doc/records/ctrl.txt), so the decks where the logic does nothing after en rises
-       (filter, vocm, vocm_fs, the model's fc-tone run) instantiate jialf_blocks, the same blocks with the
-       pins wired straight; the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
+       against 553 s, wide; doc/records/ctrl.txt); timed again once K1 was mended, 2.4 and 2.3 times (1038
+       against 427 s wide, 1051 against 452 s narrow): eight filter runs with it would add about 80 CPU
+       minutes to CI, past 30 minutes. So the decks where the logic does nothing after en rises (filter,
+       vocm, vocm_fs, offset, the model's fc-tone run) instantiate jialf_blocks, the same blocks with the
+       pins wired straight, and startup, where it acts on the figure, carries it; the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
        filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108) and the
        fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
        (doc/notes filter-bench-tone-fit).
@@ -244,17 +245,20 @@ Found while building the model, the control logic and their runs; each with its 
        but clkgen's own enable latches add an edge, so the first p1 comes 2.5 periods after en.
      - None: the start-up row holds (22.0 us narrow with the logic, 50 allowed); clkgen's latches make the
        first phase whole (R6). The datasheet gives the 2.5 periods.
-     - startup_ctrl, ss_cold narrow (doc/records/ctrl.txt).
+     - startup, every corner and range (CI; first runs in doc/records/ctrl.txt): en_phen_cycles and
+       en_p1_cycles printed beside t_start_us.
    * - K1
      - With the control logic as the kit's cells (sg13g2_dfrbpq_1 flip-flops) in a whole-filter deck,
-       ngspice stops with "timestep too small" at a clk edge in most runs at the fixture's tolerances
-       (reltol 1e-4); the node it names is the first of the netlist, so most likely the solution turned
-       NaN. No solver option cured it; reltol 1e-5 with abstol 1e-14 and vntol 1e-7 let some runs through
-       (doc/notes ctrl-kit-flop-timestep).
-     - Not mended: CI's whole-filter decks run without the logic (jialf_blocks, R13); the logic runs on
-       transistors in the records outside CI, at the tighter tolerances. Open in signoff/pending
-       (ctrl-in-decks).
-     - startup_ctrl, ctrl_stop and range_change (doc/records/ctrl.txt, range_change.txt).
+       ngspice stopped with "timestep too small" at a clk edge in most runs at the fixture's tolerances
+       (reltol 1e-4), some at 1e-5 too. Traced: a 0.8 ns step inside a clock edge let Newton wander (the
+       OSDI PSP model has no voltage limiting); the shorter retry starts from the last iterate, where the
+       model overflows to NaN, and every retry fails (doc/notes ctrl-kit-flop-timestep).
+     - The bench clock (benches/clock.spi) is ten 0.2 ns segments in series: the same 2 ns ramp with a
+       breakpoint every 0.2 ns, so no step inside an edge exceeds 0.2 ns. The filter's gains moved by at
+       most 0.0002 dB and its run time not at all (ss_hot, both ranges).
+     - The ctrl alone, 150 periods with en and wide changes, four corners, both ranges; startup with the
+       logic at all eight corners and ranges, and the filter with it at ss_hot in both, at reltol 1e-4
+       (doc/records/ctrl.txt); CI's startup bench carries the logic.
 
 Repairs after the review of the first landing
 ---------------------------------------------

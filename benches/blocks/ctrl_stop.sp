@@ -8,11 +8,13 @@
 * rdy_off_ns, rst_on_ns (rst above 90 %), phases_off_ns (the phase that was on, p1d or p2d, below 10 %);
 * the states 1 us after en fell (phase_max_v: the highest of p1 p1d p2 p2d; rst_v; rdy_v); rdy_before_v
 * (rdy just before en fell: the logic was running); idd_on_ua (clock stopped, en high) and idd_off_ua
-* (the last 0.5 us, en low); stop_ok = 1 when every node went its way within 100 ns and the supply current
-* fell below 1 uA.
+* (the last 0.5 us, 16.5 to 17 us after en fell); stop_ok = 1 when every node went its way within 100 ns and
+* the supply current fell below 1 uA. The current decays as the OTAs' and the bias's nodes discharge: with the
+* OTA core of the noise change 9.3 uA 0.5 us after en fell, 1.7 uA at 1.75 us, 0.79 uA at 3 us, 0.29 uA at
+* 7 us, 0.11 uA at 20 us (tt, clock stopped high; doc/records/ctrl.txt), so the run ends 17 us after en.
 .param hi = {clkhi}
 .param tclk = 1u tstart = 3.25u tramp = 2u ten = 3u
-.param tstop = {tstart + 38*tclk + (hi > 0.5 ? 0.25*tclk : 0.75*tclk)} toff = 43u tend = 45u
+.param tstop = {tstart + 38*tclk + (hi > 0.5 ? 0.25*tclk : 0.75*tclk)} toff = 43u tend = 60u
 .include $ROOT/spice/ota.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/jialf.sp
