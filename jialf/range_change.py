@@ -4,8 +4,9 @@
 
 Each folder holds range_change.dat as benches/range_change.sp writes it (time vout p2 rdy vdd tc tw). The
 output is sampled 5 ns before each falling edge of p2 (the end of the output-valid phase) in the run that
-changes, from the first pin change (the earlier of tc, the clock change, and tw, the wide pin) on; the run
-that stays is sampled at the same instants (its clock is on the same grid). Printed, as "name = number":
+changes, for each phase 2 that began after the first pin change (the earlier of tc, the clock change, and tw,
+the wide pin): a phase 2 that began before it holds the old range's output, even when the new clock's first
+edge ends it; the run that stays is sampled at the same instants (its clock is on the same grid). Printed, as "name = number":
   rdy_kept_samples    samples after the first pin change taken while rdy was still 1 (before it fell)
   rdy_kept_err_mv     the largest |error| among those (0 when there are none)
   rdy_back_us         from the first pin change to rdy's return (the first sample with rdy = 1 again)
@@ -36,8 +37,10 @@ def compare(changed, stayed):
     t = changed["time"]
     level = 0.5 * float(changed["vdd"][-1])
     first = min(float(changed["tc"][0]), float(changed["tw"][0]))
-    edges = falling_edges(t, changed["p2"], level) - BEFORE
-    edges = edges[edges > first]
+    ends = falling_edges(t, changed["p2"], level)
+    starts = falling_edges(t, -np.asarray(changed["p2"], float), -level)
+    began = np.array([starts[starts < end].max(initial=-np.inf) for end in ends])
+    edges = ends[began > first] - BEFORE
     if edges.size < MIN_SAMPLES:
         raise MeasureError(f"{edges.size} phase-2 edges after the first pin change, fewer than {MIN_SAMPLES}")
     if edges[-1] > stayed["time"][-1]:

@@ -56,6 +56,20 @@ def test_samples_kept_while_rdy_is_still_high(tmp_path, capsys):
     assert float(f["err_first_mv"]) == pytest.approx(0.0, abs=0.01)
 
 
+def test_phase_begun_before_the_change_is_the_old_range(tmp_path, capsys):
+    """The clock changes at 9.7 us, inside the phase 2 that ends at 10 us: that phase holds the old range's
+    output (200 mV off the run that stays, here) and is not compared, though it ends after the change; the
+    phases from 10.5 us on are."""
+    def err(t):
+        return np.where(t < 10.0e-6, 0.2, 0.0)
+    changed = run(err, rdy_low=(12.2e-6, 20.2e-6))
+    changed["tc"] = np.full_like(changed["time"], 9.7e-6)
+    code, f = figures(tmp_path, capsys, changed, run(err, stay=True))
+    assert code == 0
+    assert float(f["rdy_kept_samples"]) == 2          # the p2 ends at 11 and 12 us, not the one at 10 us
+    assert float(f["rdy_kept_err_mv"]) == pytest.approx(0.0, abs=0.01)
+
+
 def test_rdy_never_returns_fails(tmp_path, capsys):
     code, f = figures(tmp_path, capsys, run(lambda t: 0 * t, rdy_low=(10.2e-6, 1.0)), run(lambda t: 0 * t, stay=True))
     assert code == 1 and not f
