@@ -97,10 +97,12 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - rtl/ctrl.sv: bias_wide = wide | its synchronised copy (a rising wide raises the bias at once); rdy
        falls at once on any change of wide and returns 32 clk edges after the synchronised change; the
        datasheet states the order of wide and clk.
-     - The Icarus bench (ctrl_bench, CI) checks both orders edge by edge. The transistor run (``make
-       range-change``, ss_hot, both orders, benches/range_change.sp) did not run through: both runs that
-       change range stopped with "timestep too small" in the kit flip-flops before the change (K1;
-       doc/records/range_change.txt). Open in signoff/pending (ctrl-range-change).
+     - The Icarus bench (ctrl_bench, CI) checks both orders edge by edge. On transistors (``make
+       range-change``, ss_hot, both orders, the logic as kit cells, runs at e7db49c once K1 was mended;
+       doc/records/range_change.txt): no sample taken with rdy = 1 between the first pin change and rdy's
+       fall; after rdy returns (34 us narrow to wide, 136 us wide to narrow), every sample within 0.056 mV
+       of the run that stays in the final range (0.007 % of full scale). The first comparison counted the
+       old range's last phase 2, ended by the new clock's first edge (doc/notes range-change-old-phase).
    * - R8
      - CI over its time budget.
      - high

@@ -89,8 +89,15 @@ Range change while running (the order matters, since the bias must never be lowe
 
 - narrow to wide: raise wide first (the bias rises at once, rdy falls at once), then switch clk to 1 MHz;
   rdy returns 32 cycles after the synchronised change.
-- wide to narrow: switch clk to 250 kHz first, then lower wide; rdy falls at once, the bias falls two
-  cycles later, and rdy returns 32 cycles after the synchronised change.
+- wide to narrow: switch clk to 250 kHz first, then lower wide within the first 250 kHz period; rdy falls
+  at once, the bias falls two cycles later, and rdy returns 32 cycles after the synchronised change. (rdy
+  cannot see the clock: samples taken between the clock change and the fall of wide would be the filter's
+  response to the new sampling rate, with rdy still high.)
+
+Both orders were simulated on transistors with the logic as the kit's cells (`make range-change`, ss_hot,
+doc/records/range_change.txt, extracted OTA core): no sample with rdy high after the first pin change before
+rdy fell; after rdy returned (34 us narrow to wide, 136 us wide to narrow) every sample was within 0.056 mV
+of a run that stayed in the final range (0.007 % of full scale).
 
 Discard output samples while rdy is low. rdy does not watch the clock: a stopped clock leaves rdy high (stop
 with en low). A glitch on wide that no clock edge catches drops rdy only while it lasts; one that the
@@ -159,12 +166,11 @@ model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` 
 
 ## What was not run
 
-- The control logic on transistors is not in CI's whole-filter benches: with the kit's flip-flops in the deck,
-  ngspice stops with "timestep too small" at a clock edge in most runs at the benches' tolerances (finding K1
-  of the design review table). CI checks the logic in Icarus (its self-checking bench and reset test) and
-  through the OpenROAD flow; on transistors it ran in the records named above, at tighter solver tolerances.
-- A range change while running was not simulated on transistors through to a result (the same stop); the order
-  of wide and clk above is from the logic's design and its Icarus bench.
+- The control logic on transistors is in CI's start-up bench only: in the filter bench it would make each run
+  2.3-2.4 times as long (ss_hot, doc/records/ctrl.txt) and CI would pass its 30 minutes, so the filter, output
+  common-mode, offset and model figures are of the same blocks with the pins wired straight (the logic does
+  nothing there after en rises); one ss_hot filter run with it, both ranges, gave the same gains within
+  0.025 dB. The logic is also checked in Icarus (its self-checking bench and reset test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
 - THD: the model's figure is a numerical floor (the model holds no switch or OTA nonlinearity that matters at
   0.4 Vpp); the transistor figure is the recorded run.
