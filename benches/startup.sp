@@ -1,36 +1,7 @@
-* Jialf start-up bench: the whole filter on transistors with its control logic (the top cell jialf, rdy loaded
-* as a pin); vdd, iref, vcmi and vcmo ramp from 0 in 10 us, the clock starts at 10 us and en rises at 12 us;
-* 30 us in all wide, 45 us narrow (60 before the extracted core, then 45 in both; CI time, R13: in the CI run
-* on fcf6e88 t_start read 16-19 us wide, 18 us narrow, and a wide run cost three times a narrow one; a later
-* t_start reads as no value, never as a pass). The post script (python3 -m jialf.post startup) samples both
-* OTAs' output common modes at the end of each phase 2 and prints t_start_us, the time from the start of the
-* ramp after which every sample stays within 600 +- 30 mV.
-* The deck also prints, in clock periods from en's rise (R6): en_phen_cycles (to the clock generator's enable
-* ph_en, through the logic's synchroniser) and en_p1_cycles (to the first rise of p1, after clkgen's own enable
-* latches); rdy comes 34 periods after en, after the end of this run.
-.param tclk = {1u + 3u*narrow}
-.param tstart = 10u tramp = 10u vinit = 0 ten = 12u dcin = 0 tone = 0
-.include $ROOT/benches/fixture.spi
-xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo rdy jialf
-xwrdy rdy 0 cparasitic C=100f
-.save v(outp) v(outn) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.p2) v(vdd) v(xdut.rst) v(en) v(xdut.ph_en) v(xdut.p1)
-.csparam tstep = {tclk/200} tstop = {30u + 15u*narrow} tmax = {tstepmax} tclkv = {tclk}
-.control
-set wr_singlescale
-set wr_vecnames
-tran $&tstep $&tstop 0 $&tmax
-let cm1 = (v(xdut.xcore.v1p) + v(xdut.xcore.v1n))/2
-let cm2 = (v(outp) + v(outn))/2
-let p2 = v(xdut.p2)
-let vdd = v(vdd)
-wrdata startup.dat cm1 cm2 p2 vdd
-let vh = vdd[length(vdd)-1]/2
-meas tran t_en when v(en)=$&vh rise=1
-meas tran t_phen when v(xdut.ph_en)=$&vh rise=1 td=$&t_en
-meas tran t_p1 when v(xdut.p1)=$&vh rise=1 td=$&t_en
-let en_phen_cycles = (t_phen - t_en)/tclkv
-let en_p1_cycles = (t_p1 - t_en)/tclkv
-echo "en_phen_cycles = $&en_phen_cycles"
-echo "en_p1_cycles = $&en_p1_cycles"
-.endc
+* Jialf start-up bench (benches/startup.spi) without the control logic: jialf_blocks, the pins straight to the
+* blocks, at every corner and range (the startup row). With the logic in the deck each wide run cost about three
+* times as much and CI passed 30 minutes (R13; doc/records/ctrl.txt), so the logic's start-up is
+* benches/startup_ctrl.sp, the own row startup_with_logic at ss_cold narrow (R6).
+.param logic = 0
+.include $ROOT/benches/startup.spi
 .end

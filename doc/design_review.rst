@@ -85,8 +85,10 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        at ss_cold (doc/notes ota-bias-loop-startup); MNBC was removed and the state is gone. MNBC came
        back for the output-CM repair with its gate on vcmo, a reference from outside, so no loop forms
        (doc/notes ota-output-cm-offset); startup at ss_cold still passes (CI).
-     - startup bench with the control logic (the top cell jialf, since K1 was mended) at all four corners,
-       both ranges (CI). Its first runs, at the fixture's tolerances (doc/records/ctrl.txt, commit e7db49c):
+     - startup bench at all four corners, both ranges (CI, jialf_blocks), and the own row
+       startup_with_logic (CI): the same bench with the control logic as kit cells (benches/startup_ctrl.sp),
+       ss_cold narrow. With the logic at every corner and range (doc/records/ctrl.txt, e7db49c; in CI on
+       6923e13 too, which then took 37 min, R13):
        t_start 22.0 us narrow at every corner (22.009 at ss_cold), 16.0 us wide; ph_en rises 1.5 clock
        periods after en in narrow, 2.0 in wide, where en rises on a clk edge (the logic's part of the
        rule), the first p1 one period later, since clkgen's own enable latches wait for one more edge: the
@@ -184,7 +186,10 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        against 427 s wide, 1051 against 452 s narrow): eight filter runs with it would add about 80 CPU
        minutes to CI, past 30 minutes. So the decks where the logic does nothing after en rises (filter,
        vocm, vocm_fs, offset, the model's fc-tone run) instantiate jialf_blocks, the same blocks with the
-       pins wired straight, and startup, where it acts on the figure, carries it; the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
+       pins wired straight. Start-up with the logic in all eight runs made CI 37 min 8 s and 226 CPU
+       minutes (clean clone of 6923e13): the long start-up runs pushed the model's runs past 30 minutes, so
+       the startup row runs jialf_blocks and the own row startup_with_logic carries the logic at ss_cold
+       narrow (R6); the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
        filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108) and the
        fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
        (doc/notes filter-bench-tone-fit).
@@ -247,8 +252,8 @@ Found while building the model, the control logic and their runs; each with its 
        but clkgen's own enable latches add an edge, so the first p1 comes 2.5 periods after en.
      - None: the start-up row holds (22.0 us narrow with the logic, 50 allowed); clkgen's latches make the
        first phase whole (R6). The datasheet gives the 2.5 periods.
-     - startup, every corner and range (CI; first runs in doc/records/ctrl.txt): en_phen_cycles and
-       en_p1_cycles printed beside t_start_us.
+     - startup_with_logic (CI, ss_cold narrow) prints en_phen_cycles and en_p1_cycles beside t_start_us;
+       every corner and range in doc/records/ctrl.txt.
    * - K1
      - With the control logic as the kit's cells (sg13g2_dfrbpq_1 flip-flops) in a whole-filter deck,
        ngspice stopped with "timestep too small" at a clk edge in most runs at the fixture's tolerances
@@ -259,8 +264,8 @@ Found while building the model, the control logic and their runs; each with its 
        breakpoint every 0.2 ns, so no step inside an edge exceeds 0.2 ns. The filter's gains moved by at
        most 0.0002 dB and its run time not at all (ss_hot, both ranges).
      - The ctrl alone, 150 periods with en and wide changes, four corners, both ranges; startup with the
-       logic at all eight corners and ranges, and the filter with it at ss_hot in both, at reltol 1e-4
-       (doc/records/ctrl.txt); CI's startup bench carries the logic.
+       logic at all eight corners and ranges (at e7db49c and in CI on 6923e13), and the filter with it at
+       ss_hot in both, at reltol 1e-4 (doc/records/ctrl.txt); in CI the own row startup_with_logic.
 
 Repairs after the review of the first landing
 ---------------------------------------------

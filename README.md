@@ -39,8 +39,11 @@ exit 0, 26 min 37 s, 192.5 CPU minutes, both SIGNOFF PASS, every figure in spec/
 6c480dc's; the commits after it change only documents. **Extracted**: the OTA core is simulated from its C-only
 extraction (Magic, through signoff) in every row of both configurations; ota_cm, bias, clkgen and tg are
 schematics; the model rows are the Python model with parameters fitted by block benches at the same corner.
-The whole-filter rows run the top cell without the control logic (jialf_blocks; see "Open" below). The
-output is valid at the end of phase 2 (see the header of spice/core.sp).
+The whole-filter rows run jialf_blocks, the same blocks with the pins wired straight, where the logic does
+nothing after en rises; the own row startup_with_logic runs the top cell jialf with its control logic as the
+kit's standard cells (start-up at ss_cold narrow, review R6). The logic in every filter run would make each
+2.3-2.4 times as long, and in every start-up run it made CI 37 min 8 s (clean clone of 6923e13, both SIGNOFF
+PASS), past 30 minutes (review R13, doc/records/ctrl.txt). The output is valid at the end of phase 2 (see the header of spice/core.sp).
 
 | figure | limit | wide (1 MHz clock) | narrow (250 kHz clock) | corners |
 |---|---|---|---|---|
@@ -78,15 +81,21 @@ Before the noise change (edd29bb) the offset sigma was 1.80 / 1.86 mV.
 
 Outside CI (doc/records/, each naming its commit): the vcmi window (`make vcmi`: output common mode 591.6 ..
 594.2 mV at vcmi 0.55 V and 620.4 .. 622.5 mV at 0.70 V, four corners, both ranges); the THD runs (`make
-thd`); the control logic on transistors (doc/records/ctrl.txt: start-up with the logic 22.0 us in every
-narrow run; en lowered with the clock stopped high and low turns bias and phases off in 18 ns and rst closes
-in 1.4 ns). The crossing record (doc/records/crossings.txt, 4ef8934) is of the OTA before the noise change
-and was not run again.
+thd`); the control logic on transistors (doc/records/ctrl.txt, e7db49c and cb76838: en lowered with the clock
+stopped high and low turns bias and phases off in 18 ns, rst closes in 1.4 ns and the supply falls to 0.125 uA;
+one ss_hot filter run with the logic, both ranges, within 0.025 dB of the run without); a range change while
+running (`make range-change`, doc/records/range_change.txt, ss_hot, both orders: no sample taken with rdy high
+after the first pin change, every sample within 0.056 mV of a run that stays in the final range once rdy
+returns). The crossing record (doc/records/crossings.txt, 4ef8934) is of the OTA before the noise change and
+was not run again.
 
-Open (signoff/pending, which CI prints): the control logic as the kit's cells is not in CI's whole-filter
-benches, since its flip-flops stop ngspice at a clock edge in most such runs (review finding K1), and the
-range change while running has no transistor result for the same reason; the narrow stretch current
-(29.5 uA against 25) is lost to the noise fix; signoff sim's range judging (a 'tool:' row).
+The kit's logic cells used to stop ngspice at a clock edge ("timestep too small", review finding K1): steps of
+0.8 ns inside an edge let Newton wander, and the OSDI PSP model overflowed to NaN on the retry. The benches'
+clock (benches/clock.spi) now takes the same 2 ns ramp in ten 0.2 ns segments, a breakpoint each; the
+filter's figures moved by at most 0.0002 dB (doc/notes/ctrl-kit-flop-timestep.md).
+
+Open (signoff/pending, which CI prints): the narrow stretch current (29.5 uA against 25) is lost to the noise
+fix; signoff sim's range judging (a 'tool:' row). No part of the specification is unbuilt.
 
 Plots (jialf/figures.py from this run's folders): [frequency response](doc/img/response.png), [OTA loop
 gains](doc/img/ota_loop_bode.png), [start-up](doc/img/startup.png), [output spectrum](doc/img/spectrum.png);
@@ -162,8 +171,9 @@ configuration about 25 s), 196.2 CPU minutes of the processes it waited for (195
 cycles were trimmed, never tolerances (doc/design_review.rst, R13): the filter bench fits its three tones to
 40 samples (68 periods a run, not 108), the model's fc-tone run to 10 (37, not 47), start-up runs 30 us wide
 (45 narrow), vocm 12 periods wide and vocm_fs 12; each trim was checked against the longer runs of the
-fcf6e88 run (within 0.012 dB; within 1.4 mV). The control logic's gate netlist would cost about 3 times per
-whole-filter run (doc/records/ctrl.txt) and is not in CI's decks (see "Open").
+fcf6e88 run (within 0.012 dB; within 1.4 mV). The control logic's gate netlist costs 2.3-2.4 times per
+filter run (ss_hot, doc/records/ctrl.txt); with it in all eight start-up runs CI took 37 min 8 s and 226
+CPU minutes (6923e13), so it is in the one start-up run of the own row startup_with_logic (above).
 
 ## Signing off
 

@@ -166,11 +166,13 @@ model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` 
 
 ## What was not run
 
-- The control logic on transistors is in CI's start-up bench only: in the filter bench it would make each run
-  2.3-2.4 times as long (ss_hot, doc/records/ctrl.txt) and CI would pass its 30 minutes, so the filter, output
-  common-mode, offset and model figures are of the same blocks with the pins wired straight (the logic does
-  nothing there after en rises); one ss_hot filter run with it, both ranges, gave the same gains within
-  0.025 dB. The logic is also checked in Icarus (its self-checking bench and reset test) and the OpenROAD flow.
+- The control logic on transistors is in one CI run, start-up at ss_cold narrow: in the filter bench it
+  would make each run 2.3-2.4 times as long (ss_hot, doc/records/ctrl.txt), and in every start-up run it made
+  CI pass its 30 minutes, so the filter, output common-mode, offset, start-up and model figures are of the
+  same blocks with the pins wired straight (the logic does nothing there after en rises). With the logic:
+  start-up at every corner and range (16.0 us wide, 22.0 us narrow), one ss_hot filter run in both ranges
+  (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
+  test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
 - THD: the model's figure is a numerical floor (the model holds no switch or OTA nonlinearity that matters at
   0.4 Vpp); the transistor figure is the recorded run.
