@@ -189,13 +189,15 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        pins wired straight. Start-up with the logic in all eight runs made CI 37 min 8 s and 226 CPU
        minutes (clean clone of 6923e13): the long start-up runs pushed the model's runs past 30 minutes, so
        the startup row runs jialf_blocks and the own row startup_with_logic carries the logic at ss_cold
-       narrow (R6); the model bench (eight runs) then pushed CI over 30 minutes by estimate, so the
-       filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108) and the
-       fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
+       narrow (R6). Before that, the model bench (eight runs) pushed CI over 30 minutes by estimate, so
+       the filter bench fits its three tones to 40 samples by least squares (68 periods a run, not 108)
+       and the fc-tone run to 10 (37, not 47); both agreed with the DFT over whole periods within 0.012 dB
        (doc/notes filter-bench-tone-fit).
        CI on a clean clone of fcf6e88 (all of the third step in): 32 min 45 s, 216 CPU minutes, over the
        aim; then start-up 30 us wide, vocm and vocm_fs 12 periods (each within 1.4 mV of the longer runs of
-       that CI run): on a clean clone of 6c480dc, 27 min 32 s, 196 CPU minutes, both SIGNOFF PASS.
+       that CI run): on a clean clone of 6c480dc, 27 min 32 s, 196 CPU minutes, both SIGNOFF PASS. With the
+       logic's own start-up row: on a clean clone of 9605997, 29 min 49 s, 206.6 CPU minutes, both SIGNOFF
+       PASS, at the edge of the budget (R8 figures below).
    * - R14
      - cc_bypasses_rz patched ota.sch, which the split removes; in the models configuration a slip in
        ota_core's schematic moves no row (the unchanged layout is simulated). A model fault aimed at the
@@ -333,15 +335,18 @@ Each repair with its case, its fix and the run that covers it. Figures name thei
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit 6c480dc (8 cores, empty HOME), the run whose
+Recorded from ``bash .ci/run`` on a clean clone of commit 9605997 (8 cores, empty HOME), the run whose
 figures the README's table gives, with the OTA core extracted:
 
-* filter bench: 68 clock periods a run (25 settling, 40 sampled and fitted); the eight filter runs took
-  512 .. 598 s each with eight runs side by side (in the run on fcf6e88);
-* model bench: eight runs of about 450 .. 505 s each (block benches about 50 s, the 37-period fc-tone run
-  the rest; run on fcf6e88, before the cuts of the start-up and vocm benches, which don't touch it);
-* whole CI: 27 min 32 s wall clock, ``make check`` 1650 s, of which signoff's spec check of jialf 1562 s and
-  its faults check 57 s; 196.2 CPU minutes of the processes it waited for, as ``.ci/run`` prints.
+* filter bench: 68 clock periods a run (25 settling, 40 sampled and fitted), the eight runs side by side
+  from the start, all done at 10.5 min of the spec check;
+* start-up with the logic (the own row startup_with_logic, one narrow run): judged last, from 25.9 to 28.4
+  min of the spec check, which ended at 1706 s;
+* whole CI: 29 min 49 s wall clock, ``make check`` 1788 s, faults check 52 s; 206.6 CPU minutes of the
+  processes it waited for, as ``.ci/run`` prints. At the edge of the budget: the next things to try are the
+  own rows' order (start-up with the logic first among them) and fewer clock segments (the solver's stop
+  came at 0.8 ns steps; 0.4 ns ones converged), neither tried yet.
 
 Earlier: on 5c1de64 (extracted core, 108 periods a filter run, no model or logic) 20 min 29 s and 153.5 CPU
-minutes; on fcf6e88 32 min 45 s and 216 CPU minutes (R13 above).
+minutes; on fcf6e88 32 min 45 s and 216 CPU minutes (R13 above); on 6c480dc 27 min 32 s and 196.2; on 6c4ffd2
+26 min 37 s and 192.5; on 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13).

@@ -31,19 +31,18 @@ transistors on the gain at fc.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 6c480dc with an empty HOME (`signoff run
+Run: `bash .ci/run` on a clean clone of commit 9605997 with an empty HOME (`signoff run
 signoff/ota.toml`, then `signoff run signoff/jialf.toml`): exit 0, **ota SIGNOFF PASS, jialf SIGNOFF PASS**
-(21 of 21 spec items, 4 of 4 faults caught), 103 pytest cases. One code change followed (6c4ffd2: one
-sampling helper for the filter, fc-tone and THD measurements); CI on a clean clone of 6c4ffd2 passed again,
-exit 0, 26 min 37 s, 192.5 CPU minutes, both SIGNOFF PASS, every figure in spec/values.csv the same as
-6c480dc's; the commits after it change only documents. **Extracted**: the OTA core is simulated from its C-only
+(22 of 22 spec items, 4 of 4 faults caught), 104 pytest cases, 29 min 49 s (see "CI time"); the commits after
+it change only documents and the plots. **Extracted**: the OTA core is simulated from its C-only
 extraction (Magic, through signoff) in every row of both configurations; ota_cm, bias, clkgen and tg are
 schematics; the model rows are the Python model with parameters fitted by block benches at the same corner.
 The whole-filter rows run jialf_blocks, the same blocks with the pins wired straight, where the logic does
 nothing after en rises; the own row startup_with_logic runs the top cell jialf with its control logic as the
 kit's standard cells (start-up at ss_cold narrow, review R6). The logic in every filter run would make each
 2.3-2.4 times as long, and in every start-up run it made CI 37 min 8 s (clean clone of 6923e13, both SIGNOFF
-PASS), past 30 minutes (review R13, doc/records/ctrl.txt). The output is valid at the end of phase 2 (see the header of spice/core.sp).
+PASS), past 30 minutes (review R13, doc/records/ctrl.txt). The output is valid at the end of phase 2 (see
+the header of spice/core.sp).
 
 | figure | limit | wide (1 MHz clock) | narrow (250 kHz clock) | corners |
 |---|---|---|---|---|
@@ -53,8 +52,9 @@ PASS), past 30 minutes (review R13, doc/records/ctrl.txt). The output is valid a
 | gain at 4 fc (stopband) | <= -20 dB | -23.25 dB at tt | -23.26 dB at tt | -23.28 .. -23.22 dB, four corners |
 | output common mode | 570 .. 630 mV | 603.9 mV at tt | 603.1 mV at tt | 602.0 .. 604.5 mV, four corners |
 | output common mode, 10 fixed-seed mismatch samples, tt | 570 .. 630 mV | 598.1 .. 606.9 mV | 598.0 .. 606.7 mV | tt only |
-| output common mode, full-scale DC output (own row) | 570 .. 630 mV | 603.5 mV at tt | 601.5 mV at tt | 601.5 .. 606.4 mV, four corners |
+| output common mode, full-scale DC output (own row) | 570 .. 630 mV | 603.4 mV at tt | 601.4 mV at tt | 601.4 .. 606.3 mV, four corners |
 | start-up from a supply ramp | <= 50 us | 19.0 us at tt | 18.0 us at tt | 16.0 .. 19.0 us, four corners |
+| start-up with the control logic as the kit's cells in the deck (own row, review R6) | <= 50 us | | 22.0 us at ss_cold | that point only; every corner and range in doc/records/ctrl.txt: 16.0 us wide, 22.0 us narrow |
 | OTA DC gain (ota_loop) | >= 60 dB | 72.4 dB at tt | 77.3 dB at tt | 68.3 .. 78.8 dB |
 | OTA phase margin, differential (ota_loop; also signoff/ota.toml's row) | >= 55 deg | 69.9 deg at tt | 69.9 deg at tt | 58.1 (ss_cold narrow) .. 88.6 deg |
 | OTA phase margin, common mode (ota_loop) | >= 45 deg | 59.9 deg at tt | 64.6 deg at tt | 59.9 .. 68.1 deg |
@@ -81,9 +81,10 @@ Before the noise change (edd29bb) the offset sigma was 1.80 / 1.86 mV.
 
 Outside CI (doc/records/, each naming its commit): the vcmi window (`make vcmi`: output common mode 591.6 ..
 594.2 mV at vcmi 0.55 V and 620.4 .. 622.5 mV at 0.70 V, four corners, both ranges); the THD runs (`make
-thd`); the control logic on transistors (doc/records/ctrl.txt, e7db49c and cb76838: en lowered with the clock
-stopped high and low turns bias and phases off in 18 ns, rst closes in 1.4 ns and the supply falls to 0.125 uA;
-one ss_hot filter run with the logic, both ranges, within 0.025 dB of the run without); a range change while
+thd`); the control logic on transistors (doc/records/ctrl.txt, e7db49c .. 6923e13: start-up with the logic at
+every corner, 16.0 us wide and 22.0 us narrow; en lowered with the clock stopped high and low turns bias and
+phases off in 18 ns, rst closes in 1.4 ns and the supply falls to 0.125 uA; one ss_hot filter run with the
+logic, both ranges, within 0.025 dB of the run without); a range change while
 running (`make range-change`, doc/records/range_change.txt, ss_hot, both orders: no sample taken with rdy high
 after the first pin change, every sample within 0.056 mV of a run that stays in the final range once rdy
 returns). The crossing record (doc/records/crossings.txt, 4ef8934) is of the OTA before the noise change and
@@ -97,7 +98,7 @@ filter's figures moved by at most 0.0002 dB (doc/notes/ctrl-kit-flop-timestep.md
 Open (signoff/pending, which CI prints): the narrow stretch current (29.5 uA against 25) is lost to the noise
 fix; signoff sim's range judging (a 'tool:' row). No part of the specification is unbuilt.
 
-Plots (jialf/figures.py from this run's folders): [frequency response](doc/img/response.png), [OTA loop
+Plots (jialf/figures.py from this run's folders; the spectrum from the THD record): [frequency response](doc/img/response.png), [OTA loop
 gains](doc/img/ota_loop_bode.png), [start-up](doc/img/startup.png), [output spectrum](doc/img/spectrum.png);
 the filter bench's output (make typ): [wide](doc/img/filter_tt_wide.png), [narrow](doc/img/filter_tt_narrow.png);
 the drawn OTA core: [layout](doc/img/ota_core_layout.png).
@@ -118,12 +119,15 @@ make check               # the tests: netlists, the GDS, the kit-rules script, `
 runs the filter beside vocm and its mismatch samples, and fails only when a bench gives no figures:
 `signoff sim` also judges rows of the other range and then exits 1 (listed in signoff/pending as a
 'tool:' row), so the targets go through scripts/sim.py, which marks those rows as not judged by the run.
-Runs at this revision, each on its own clean clone of 6c480dc (empty HOME), side by side with each other and
-with the `make thd` and mismatch records on 8 cores, so each took longer than it would alone: `make typ
-RANGE=wide` passed in 21 min 9 s (filter at tt: gains -0.009 / -3.010 / -23.25 dB, 114.6 uA; vocm 603.9 mV,
-its 10 samples 598.1 .. 606.9 mV) and `make typ RANGE=narrow` in 22 min 18 s (+0.001 / -3.008 / -23.26 dB,
-29.5 uA; vocm 603.1 mV, samples 598.0 .. 606.7 mV), each writing build/typ_RANGE.png (the two filter plots
-linked above). `make corners` was not run again at this revision (its mismatch part, scripts/mismatch.sh, was:
+Runs at this revision, each on its own clean clone of cb76838 (empty HOME; the later commits change the
+start-up decks, the range-change comparison and documents, not what make typ runs), side by side with each
+other and, for their first minutes, with other simulations: `make typ RANGE=wide` passed in 7 min 48 s (filter
+at tt: gains -0.009 / -3.010 / -23.25 dB, 114.6 uA; vocm 603.9 mV, its 10 samples 598.1 .. 607.0 mV) and `make
+typ RANGE=narrow` in 7 min 42 s (+0.001 / -3.008 / -23.26 dB, 29.5 uA; vocm 603.1 mV, samples 598.0 .. 606.7
+mV), each writing build/typ_RANGE.png (the two filter plots linked above). The narrow clone's first try, started
+at the same moment as the wide one, stopped while drawing the GDS: the kit's PCell library failed to load one
+of its own files (FileNotFoundError) while the other clone loaded it; run again later, it passed (the kit's
+PCells one at a time, as signoff's notes say). `make corners` was not run again at this revision (its mismatch part, scripts/mismatch.sh, was:
 the records named above); `make crossings` last ran on 4ef8934, before the noise change.
 
 CI runs `bash .ci/run`, which installs what the project uses (make if missing, the Python packages of
@@ -163,17 +167,19 @@ jialf/params/wide.json (or `--params FILE`).
 
 ## CI time
 
-The run of the results table, on a clean clone of 6c480dc (8 cores, empty HOME): exit 0, 27 min 32 s wall
-clock, `make check` 1650 s of it (signoff's spec check of jialf 1562 s, its faults check 57 s; the ota
-configuration about 25 s), 196.2 CPU minutes of the processes it waited for (195.2 user, 0.9 system, as
-`.ci/run` prints at its end). The run before it, on a clean clone of fcf6e88, passed as well but took
-32 min 45 s (216 CPU minutes) after the model bench (eight runs) and the larger OTA core were added, so
-cycles were trimmed, never tolerances (doc/design_review.rst, R13): the filter bench fits its three tones to
-40 samples (68 periods a run, not 108), the model's fc-tone run to 10 (37, not 47), start-up runs 30 us wide
-(45 narrow), vocm 12 periods wide and vocm_fs 12; each trim was checked against the longer runs of the
-fcf6e88 run (within 0.012 dB; within 1.4 mV). The control logic's gate netlist costs 2.3-2.4 times per
-filter run (ss_hot, doc/records/ctrl.txt); with it in all eight start-up runs CI took 37 min 8 s and 226
-CPU minutes (6923e13), so it is in the one start-up run of the own row startup_with_logic (above).
+The run of the results table, on a clean clone of 9605997 (8 cores, empty HOME): exit 0, 29 min 49 s wall
+clock, `make check` 1788 s of it (signoff's spec check of jialf 1706 s, its faults check 52 s), 206.6 CPU
+minutes of the processes it waited for (205.7 user, 0.9 system, as `.ci/run` prints at its end). That is at
+the edge of the 30-minute budget: the own row startup_with_logic is judged last (own rows follow the locked
+ones) and its one start-up run with the logic ended at 28.4 min of the spec check. The run before it, on a
+clean clone of 6923e13 with the logic in all eight start-up runs, passed with the same figures but took
+37 min 8 s and 226 CPU minutes (R13). Earlier, on 6c4ffd2 (no logic in any deck, the single-pulse clock),
+26 min 37 s and 192.5 CPU minutes; on fcf6e88, 32 min 45 s, after which cycles were trimmed, never tolerances
+(doc/design_review.rst, R13): the filter bench fits its three tones to 40 samples (68 periods a run, not 108),
+the model's fc-tone run to 10 (37, not 47), start-up runs 30 us wide (45 narrow), vocm 12 periods wide and
+vocm_fs 12; each trim was checked against the longer runs of the fcf6e88 run (within 0.012 dB; within 1.4 mV).
+The control logic's gate netlist costs 2.3-2.4 times per filter run (ss_hot, doc/records/ctrl.txt), so it is in
+the one start-up run of the own row startup_with_logic.
 
 ## Signing off
 

@@ -13,7 +13,7 @@ simulation or the **extracted** OTA core in the schematic filter.
 
 ## Performance
 
-From `signoff run` of both configurations in CI, on a clean clone of commit 6c480dc (SIGNOFF PASS for both).
+From `signoff run` of both configurations in CI, on a clean clone of commit 9605997 (SIGNOFF PASS for both).
 **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated with
 junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
 benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C).
@@ -27,8 +27,9 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 | supply current | tt | 114.6 uA | 29.5 uA | <= 150 / <= 50 uA | extracted |
 | output common mode | four corners, both ranges | 602.0 .. 604.5 mV | (both ranges) | 570 .. 630 mV | extracted |
 | output common mode, 10 mismatch samples | tt | 598.1 .. 606.9 mV | 598.0 .. 606.7 mV | 570 .. 630 mV | extracted |
-| output common mode, full-scale output | four corners, both ranges | 601.5 .. 606.4 mV | (both ranges) | 570 .. 630 mV | extracted |
-| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 .. 18.0 us | <= 50 us | extracted (without the control logic; with it, 22.0 us narrow) |
+| output common mode, full-scale output | four corners, both ranges | 601.4 .. 606.3 mV | (both ranges) | 570 .. 630 mV | extracted |
+| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 .. 18.0 us | <= 50 us | extracted, without the control logic |
+| start-up with the control logic (the kit's cells) in the deck | ss_cold (CI); four corners (record) | 16.0 us (record) | 22.0 us | <= 50 us | extracted; doc/records/ctrl.txt |
 | OTA DC gain | four corners, both ranges | 68.3 .. 78.8 dB | (both ranges) | >= 60 dB | extracted |
 | OTA phase margin, differential / common mode | four corners, both ranges | >= 58.1 / >= 59.9 deg | (both ranges) | >= 55 / >= 45 deg | extracted |
 | settling error, full-scale step | four corners, wide | <= 0.036 % | | <= 0.1 % | extracted |
@@ -80,7 +81,8 @@ worst case with ss, best case with ff). No trim: offsets are untrimmed.
    clk edge after en (a two-flop synchroniser), and the clock generator starts with a whole phase at the next
    clk fall: the first phase comes 2.5 to 3 clock periods after en (doc/records/ctrl.txt). rdy rises 32 clock
    periods after the clock generator's enable. The output is valid while rdy is high; the filter's own
-   settling after start-up is within the start-up figure above (at most 19 us, before rdy in both ranges).
+   settling after start-up is within the start-up figures above (at most 22 us with the logic, before rdy in
+   both ranges).
    en must be low while the supply rises: the logic has no power-on reset of its own.
 4. Lower en to stop: bias, phases and rdy go off at once, whether the clock runs, stops high or stops
    low.
@@ -161,7 +163,7 @@ except the layout picture (scripts/ota_core_layout.py --png).
 - Start-up from a supply ramp (startup, tt, both ranges): ![startup](img/startup.png)
 - The drawn OTA core (107 x 256 um): ![layout](img/ota_core_layout.png)
 
-Run folders: ota_loop, startup and the response's transistor points from the CI run on 6c480dc (tt); the
+Run folders: ota_loop, startup and the response's transistor points from the CI run on 9605997 (tt); the
 model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` (doc/records/thd_narrow.txt).
 
 ## What was not run
