@@ -197,7 +197,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        aim; then start-up 30 us wide, vocm and vocm_fs 12 periods (each within 1.4 mV of the longer runs of
        that CI run): on a clean clone of 6c480dc, 27 min 32 s, 196 CPU minutes, both SIGNOFF PASS. With the
        logic's own start-up row: on a clean clone of 9605997, 29 min 49 s, 206.6 CPU minutes, both SIGNOFF
-       PASS, at the edge of the budget (R8 figures below).
+       PASS, at the edge of the budget; with that row first among the own rows, on fed4c4f, 24 min 50 s and
+       184.7 CPU minutes, the same results table (R8 figures below).
    * - R14
      - cc_bypasses_rz patched ota.sch, which the split removes; in the models configuration a slip in
        ota_core's schematic moves no row (the unchanged layout is simulated). A model fault aimed at the
@@ -335,18 +336,20 @@ Each repair with its case, its fix and the run that covers it. Figures name thei
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit 9605997 (8 cores, empty HOME), the run whose
+Recorded from ``bash .ci/run`` on a clean clone of commit fed4c4f (8 cores, empty HOME), the run whose
 figures the README's table gives, with the OTA core extracted:
 
 * filter bench: 68 clock periods a run (25 settling, 40 sampled and fitted), the eight runs side by side
-  from the start, all done at 10.5 min of the spec check;
-* start-up with the logic (the own row startup_with_logic, one narrow run): judged last, from 25.9 to 28.4
-  min of the spec check, which ended at 1706 s;
-* whole CI: 29 min 49 s wall clock, ``make check`` 1788 s, faults check 52 s; 206.6 CPU minutes of the
-  processes it waited for, as ``.ci/run`` prints. At the edge of the budget: the next things to try are the
-  own rows' order (start-up with the logic first among them) and fewer clock segments (the solver's stop
-  came at 0.8 ns steps; 0.4 ns ones converged), neither tried yet.
+  from the start, all done at 9.6 min of the spec check;
+* start-up with the logic (the own row startup_with_logic, one narrow run): first among the own rows,
+  from 20.5 to 22.8 min of the spec check, which ended at 1413 s (vocm_fs last, at 23.5 min);
+* whole CI: 24 min 50 s wall clock, ``make check`` 1488 s, faults check 44 s; 184.7 CPU minutes of the
+  processes it waited for, as ``.ci/run`` prints.
 
+On 9605997 the same files but for the own rows' order (start-up with the logic last, 25.9 to 28.4 min) gave
+the same results table in 29 min 49 s and 206.6 CPU minutes; how much of the difference is the order and how
+much the machine (its filter runs took 10.5 min) was not separated.
 Earlier: on 5c1de64 (extracted core, 108 periods a filter run, no model or logic) 20 min 29 s and 153.5 CPU
 minutes; on fcf6e88 32 min 45 s and 216 CPU minutes (R13 above); on 6c480dc 27 min 32 s and 196.2; on 6c4ffd2
-26 min 37 s and 192.5; on 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13).
+26 min 37 s and 192.5; on 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13); on 9605997 29 min 49 s and
+206.6.

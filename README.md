@@ -31,10 +31,10 @@ transistors on the gain at fc.
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone of commit 9605997 with an empty HOME (`signoff run
+Run: `bash .ci/run` on a clean clone of commit fed4c4f with an empty HOME (`signoff run
 signoff/ota.toml`, then `signoff run signoff/jialf.toml`): exit 0, **ota SIGNOFF PASS, jialf SIGNOFF PASS**
-(22 of 22 spec items, 4 of 4 faults caught), 104 pytest cases, 29 min 49 s (see "CI time"); the commits after
-it change only documents and the plots. **Extracted**: the OTA core is simulated from its C-only
+(22 of 22 spec items, 4 of 4 faults caught), 104 pytest cases, 24 min 50 s (see "CI time"); the commits after
+it change only documents. **Extracted**: the OTA core is simulated from its C-only
 extraction (Magic, through signoff) in every row of both configurations; ota_cm, bias, clkgen and tg are
 schematics; the model rows are the Python model with parameters fitted by block benches at the same corner.
 The whole-filter rows run jialf_blocks, the same blocks with the pins wired straight, where the logic does
@@ -167,11 +167,14 @@ jialf/params/wide.json (or `--params FILE`).
 
 ## CI time
 
-The run of the results table, on a clean clone of 9605997 (8 cores, empty HOME): exit 0, 29 min 49 s wall
-clock, `make check` 1788 s of it (signoff's spec check of jialf 1706 s, its faults check 52 s), 206.6 CPU
-minutes of the processes it waited for (205.7 user, 0.9 system, as `.ci/run` prints at its end). That is at
-the edge of the 30-minute budget: the own row startup_with_logic is judged last (own rows follow the locked
-ones) and its one start-up run with the logic ended at 28.4 min of the spec check. The run before it, on a
+The run of the results table, on a clean clone of fed4c4f (8 cores, empty HOME): exit 0, 24 min 50 s wall
+clock, `make check` 1488 s of it (signoff's spec check of jialf 1413 s, its faults check 44 s), 184.7 CPU
+minutes of the processes it waited for (183.9 user, 0.8 system, as `.ci/run` prints at its end). The run
+before it, on a clean clone of 9605997, differed only in the order of the own rows (start-up with the logic
+last, judged from 25.9 to 28.4 min of the spec check) and gave the same results table: 29 min 49 s, 206.6 CPU
+minutes, at the edge of the budget; signoff runs the benches in the order of the rows, so the one long run of
+the own rows now comes first among them (20.5 to 22.8 min). How much of the 5 minutes is that order and how
+much the machine (the filter runs took 9.6 against 10.5 min) was not separated. The run before those, on a
 clean clone of 6923e13 with the logic in all eight start-up runs, passed with the same figures but took
 37 min 8 s and 226 CPU minutes (R13). Earlier, on 6c4ffd2 (no logic in any deck, the single-pulse clock),
 26 min 37 s and 192.5 CPU minutes; on fcf6e88, 32 min 45 s, after which cycles were trimmed, never tolerances

@@ -13,7 +13,7 @@ simulation or the **extracted** OTA core in the schematic filter.
 
 ## Performance
 
-From `signoff run` of both configurations in CI, on a clean clone of commit 9605997 (SIGNOFF PASS for both).
+From `signoff run` of both configurations in CI, on a clean clone of commit fed4c4f (SIGNOFF PASS for both).
 **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated with
 junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
 benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C).
@@ -163,7 +163,7 @@ except the layout picture (scripts/ota_core_layout.py --png).
 - Start-up from a supply ramp (startup, tt, both ranges): ![startup](img/startup.png)
 - The drawn OTA core (107 x 256 um): ![layout](img/ota_core_layout.png)
 
-Run folders: ota_loop, startup and the response's transistor points from the CI run on 9605997 (tt); the
+Run folders: ota_loop, startup and the response's transistor points from the CI run on fed4c4f (tt); the
 model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` (doc/records/thd_narrow.txt).
 
 ## What was not run
