@@ -120,8 +120,9 @@ runs the filter beside vocm and its mismatch samples, and fails only when a benc
 `signoff sim` also judges rows of the other range and then exits 1 (listed in signoff/pending as a
 'tool:' row), so the targets go through scripts/sim.py, which marks those rows as not judged by the run.
 Runs at this revision, each on its own clean clone of cb76838 (empty HOME; the later commits change the
-start-up decks, the range-change comparison and documents, not what make typ runs), side by side with each
-other and, for their first minutes, with other simulations: `make typ RANGE=wide` passed in 7 min 48 s (filter
+start-up decks, the own rows of signoff/jialf.toml, the range-change comparison and documents, not the
+benches make typ runs), side by side with each other and, for their first minutes, with other simulations:
+`make typ RANGE=wide` passed in 7 min 48 s (filter
 at tt: gains -0.009 / -3.010 / -23.25 dB, 114.6 uA; vocm 603.9 mV, its 10 samples 598.1 .. 607.0 mV) and `make
 typ RANGE=narrow` in 7 min 42 s (+0.001 / -3.008 / -23.26 dB, 29.5 uA; vocm 603.1 mV, samples 598.0 .. 606.7
 mV), each writing build/typ_RANGE.png (the two filter plots linked above). The narrow clone's first try, started
