@@ -6,7 +6,8 @@ Each folder holds range_change.dat as benches/range_change.sp writes it (time vo
 output is sampled 5 ns before each falling edge of p2 (the end of the output-valid phase) in the run that
 changes, for each phase 2 that began after the first pin change (the earlier of tc, the clock change, and tw,
 the wide pin): a phase 2 that began before it holds the old range's output, even when the new clock's first
-edge ends it; the run that stays is sampled at the same instants (its clock is on the same grid). Printed, as "name = number":
+edge ends it; the run that stays is sampled at the same instants (its clock is on the same grid). Printed,
+as "name = number":
   rdy_kept_samples    samples after the first pin change taken while rdy was still 1 (before it fell)
   rdy_kept_err_mv     the largest |error| among those (0 when there are none)
   rdy_back_us         from the first pin change to rdy's return (the first sample with rdy = 1 again)

@@ -23,7 +23,7 @@ if [ "${RECORD_ONLY:-0}" != 1 ]; then
   echo $(( ($(date +%s) - start + 59) / 60 )) > "$out/minutes.txt"
 fi
 mins=$(cat "$out/minutes.txt")
-runs_at=$(cat "$out/commit.txt")
+runs_at=$(cat "$out/commit.txt" 2>/dev/null) || runs_at="unknown (no $out/commit.txt: runs older than this script)"
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- . ':!doc/records' || commit="$commit with uncommitted changes"
 fail=0
