@@ -11,7 +11,7 @@ device (net x1, outp, z1, lp) has its mirror image on the right (x2, outn, z2, l
 straddle the centre are ordered so that the mirror maps side 1 onto side 2, except the input pair,
 which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
-     top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (two 10u fingers) beside them; the
+     top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
   C  MLC1/MLC2, two-finger units (6.5u) A B A B, a dummy at each end.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
@@ -227,17 +227,20 @@ hbus(Y_Z2, -X_ZA, X_ZB)
 hbus(Y_OUTP, -X_OUT, X_ON), via(2, -X_OUT, Y_OUTP)
 hbus(Y_OUTN, -X_ON, X_OUT), via(2, X_OUT, Y_OUTN)
 
-# MRZ1 (left, mirrored) and MRZ2: two fingers 10u x 4u, strips z x z, gate vrz
-mrz_ups, mrz_tap, _, _ = channel(YB + 10.0, 2, 1)
+# MRZ1 (left, mirrored) and MRZ2: seven fingers 5u x 2u (the bias cell's replica finger), strips z x z x z x z x,
+# gate vrz
+MRZ_NG = 7
+mrz_ups, mrz_tap, _, _ = channel(YB + 5.0, 2, 1)
 for sx in (-1, 1):
-    m = Mos("nmos", 10.0, 4.0, 2, X_ZB + 1.7, YB, mirror=sx < 0)
+    m = Mos("nmos", 5.0, 2.0, MRZ_NG, X_ZB + 1.7, YB, mirror=sx < 0)
     yz, yx = mrz_ups
-    m.up(0, yz), m.up(2, yz), m.up(1, yx)
-    hbus(yz, m.strip(2), sx * X_ZB), via(2, sx * X_ZB, yz)
-    hbus(yx, m.strip(1), sx * X_X1), via(2, sx * X_X1, yx)
-    for j in (0, 1):
+    for i in range(MRZ_NG + 1):
+        m.up(i, yz if i % 2 == 0 else yx)
+    hbus(yz, sx * X_ZB, m.strip(MRZ_NG - 1)), via(2, sx * X_ZB, yz)
+    hbus(yx, m.strip(1), m.strip(MRZ_NG)), via(2, sx * X_X1, yx)
+    for j in range(MRZ_NG):
         m.gate_down(j, YB - 1.0)
-    hbus(YB - 1.0, m.gate(0), m.gate(1))
+    hbus(YB - 1.0, m.gate(0), m.gate(MRZ_NG - 1))
     vtrack(m.gate(0), YB - 1.0, Y_VRZ)
     via(2, m.gate(0), YB - 1.0), via(2, m.gate(0), Y_VRZ)
     ptap_row(*sorted((sx * EDGE, sx * (X_ZB + 1.2))), mrz_tap)

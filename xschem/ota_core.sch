@@ -100,14 +100,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 -40 0 0 {name=MT l=8u w=72u ng=18 m=1 model=s
 C {lab_pin.sym} -40 -40 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 0 -10 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 0 -40 0 1 {name=l23 lab=vss}
-T {MRZ1/MRZ2: triode NMOS Rz, L=4u as the bias replica
-diode (W=0.5u, source at the replica of x1/x2): channel
-at x1/x2, gate vrz; W=20u as two 10u fingers (as drawn)
-gives Rz*gm2 1.34 wide, 1.23 narrow (ota_op, tt, schematic).} -880 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRZ1/MRZ2: triode NMOS Rz, seven 5u x 2u fingers: the finger
+of the bias cell's replica diode MNRZ (one 5u x 2u finger at ib/4,
+source at the replica of x1/x2), so both share the width and
+length effects on Vth. Rz*gm2 1.33..2.03 over the corners, both
+ranges (was 0.88..2.12 with a 0.5u-finger replica): the zero in
+the left half plane everywhere (doc/notes/ota-hold-margin.md).} -880 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=2u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -150 0 0 {name=l24 lab=vrz}
 C {lab_pin.sym} -540 -150 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=2u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 1 {name=l26 lab=vrz}
 C {lab_pin.sym} 540 -150 0 0 {name=l27 lab=vss}
 N -540 -120 -540 -80 {lab=z1}

@@ -50,12 +50,12 @@ text(-400, -640, "bias: 1 uA iref -> ib1, ib2 (1 uA narrow, 4 uA wide each, sour
      "en=0: iref and nref to vss (all NMOS legs off), pg to vdd (all PMOS legs off), vrz to vss.\n"
      "wide=1 (and en=1): gpw follows pg (three more equal legs on each ib and on the feed), and three more equal vx sink legs\n"
      "are switched in at their drains.\n"
-     "vrz replica: PMOS W=1u L=0.5u diode at ib/4 (the OTA second-stage unit) sets vx; NMOS W=0.5u L=4u diode\n"
-     "(the OTA Rz length, body at vss like the OTA Rz), 8 in parallel at ib/32 each, fed by 8 PMOS fingers per range leg;\n"
-     "vx sinks ib/4 + ib/4 through a cascoded NMOS leg. ib/32 a finger, not ib/4: with the Rz diode's body effect (source at\n"
-     "vx) its Vgs at ib/4 exceeds the replica Vsg by 0-120 mV (every corner, both ranges), so vrz would lie above\n"
-     "vdd; ib/32 leaves 61-114 mV across the feed, which then delivers 77-97% of ib/32 (bias_dc, tt ss_cold ss_hot\n"
-     "ff_hot, both ranges; lowest at ff_hot narrow). See doc/notes/bias-replica-headroom.md.")
+     "vrz replica: PMOS W=1u L=0.5u diode at ib/4 (the OTA second-stage unit) sets vx; NMOS diode on it, one finger\n"
+     "W=5u L=2u at ib/4, the finger of the OTA's Rz (body at vss like the OTA Rz), fed by 8 PMOS fingers per range leg;\n"
+     "vx sinks ib/4 + ib/4 through a cascoded NMOS leg. The wide finger keeps the diode's Vgs low (body effect, source at\n"
+     "vx): 90-172 mV across the feed, which delivers 92-99% of ib/4 (bias_dc, tt ss_cold ss_hot ff_hot, both ranges;\n"
+     "lowest at ff_hot narrow). It replaced eight 0.5u x 4u fingers (61-114 mV, 77-97%), whose narrow-finger Vth\n"
+     "tracked the OTA's 10u-finger Rz poorly (doc/notes/bias-replica-headroom.md, doc/notes/ota-hold-margin.md).")
 
 # ---------------- NMOS side: iref stack and cascoded legs ----------------
 mos("n", "MNC", 0, -200, "iref", "iref", "nref", "vss", "8u", "1u", 8,
@@ -76,8 +76,9 @@ for i in range(4):
         mos("n", f"MNXS{i}", 400 + 400*i, 300, "vx", "we", top, "vss", "0.5u", "0.13u", 1,
             "drain switch, min L: off, the kit's L=4u NMOS at Vgs=0 leaks ~12 nA at ff_hot;\n"
             "a min-L switch ~0.5 nA" if i == 1 else "")
-mos("n", "MNRZ", 2400, 0, "vrz", "vrz", "vx", "vss", "4u", "4u", 8,
-    "Rz replica diode, 8 contract devices (W=0.5u L=4u) at ib/32 each = ib/4: Vgs = vrz - vx")
+mos("n", "MNRZ", 2400, 0, "vrz", "vrz", "vx", "vss", "5u", "2u", 1,
+    "Rz replica diode, one 5u x 2u finger at ib/4 (the OTA's MRZ finger): Vgs = vrz - vx. Same finger as MRZ, so\n"
+    "the width and length effects on Vth track; eight 0.5u fingers left Rz*gm2 at 0.88..2.12 (doc/notes/ota-hold-margin)")
 mos("p", "MPREP", 2400, 200, "vx", "vx", "vdd", "vdd", "1u", "0.5u", 1,
     "replica of one OTA second-stage unit (W=1u L=0.5u at ib/4): vx = vdd - Vsg2 = first-stage output level")
 
@@ -97,7 +98,7 @@ for i, g in enumerate(["pg", "gpw", "gpw", "gpw"]):
         "vrz feed: 8 fingers = ib/4 narrow; three more such legs on gpw in wide. 8 fingers, not 1: the feed charges\n"
         "the four OTA Rz gates (~0.6 pF each) at start-up; one finger took ~6 us wide (~25 us narrow) to bring vrz up,\n"
         "and the OTAs ran without Rz meanwhile (doc/notes/bias-vrz-start). Current density and so vrz unchanged.\n"
-        "Works at vdd - vrz = 61-114 mV (bias_dc, all corners): a weak-inversion PMOS finger still sources 77-97% there" if i == 0 else "")
+        "Works at vdd - vrz = 90-172 mV (bias_dc, all corners): a weak-inversion PMOS finger still sources 92-99% there" if i == 0 else "")
 
 # ---------------- enable / range switches (no DC current through any of them); min L: lowest leakage in this kit ----------------
 mos("n", "MNOFF", 0, 1300, "iref", "enb", "vss", "vss", "0.3u", "0.13u", 1,
