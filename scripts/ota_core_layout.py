@@ -13,7 +13,7 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
      top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
-  C  MLC1/MLC2, two-finger units (6.5u x 1u) A B A B A B A B, a dummy at each end.
+  C  MLC1/MLC2, two-finger units (13u x 1u) A B A B, a dummy at each end.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
      ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
      for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
@@ -254,19 +254,19 @@ Y_TAP_AC = Y_CD + MHD + 1.6
 ptap_row(-EDGE, EDGE, Y_TAP_AC), taps.append(Y_TAP_AC)
 YC0 = Y_TAP_AC + TAP + 0.25 + 1.15
 Y_VCN = YC0 - 1.0
-LC, NC = 1.0, 8                             # MLC length; two-finger units, four a device
+WC, LC, NC = 13.0, 1.0, 4                   # MLC finger width and length; two-finger units, two a device
 UNIT, DUMMY = 2 * (LC + 0.38) + 0.3, LC + 0.38 + 0.3
 x = -(NC * UNIT + 2 * DUMMY + (NC + 1) * 0.6) / 2
-dummies_c = [Mos("nmos", 6.5, LC, 1, x, YC0)]
+dummies_c = [Mos("nmos", WC, LC, 1, x, YC0)]
 x += DUMMY + 0.6
 c_units = []
 for k in range(NC):
-    c_units.append(Mos("nmos", 6.5, LC, 2, x, YC0))
+    c_units.append(Mos("nmos", WC, LC, 2, x, YC0))
     x += UNIT + 0.6
-dummies_c.append(Mos("nmos", 6.5, LC, 1, x, YC0))
-(Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + 6.5, 4, 1)
+dummies_c.append(Mos("nmos", WC, LC, 1, x, YC0))
+(Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + WC, 4, 1)
 for k, unit in enumerate(c_units):
-    side = k % 2 == 0          # A B A B A B A B: A = MLC1 (lp, outp), B = MLC2 (ln, outn)
+    side = k % 2 == 0          # A B A B: A = MLC1 (lp, outp), B = MLC2 (ln, outn)
     unit.up(0, Y_LP_C if side else Y_LN_C)
     unit.up(2, Y_LP_C if side else Y_LN_C)
     unit.up(1, Y_OUTP_C if side else Y_OUTN_C)

@@ -157,7 +157,7 @@ C {lab_pin.sym} -600 550 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} -600 520 0 1 {name=l36 lab=vss}
 T {MCB: PMOS leg from MPB, ib/4 into MCD;
 MCD: cascode bias diode for ota_core's MLC1/MLC2,
-W/L = 0.5u/5u: puts lp/ln at 0.12-0.26 V, between
+W/L = 0.5u/4u: puts lp/ln at 0.12-0.24 V, between
 ML's Vdsat and 0.4 V less MLC's at every corner and
 range (L=16u put them at 0.27-0.35 V wide: MLC in
 triode at full scale; doc/notes/ota-full-scale-gain).} -460 200 0 0 0.2 0.2 {}
@@ -171,7 +171,7 @@ N -440 420 -460 420 {lab=vcn}
 N -460 420 -460 360 {lab=vcn}
 N -460 360 -400 360 {lab=vcn}
 C {lab_pin.sym} -400 360 0 1 {name=l40 lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=MCD l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=MCD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -400 450 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -400 420 0 1 {name=l42 lab=vss}
 T {MPQ1/MPQ2: ib/8 legs from MPB into the degeneration
