@@ -1,0 +1,24 @@
+# ota: phase margin while holding (feedback factor near 1) under 55 deg at ss_cold narrow
+
+- Failed: each OTA also holds with its integrating cap alone around it (OTA1 on phase 1, OTA2 on phase 2),
+  feedback factor near 1. The review read 47.7 deg (OTA2) and 50.7 deg (OTA1) at ss_cold narrow and 38 %
+  overshoot after each phase-2 kick in a whole-filter waveform. A scratch deck (the holding networks of
+  benches/model/ota_hold.spi with the core's open switches and reset switches, summing nodes held at their
+  DC level through 1 GH, DM loop broken at the OTA input pins by double injection, T = (Tv*Ti - 1)/(Tv + Ti + 2))
+  read on a96be89, extracted core: 52.0 deg (OTA2) and 52.2 deg (OTA1) at ss_cold narrow, 64.8 at tt narrow;
+  schematic 53.4 .. 92.2 over the four corners, both ranges.
+- Cause: Rz*gm2 spanned 0.88 (ss_cold narrow) .. 2.12 (ff_hot narrow) (ota_op --schematic, a96be89): below 1
+  the zero sits in the right half plane. The bias cell's Rz replica was eight 0.5u x 4u fingers at ib/32, the
+  OTA's Rz two 10u x 4u fingers: the kit's Vth depends on the finger width, so replica and Rz moved apart over
+  the corners (in narrow Rz works near weak inversion, where a few mV of Vth are tens of percent of Rz), and
+  the replica's feed had 67-116 mV and delivered only 82 % at ff_hot narrow.
+- Tried (schematic, scratch netlists, four corners, both ranges): one 10u x 4u replica finger at ib/4 with the
+  OTA's 20u Rz: Rz*gm2 4.2 .. 5.9, so Rz would need 60u x 4u (1.9 pF of gate on vrz a device, half of it at
+  x1); one 4u x 4u finger: 1.44 .. 2.17, the feed still starved at ff_hot narrow (83 %); one 5u x 2u finger with Rz six
+  5u x 2u fingers (30u): 1.51 .. 2.36, pm_dm 80 .. 98 deg, but settle at ss_hot wide 0.038 % against 0.018 %
+  before (the step approached from one side, overdamped).
+- Fix: replica one 5u x 2u finger at ib/4 (xschem/gen/bias_sch.py), Rz seven such fingers (35u x 2u), so replica
+  and Rz share finger width and length. The feed has 90-172 mV and delivers 92-99 % (bias_dc). Rz*gm2 1.34 ..
+  2.03 (ota_op --schematic, 0fc7a20: tt 1.40 / 1.88, ss_cold 1.39 / 1.93, ss_hot 1.34 / 1.73, ff_hot 1.46 / 2.03,
+  wide / narrow). Holding phase margin, extracted, the scratch deck above, 0fc7a20: at least 67.2 deg (tt
+  wide, OTA2); ss_cold narrow 84.2. Cost: with en low the wider replica leaks 27 nA more at ff_hot (81 nA in all).
