@@ -24,5 +24,5 @@
   wide, OTA2); ss_cold narrow 84.2. Cost: with en low the wider replica leaks 27 nA more at ff_hot (81 nA in all).
   Whole filter (filter bench, ss_cold narrow, extracted core, OTA2's output through each phase 2, medians of the
   last 29): a96be89 swung back 71 % of the kick past its final value, rang back 23 % of that, and was within
-  0.5 mV after 570 ns; 0fc7a20 swings back 35 %, rings back 5 %, and is within 0.5 mV after 287 ns (the part
-  of the swing-back that stays is the charge the switches leave on CB, not ringing).
+  0.5 mV after 570 ns; 0fc7a20 swings back 35 %, rings back 5 %, and is within 0.5 mV after 287 ns (one
+  swing-back, no ringing after it).
