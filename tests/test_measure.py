@@ -52,16 +52,14 @@ def test_wrong_edge_gives_wrong_answer():
     assert abs(wrong[1] - right[1]) > 0.5 or abs(wrong[0] - right[0]) > 0.5
 
 
-def test_ranges_in_both_orders():
-    """The wide and the narrow record measured in either order give the same figures."""
-    first = [filter_gains(*reorder(synthetic_run(tclk)), 0.6, 45, 80, (1, 4, 16)) for tclk in (1e-6, 4e-6)]
-    second = [filter_gains(*reorder(synthetic_run(tclk)), 0.6, 45, 80, (1, 4, 16)) for tclk in (4e-6, 1e-6)]
-    assert first == [second[1], second[0]]
-
-
-def reorder(run):
-    t, vin, vout, p2 = run
-    return t, vin, vout, p2
+@pytest.mark.parametrize("order", [(1e-6, 4e-6), (4e-6, 1e-6)])
+def test_ranges_in_both_orders(order):
+    """A wide (1 us) and a narrow (4 us) record with different gains, measured in either order: each gives its
+    own known gains (a period or bin taken from the other record, or kept from the last call, is seen)."""
+    known = {1e-6: {1: 0.0, 4: -3.0, 16: -23.0}, 4e-6: {1: -1.0, 4: -6.0, 16: -30.0}}
+    for tclk in order:
+        got = filter_gains(*synthetic_run(tclk, gains=known[tclk]), 0.6, 45, 80, (1, 4, 16))
+        assert got == pytest.approx(list(known[tclk].values()), abs=0.02)
 
 
 def test_too_short_a_record_fails():

@@ -61,6 +61,64 @@ def test_startup_time(tmp_path, capsys):
     assert float(printed["t_start_us"]) == pytest.approx(21.0, abs=0.01)
 
 
+@pytest.mark.parametrize("late", ["cm1", "cm2"])
+def test_startup_waits_for_the_later_common_mode(tmp_path, capsys, late):
+    """One common mode enters the window at 20 us, the other at 30 us, in either order: t_start is the first
+    p2 end after 30 us (a measure that reads one OTA only gives 21 us for one of the two orders)."""
+    t = np.linspace(0, 60e-6, 60001)
+    p2 = np.where(((t / 1e-6) % 1.0 > 0.5) & (t > 10e-6), 1.2, 0.0)
+    early, slow = np.where(t < 20e-6, 0.3, 0.605), np.where(t < 30e-6, 0.9, 0.595)
+    cms = {"cm1": slow, "cm2": early} if late == "cm1" else {"cm1": early, "cm2": slow}
+    write_table(tmp_path, "startup.dat", {"time": t, **cms, "p2": p2, "vdd": np.full_like(t, 1.2)})
+    assert post.main(["startup", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_start_us"]) == pytest.approx(31.0, abs=0.01)
+
+
+def thd_run(tclk, harmonics, settle, count=80):
+    """A record like benches/model/thd_tran.sp's: p2 high over the second half of each period, a tone in bin 1
+    of `count` samples at the input and at the output, the output held from the end of phase 1 to the end of
+    the period with the harmonics {order: amplitude relative to the tone} added, garbage (its negative) in
+    phase 1."""
+    periods, per = settle + count + 3, 200
+    t = np.arange(periods * per) * tclk / per
+    phase = (t / tclk) % 1.0
+    p2 = np.where((phase > 0.52) & (phase < 0.98), 1.2, 0.0)
+    n_at = np.floor(t / tclk)
+    vin = 0.2 * np.sin(2 * np.pi * t / (count * tclk))
+    held = 0.1 * np.sin(2 * np.pi * n_at / count + 0.4)
+    held += sum(0.1 * a * np.sin(2 * np.pi * h * n_at / count + 0.1 * h) for h, a in harmonics.items())
+    vout = np.where(phase >= 0.5, held, -held)
+    return {"time": t, "vin": vin, "vout": vout, "p2": p2, "vdd": np.full_like(t, 1.2)}
+
+
+@pytest.mark.parametrize("tclk", [1e-6, 4e-6])
+def test_thd_known_answer(tmp_path, capsys, tclk):
+    """HD2 at 1e-3 and HD3 at 3e-4 of the tone: THD = 20 log10(sqrt(1e-6 + 9e-8)) = -59.63 dB; the tone's gain
+    is 0.1/0.2 = -6.02 dB. Sampling at the wrong edge of p2 or counting from the record's start would not read
+    these."""
+    write_table(tmp_path, "thd_tran.dat", thd_run(tclk, {2: 1e-3, 3: 3e-4}, post.THD_SETTLE, post.THD_COUNT))
+    assert post.main(["thd", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["thd_tran_db"]) == pytest.approx(-59.63, abs=0.02)
+    assert float(printed["gain_tone_db"]) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_thd_too_short_a_record_fails(tmp_path, capsys):
+    run = thd_run(1e-6, {3: 1e-3}, post.THD_SETTLE, post.THD_COUNT)
+    short = run["time"] < (post.THD_SETTLE + post.THD_COUNT - 5) * 1e-6
+    write_table(tmp_path, "thd_tran.dat", {k: v[short] for k, v in run.items()})
+    assert post.main(["thd", str(tmp_path)]) == 1
+    assert "= " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["garbled_filter.dat", "no_vout_filter.dat"])
+def test_thd_garbled_table_fails(tmp_path, capsys, case):
+    (tmp_path / "thd_tran.dat").write_text((CASES / case).read_text())
+    assert post.main(["thd", str(tmp_path)]) == 1
+    assert "= " not in capsys.readouterr().out
+
+
 def test_startup_that_never_settles_fails(tmp_path, capsys):
     t = np.linspace(0, 60e-6, 60001)
     p2 = np.where(((t / 1e-6) % 1.0 > 0.5) & (t > 10e-6), 1.2, 0.0)

@@ -70,6 +70,34 @@ def test_phase_begun_before_the_change_is_the_old_range(tmp_path, capsys):
     assert float(f["rdy_kept_err_mv"]) == pytest.approx(0.0, abs=0.01)
 
 
+def test_worst_sample_not_first(tmp_path, capsys):
+    """After rdy returns the error is 1 mV, then 6 mV, then 2 mV; while rdy was still high, 30 mV then 50 mV:
+    the largest of each group is not its first sample."""
+    def err(t):
+        kept = np.where(t < 11.5e-6, 0.03, 0.05)
+        after = np.where(t < 21.5e-6, 0.001, np.where(t < 22.5e-6, 0.006, 0.002))
+        return np.where(t < 12.5e-6, kept, np.where(t < 20.2e-6, 0.2, after))
+    code, f = figures(tmp_path, capsys, run(err, rdy_low=(12.2e-6, 20.2e-6)), run(err, stay=True))
+    assert code == 0
+    assert float(f["rdy_kept_samples"]) == 2
+    assert float(f["rdy_kept_err_mv"]) == pytest.approx(50.0, abs=0.01)
+    assert float(f["err_first_mv"]) == pytest.approx(1.0, abs=0.01)
+    assert float(f["err_max_mv"]) == pytest.approx(50.0, abs=0.01)
+
+
+def test_worst_after_return_not_first(tmp_path, capsys):
+    """No sample kept with rdy high; after rdy returns 1 mV, 6 mV, 2 mV: err_max 6 mV, err_first 1 mV."""
+    def err(t):
+        after = np.where(t < 21.5e-6, 0.001, np.where(t < 22.5e-6, 0.006, 0.002))
+        return np.where(t < 20.2e-6, 0.2, after)
+    code, f = figures(tmp_path, capsys, run(err), run(err, stay=True))
+    assert code == 0
+    assert float(f["rdy_kept_samples"]) == 0
+    assert float(f["err_first_mv"]) == pytest.approx(1.0, abs=0.01)
+    assert float(f["err_max_mv"]) == pytest.approx(6.0, abs=0.01)
+    assert float(f["err_max_pct"]) == pytest.approx(0.75, abs=0.002)
+
+
 def test_rdy_never_returns_fails(tmp_path, capsys):
     code, f = figures(tmp_path, capsys, run(lambda t: 0 * t, rdy_low=(10.2e-6, 1.0)), run(lambda t: 0 * t, stay=True))
     assert code == 1 and not f
