@@ -50,8 +50,8 @@ range-change: netlist build/gds/ota_core.gds requirements
 	@echo "  final range (4 whole-filter runs side by side); then doc/records/range_change.txt"
 	scripts/range_change.sh
 
-# make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and then
-# exits 1); scripts/sim.py fails them when a bench gives no figures, and says which rows it judged out of range.
+# make typ / corners judge nothing by signoff's exit status (it also judges rows of the other range and exits 1
+# when one of them misses); scripts/sim.py fails them when a bench gives no figures, and says which rows it judged out of range.
 requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 

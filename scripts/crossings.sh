@@ -26,8 +26,10 @@ done; done; done > "$out/runs.txt"
 run() {
   signoff sim "$cfg" "$1" --corner "$2" --at "narrow=$3" --samples 0 -j 1 --out "$out/$1.$2.$3" \
     > "$out/$1.$2.$3.txt" 2>&1
+  echo "crossings: $1 at $2, narrow=$3 ended: $(grep -m1 "^$1 " "$out/$1.$2.$3.txt" | cut -d: -f2- | cut -c1-160)"
 }
 start=$(date +%s)
+echo "crossings: $(wc -l < "$out/runs.txt") runs, $jobs at a time; each prints its figures as it ends"
 while read -r b c n; do
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
   run "$b" "$c" "$n" &
@@ -43,7 +45,7 @@ nofig=0; missed=0
   echo "Ran: $benches at the corners $corners; both ranges (narrow=0 wide, narrow=1 narrow), settle wide only;"
   echo "vocm without mismatch samples. Corners (process, vdd, temp, passives) are in $cfg."
   echo "Each block below: signoff's figure line, then its verdict on each row that the bench feeds there"
-  echo "(locked rows of signoff/jialf.limits.toml; *_target rows are the architecture's block targets in $cfg)."
+  echo "(locked rows of signoff/jialf.limits.toml; *_target rows are the blocks' design targets in $cfg)."
   while read -r b c n; do
     f="$out/$b.$c.$n.txt"
     echo

@@ -19,7 +19,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("ctrl_netlist: PDK_ROOT is not set (the folder that holds the ihp-sg13g2 kit)")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIB = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS_SPICE = KIT / "spice/sg13g2_stdcell.spice"
 PORTS = ["vdd", "vss", "clk", "en", "wide", "bias_en", "bias_wide", "ph_en", "rdy"]

@@ -37,7 +37,7 @@ ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm2": (134, 0)}
 
 LU_B_UM = 20.0     # LU_b in the kit's JSON
-MARGIN_UM = 10.0   # the layout's own aim (architecture, drawn OTA core); printed, gates nothing
+MARGIN_UM = 10.0   # the layout's own aim (the drawn OTA core keeps ties within 10 um); printed, gates nothing
 # name, metal, width above (um), parallel run above (um), minimum space (um)
 WIDE_RULES = [("m1_wide_space", "m1", 0.3, 1.0, 0.22), ("m1_wide10_space", "m1", 10.0, 10.0, 0.6)]
 for _m in ("m2", "m3", "m4", "m5"):

@@ -31,8 +31,14 @@ grep -q "decks/ota_net_dcfb.spi" "$out/ota_loop_dcfb.sp" || { echo "mismatch: be
 mv "$out/ota_net_dcfb.spi" "$out/ota_loop_dcfb.sp" "$decks/"
 
 start=$(date +%s)
+runs=$(( 11 * $(echo $ranges | wc -w) ))   # nominal and 10 samples a range
+echo "mismatch: offset (a whole-filter run a sample), ota_loop and ota_loop_dcfb, $runs runs each, $jobs at a time"
 for b in offset ota_loop ota_loop_dcfb; do
+  # signoff prints only at the end: scripts/progress.py prints each run's figures as it ends
+  python3 scripts/progress.py "$out/$b" --expect "$runs" & watch=$!
   signoff sim "$cfg" "$b" --corner tt --at "narrow=${ranges// /,}" --samples 10 -j "$jobs" --out "$out/$b" > "$out/$b.txt" 2>&1
+  kill "$watch" 2>/dev/null; wait "$watch" 2>/dev/null
+  echo "mismatch: $b done after $(( ($(date +%s) - start) / 60 )) min"
 done
 mins=$(( ($(date +%s) - start + 59) / 60 ))
 

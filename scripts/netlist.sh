@@ -3,9 +3,11 @@
 # Usage: scripts/netlist.sh CELL [CELL ...]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+: "${PDK_ROOT:?netlist: PDK_ROOT is not set (the folder that holds the ihp-sg13g2 kit)}" "${HOME:?netlist: HOME is not set}"
 rc="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 [ -f "$rc" ] || { echo "netlist: no xschemrc at $rc (PDK_ROOT=$PDK_ROOT)" >&2; exit 1; }
-mkdir -p "$root/build/netlist" "${HOME:-/root}/.xschem"
+# xschem run without $HOME/.xschem sometimes exits 1 with no netlist
+mkdir -p "$root/build/netlist" "$HOME/.xschem"
 for cell in "$@"; do
   sch="$root/xschem/$cell.sch"
   out="$root/build/netlist/$cell.spice"

@@ -30,3 +30,27 @@ def test_failed_samples_none_and_absent_bench_fail():
             "filter tt narrow=0.0: gain_fc_db=none\n")
     problems, _ = sim.check(text, ["vocm", "filter", "startup"], 0.0, RANGES)
     assert len(problems) == 3
+
+
+def test_expected_runs_count_corners_and_samples():
+    # vocm feeds vocm_mismatch (10 samples, at tt only); filter feeds no sampled row
+    assert sim.expected_runs(["filter", "vocm"], ["tt"]) == 12
+    assert sim.expected_runs(["filter", "vocm"], ["ss_cold", "ff_hot"]) == 4
+    assert sim.expected_runs(["vocm"], ["tt"], samples=0) == 1
+
+
+def test_progress_prints_ended_runs_only(tmp_path, capsys):
+    import progress
+    ended, running = tmp_path / "spec/filter/tt_narrow_0.0", tmp_path / "spec/filter/ss_cold_narrow_0.0"
+    for run in (ended, running):
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text("* deck\n")
+    (ended / "run.log").write_text("ngspice says\ngain_fc_db = -3.01\nidd_ua = 114.6\n")
+    done = set()
+    assert progress.report(tmp_path, done, 3, 0.0) == 2
+    out = capsys.readouterr().out
+    assert "tt_narrow_0.0 ended: gain_fc_db=-3.01, idd_ua=114.6 (2 of 3 left)" in out
+    assert "ss_cold" not in out
+    (running / "run.log").write_text("gain_fc_db = -3.02\n")
+    progress.report(tmp_path, done, 3, 0.0)
+    assert "ss_cold_narrow_0.0 ended: gain_fc_db=-3.02 (1 of 3 left)" in capsys.readouterr().out
