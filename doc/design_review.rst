@@ -1,10 +1,11 @@
 Jialf design review table
 =========================
 
-The plan was reviewed before design by reviewers who had no part in it (findings R1-R10); a second
-review of the plan added cases S1 and S2, and a second round R11-R15 on the plan of the drawn core,
-the model and the control logic. Each finding was worked into the plan or the circuit; no limit
-was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
+The block design was reviewed before any circuit was drawn, by reviewers who had no part in it (findings
+R1-R10); a second reading added cases S1 and S2, and a second round R11-R15 took the design of the drawn
+core, the model and the control logic. A third round (M1-M8, D1-D9) read the landed design, and a fourth
+(P1-P4) the design of the margins, the drawn array and the later blocks. Each finding was worked into the
+design or the circuit; no limit was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it, with the state of that coverage in this revision. Figures are
 schematic simulations unless a row says otherwise; "CI" means ``signoff run signoff/jialf.toml`` as
 ``.ci/run`` calls it, whose figures are in ``build/signoff/jialf/report.json`` of that run.
@@ -36,7 +37,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - ``ota`` has sense ports cmsp, cmsn (the DDA inputs), wired to outp, outn in the core; ota_loop
        breaks the CM loop there (1 GH for DC, 1 F injection).
      - ota_loop pm_cm_deg with a real crossover at all four corners, both ranges (CI). The planted fault
-       moves pm_dm (see the faults check); no fault yet aims at the DDA itself.
+       dda_load_gate_on_cmb (MA's gate on cmb in ota_cm: the DDA's own loop turned positive) is caught by
+       pm_cm in CI's faults check (R14).
    * - R3
      - With the switches held, each OTA input touches only capacitors: no DC path, or with rshunt a dead
        OTA linearised at 0 V.
@@ -108,8 +110,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - R8
      - CI over its time budget.
      - high
-     - Cycles are trimmed (30 settling and 80 sampled periods since the extracted core, R13), tolerances
-       are not loosened; the faults aim at ota_loop.
+     - Cycles are trimmed (25 settling periods and 40 fitted samples a filter run since the model bench
+       joined CI, R13), tolerances are not loosened; the faults aim at short benches (ota_loop, noise).
      - First figures recorded below (seconds per clock period of a filter run, CPU minutes of CI).
    * - R9
      - The bias bank's legs alone exceed its budget.
@@ -142,9 +144,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - en lowered after clk has stopped: a two-flop synchroniser never sees it, so bias and phases stay
        on and a later restart skips the reset.
      - med.
-     - In this revision en drives clkgen and the bias bank directly and asynchronously: en low turns the
-       phases and bias off and closes rst without a clock. The control logic, when it lands, must clear
-       its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
+     - en low acts without a clock: the control logic (rtl/ctrl.sv) clears its en synchroniser, counter
+       and rdy asynchronously on en low, so bias_en and ph_en fall at once; clkgen holds every phase off
+       and closes rst while its enable is low; the release stays synchronised.
      - The Icarus benches (CI): ctrl_bench lowers en with clk running, stopped high and stopped low and
        checks bias_en, ph_en and rdy low without an edge; ctrl_reset starts every flop unknown and checks
        that en low gives known outputs. On transistors (benches/blocks/ctrl_stop.sp, tt, wide, at the
@@ -208,8 +210,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        signoff/ota.toml; pair_drain_via_mirrored, a slip in the layout script (the pair's x1 strap via
        placed on the x2 trunk), is caught by lvs there too; dda_load_gate_on_cmb (MA's gate labelled
        cmb in ota_cm) is the ota_loop circuit fault of signoff/jialf.toml, caught by pm_cm. The model
-       fault vrz_feed_legs_on_we (bias: the wide vrz-feed legs' gates on we instead of gpw, so vrz rises
-       and Rz*gm2 goes from 1.4 to 7.7) moves the model's noise from 112.7 to 143.5 uV (tt, wide, the noise
+       fault vrz_feed_legs_on_we (bias: the wide vrz-feed legs' gates on we instead of gpw, so vrz falls,
+       Rz's gate drive with it, and Rz*gm2 goes from 1.38 to 7.66: ota_op --schematic, tt wide, on 2123e3f with
+       and without the patch) moves the model's noise from 112.7 to 143.5 uV (tt, wide, the noise
        branch merged with main) and is caught by the noise row. The logic faults en_sync_sync_clear and
        wide_sync_no_clear (patches to rtl/ctrl.sv) are caught by ctrl_bench and ctrl_reset.
      - The faults check of both configurations in CI (5c1de64): cc_bypasses_rz and pair_drain_via_mirrored
