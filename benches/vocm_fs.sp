@@ -1,4 +1,4 @@
-* Jialf vocm at full scale (a case of the second plan review): the whole filter with a full-scale DC input,
+* Jialf vocm at full scale (case S1 of the design review): the whole filter with a full-scale DC input,
 * 0.4 V differential through 5 kohm a side, so each output side settles 0.2 V from vcmo (0.8 V and 0.4 V),
 * where the common-mode loop's sense pairs are driven hardest. 12 clock periods (25 before the extracted
 * core, then 20; R13: the CI run on c6e06fc moved at most 1.1 mV from 20 to 25, and in the CI run on fcf6e88

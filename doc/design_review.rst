@@ -52,7 +52,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - Noise split adds wrongly: 82 uV of kT/C with an 80 uV OTA allowance is 114.6 uV RSS; at 0.5 pF it
        fails.
      - med.
-     - C1 = C3 = 7 units of about 0.1 pF (0.70 pF) a side, as planned. The OTA allowance did not hold: the
+     - C1 = C3 = 7 units of about 0.1 pF (0.70 pF) a side, as designed. The OTA allowance did not hold: the
        model's first noise run gave 154.8 uV (kT/C 80.8, OTAs 132.0; doc/notes noise-ota-sampled). The OTA's
        sampled noise has a first-stage part, about kT/(beta*Cc) times its noise factor, and a second-stage
        part, about kT/CL at the output; the first stage went x3 (pair four 12 um fingers, MT 18 units, MF and
@@ -69,7 +69,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        second-stage unit at ib/4) plus the Vgs of an NMOS diode of the same L. At ib/4 that diode's Vgs
        put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 a finger
        (8 fingers since the start-up fix, doc/notes bias-vrz-start) and the OTA's Rz is 20 um wide, drawn
-       as two 10 um fingers. The 0.1 V overdrive of the plan is not reached in narrow (12-46 mV); Rz then
+       as two 10 um fingers. The 0.1 V overdrive aimed at is not reached in narrow (12-46 mV); Rz then
        works in weak inversion, where its conductance still scales with the diode current and so with
        gm2. Rz*gm2 spans 0.88 (ss_cold narrow) to 2.12 (ff_hot narrow) against the 1-1.5 aim
        (``signoff sim signoff/jialf.toml ota_op --schematic``, four corners, both ranges, commit def4b87).
@@ -94,7 +94,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        t_start 22.0 us narrow at every corner (22.009 at ss_cold), 16.0 us wide; ph_en rises 1.5 clock
        periods after en in narrow, 2.0 in wide, where en rises on a clk edge (the logic's part of the
        rule), the first p1 one period later, since clkgen's own enable latches wait for one more edge: the
-       plan's "at most 2" is met by the logic, not by the pair (finding L2).
+       design's "at most 2" is met by the logic, not by the pair (finding L2).
    * - R7
      - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
      - med.
@@ -132,7 +132,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - S1
      - Narrow range, output at full scale (sides 0.2 V either way from vcmo): the DDA's square-law range
        halves at a quarter of the current and the CM loop keeps only about 10% of its gain; a 5 mV CM
-       offset would become 40 mV. No planned row sees it.
+       offset would become 40 mV. No row of the design sees it.
      - med.
      - The DDA pairs have triode source degeneration whose resistance falls as 1/sqrt(ib), so their linear
        range holds in both ranges (doc/notes ota-dda-accuracy): CM-sense gain at 0.2 V off vcmo is 65%
@@ -242,7 +242,7 @@ Found while building the model, the control logic and their runs; each with its 
      - covering test or run
    * - N1
      - The model put the in-band noise at 154.8 uV (tt, wide) against 120: each OTA's sampled noise
-       (first stage about kT/(beta*Cc), second stage about kT/CL) was about twice the plan's allowance.
+       (first stage about kT/(beta*Cc), second stage about kT/CL) was about twice the design's allowance.
      - The OTA's first stage x3, CC1/CC2 x4.5 (4.2 pF) and 1 pF across the outputs (R4 above; the
        attempts in doc/notes noise-ota-sizing). The narrow stretch current (25 uA) is lost: 29.5 uA.
      - noise row (CI); signoff/ota.toml on the redrawn core (107 x 256 um): DRC, LVS, pm_dm 58.1 .. 88.6
@@ -254,7 +254,7 @@ Found while building the model, the control logic and their runs; each with its 
        (doc/notes ctrl-rdy-after-wide-pulse).
      - ctrl_bench scenario 11(b) (CI): 2 failures on the first RTL, 0 after the fix.
    * - L2
-     - The plan's "phases at most 2 cycles after bias": the logic's ph_en comes 1.5 clock periods after en,
+     - The design's "phases at most 2 cycles after bias": the logic's ph_en comes 1.5 clock periods after en,
        but clkgen's own enable latches add an edge, so the first p1 comes 2.5 periods after en.
      - None: the start-up row holds (22.0 us narrow with the logic, 50 allowed); clkgen's latches make the
        first phase whole (R6). The datasheet gives the 2.5 periods.

@@ -1,6 +1,6 @@
 # noise: scaling the OTA's first stage and Cc by 3 left the in-band noise at 131 uV; a differential output cap brought it to 113
 
-- Failed: the plan (MT, M1/M2, MF1/MF2, MC1/MC2 x3 in width, CC1/CC2 x3 in area) gave noise_uvrms = 131.2
+- Failed: the first sizing (MT, M1/M2, MF1/MF2, MC1/MC2 x3 in width, CC1/CC2 x3 in area) gave noise_uvrms = 131.2
   (OTAs 103.3) against the 120 uV row; the row needs the OTA part under about 89 uV (kT/C is 80.8).
   Schematic runs (`signoff sim CONFIG noise` and `ota_loop settle`, tt, wide, `--schematic`) on scratch
   configurations, each a copy of signoff/jialf.toml naming a resized netlist:
@@ -24,7 +24,7 @@
   factor, falls with Cc (C3 = K3: the current only holds the crossover and the slew). The second stage's
   and Rz's, about kT/CL at the output over the second pole, is untouched by Cc and stage 1: in K3 it was
   about 116 of the 162 uV of OTA1's sampled integrating-phase noise (most of it 10-100 MHz).
-- Fix (S2, drawn): stage 1 x3 as planned (pair in 12u fingers; MT, MF, MC by finger count, as the mirror
+- Fix (S2, drawn): stage 1 x3 as first sized (pair in 12u fingers; MT, MF, MC by finger count, as the mirror
   and the DDA's diode MA have them: 6u PMOS fingers moved the DDA's balance, output CM 632 mV, settle 0.62%
   at ss_hot), CC1/CC2 4.2 pF (x4.5; drawn as 25u x 56.18u halves) and CD1/CD2, 1 pF between outp and outn
   in two halves with opposite plates: it loads the differential mode only (2 pF a side), not the CM loop.
