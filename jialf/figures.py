@@ -1,12 +1,14 @@
 """The datasheet's plots, from the run folders of a `signoff run` (or `signoff sim`) of signoff/jialf.toml.
 
-    python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER [THD_FOLDER]
+    python3 -m jialf.figures [--run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]
 
-SPEC_FOLDER is the runs' folder (build/signoff/jialf/spec after `signoff run signoff/jialf.toml`). Writes
+--run names the run in every plot's title (say, "CI on a clean clone of abc1234"). SPEC_FOLDER is the runs' folder (build/signoff/jialf/spec after `signoff run signoff/jialf.toml`). Writes
 OUT_FOLDER/ota_loop_bode.png (ota_loop at tt, wide: each OTA's differential and common-mode loop gain),
 OUT_FOLDER/startup.png (startup at tt, both ranges: both OTAs' output common modes) and
 OUT_FOLDER/response.png (the model's gain against frequency from the committed parameter files, both ranges,
-with the filter bench's three gains at tt from SPEC_FOLDER/values.csv as points). With THD_FOLDER (a run
+with the filter bench's three gains at tt from SPEC_FOLDER/values.csv as points) and OUT_FOLDER/loop_rows.png
+(the loop rows against corner from values.csv: pm_dm and pm_dm_hold, pm_cm, dc_gain and dc_gain_fs, both
+ranges, with their limits). With THD_FOLDER (a run
 folder of bench thd_tran, holding thd_tran.dat: `make thd` leaves it under build/thd_RANGE/spec/thd_tran/),
 also OUT_FOLDER/spectrum.png: the spectrum of the output sampled at the end of each phase 2. A missing run,
 table or figure stops it with an error; nothing is drawn from a part of the data.
@@ -29,7 +31,7 @@ def run_folder(spec, bench, corner, narrow):
     raise SystemExit(f"figures: no {bench} run at {corner}, narrow={narrow} under {spec}")
 
 
-def bode(spec, out, plt):
+def bode(spec, out, plt, run=""):
     data = read_table(run_folder(spec, "ota_loop", "tt", 0) / "ota_loop_bode.dat", scale="frequency",
                       wanted=("dm1_db", "dm1_deg", "dm2_db", "dm2_deg", "cm1_db", "cm1_deg", "cm2_db", "cm2_deg"),
                       min_rows=100)
@@ -49,12 +51,13 @@ def bode(spec, out, plt):
     axp.set_ylabel("phase (deg), 180 = negative feedback")
     axp.set_xlabel("frequency (Hz)")
     axp.set_xlim(100, 1e9)
-    axm.set_title("ota_loop, tt, wide, OTA core extracted: loop gains in the integrating phase", fontsize=8)
+    axm.set_title(f"ota_loop, tt, wide, OTA core extracted: loop gains in the integrating phase{', ' + run if run else ''}",
+                  fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "ota_loop_bode.png", dpi=90)
 
 
-def startup(spec, out, plt):
+def startup(spec, out, plt, run=""):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for narrow, name in ((0, "wide"), (1, "narrow")):
         data = read_table(run_folder(spec, "startup", "tt", narrow) / "startup.dat",
@@ -68,17 +71,55 @@ def startup(spec, out, plt):
     ax.set_ylabel("mV")
     ax.set_ylim(0, 1300)
     ax.legend(fontsize=7, loc="lower right")
-    ax.set_title("startup, tt, OTA core extracted (grey: 600 +- 30 mV)", fontsize=8)
+    ax.set_title(f"startup, tt, OTA core extracted (grey: 600 +- 30 mV){', ' + run if run else ''}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "startup.png", dpi=90)
 
 
-def response(spec, out, plt):
-    from jialf import model
+def values(spec):
+    """{(row, where): value} of SPEC/values.csv, as signoff writes it (row,where,value,unit,netlist)."""
     rows = {}
-    with open(Path(spec) / "values.csv") as f:
-        for row in csv.DictReader(f):
-            rows[(row["row"], row["where"])] = float(row["value"])
+    try:
+        with open(Path(spec) / "values.csv") as f:
+            for row in csv.DictReader(f):
+                rows[(row["row"], row["where"])] = float(row["value"])
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"figures: {spec}/values.csv can't be read: {error}") from None
+    return rows
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+# the loop rows: (row, its limit, panel)
+LOOP_ROWS = (("pm_dm", 55, 0), ("pm_dm_hold", 55, 0), ("pm_cm", 45, 0), ("dc_gain", 60, 1), ("dc_gain_fs", 60, 1))
+
+
+def loop_rows(spec, out, plt, run=""):
+    rows = values(spec)
+    fig, axes = plt.subplots(1, 2, figsize=(7.2, 3.4))
+    x = np.arange(len(CORNERS))
+    for (row, limit, panel), marker in zip(LOOP_ROWS, "osDv^"):
+        ax = axes[panel]
+        for narrow, fill in ((0, None), (1, "none")):
+            keys = [(row, f"{c} narrow={narrow}") for c in CORNERS]
+            missing = [k for k in keys if k not in rows]
+            if missing:
+                raise SystemExit(f"figures: no {missing[0][0]} at {missing[0][1]} in {spec}/values.csv")
+            ax.plot(x + (0.08 if narrow else -0.08), [rows[k] for k in keys], marker, mfc=fill, ls="",
+                    color=f"C{LOOP_ROWS.index((row, limit, panel))}",
+                    label=f"{row}, {'narrow' if narrow else 'wide'}")
+        ax.axhline(limit, color=f"C{LOOP_ROWS.index((row, limit, panel))}", lw=0.6, ls="--")
+    for ax, unit in zip(axes, ("phase margin (deg); dashed: the rows' limits", "DC gain (dB); dashed: 60 dB")):
+        ax.set_xticks(x, CORNERS)
+        ax.set_ylabel(unit, fontsize=8)
+        ax.legend(fontsize=6, ncol=2)
+    fig.suptitle(f"OTA loop rows against corner, OTA core extracted{', ' + run if run else ''}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "loop_rows.png", dpi=90)
+
+
+def response(spec, out, plt, run=""):
+    from jialf import model
+    rows = values(spec)
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     for (name, fs), colour in zip((("wide", 1e6), ("narrow", 0.25e6)), ("C0", "C1")):
         params = model.committed_params(name)
@@ -100,12 +141,13 @@ def response(spec, out, plt):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB), output sampled at the end of phase 2")
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title("Frequency response: fc = 50 kHz (wide, 1 MHz clock), 12.5 kHz (narrow, 250 kHz)", fontsize=8)
+    ax.set_title(f"Frequency response: fc = 50 kHz (wide, 1 MHz clock), 12.5 kHz (narrow, 250 kHz){', ' + run if run else ''}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response.png", dpi=90)
 
 
-def spectrum(thd_folder, out, plt):
+def spectrum(thd_folder, out, plt, run=""):
     from jialf.measure import falling_edges, sample
     from jialf.post import THD_COUNT, THD_SETTLE
     folder = Path(thd_folder)
@@ -123,27 +165,32 @@ def spectrum(thd_folder, out, plt):
     ax.set_ylim(-160, 0)
     ax.set_xlabel(f"frequency (kHz), {THD_COUNT} samples at the end of phase 2 ({1e-3 / tclk:g} kHz clock)")
     ax.set_ylabel("dBV (differential)")
-    ax.set_title(f"Output spectrum, 0.4 Vpp tone at fc/4, tt, OTA core extracted ({folder.name})", fontsize=8)
+    ax.set_title(f"Output spectrum, 0.4 Vpp tone at fc/4, tt, OTA core extracted ({folder.name}"
+                 f"{', ' + run if run else ''})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "spectrum.png", dpi=90)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    run = ""
+    if argv[:1] == ["--run"] and len(argv) > 1:
+        run, argv = argv[1], argv[2:]
     if len(argv) not in (2, 3):
-        print("usage: python3 -m jialf.figures SPEC_FOLDER OUT_FOLDER [THD_FOLDER]", file=sys.stderr)
+        print("usage: python3 -m jialf.figures [--run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]", file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     spec, out = Path(argv[0]), Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
-    bode(spec, out, plt)
-    startup(spec, out, plt)
-    response(spec, out, plt)
-    made = ["ota_loop_bode.png", "startup.png", "response.png"]
+    bode(spec, out, plt, run)
+    startup(spec, out, plt, run)
+    response(spec, out, plt, run)
+    loop_rows(spec, out, plt, run)
+    made = ["ota_loop_bode.png", "startup.png", "response.png", "loop_rows.png"]
     if len(argv) == 3:
-        spectrum(argv[2], out, plt)
+        spectrum(argv[2], out, plt, run)
         made.append("spectrum.png")
     print("figures: wrote " + ", ".join(f"{out}/{m}" for m in made))
     return 0
