@@ -1,6 +1,6 @@
-# ota: Rz*gm2 leaves 1..1.5 at corners with the contract's vrz replica (open)
+# ota: Rz*gm2 leaves 1..1.5 at corners with the first vrz replica (resolved)
 
-- Failed: with the contract replica built in ota_loop (PMOS unit diode at ib/4 setting vx, NMOS W=0.5u
+- Failed: with the first replica of the design built in ota_loop (PMOS unit diode at ib/4 setting vx, NMOS W=0.5u
   L=4u diode at ib/4 on top, fed by a PMOS mirror leg), Rz*gm2 (MRZ W=11u) is 1.47 / 1.15 at tt
   wide/narrow but 0.74 at ss_cold narrow and 2.20 / 2.02 at ff_hot wide/narrow; Rz overdrive 51 mV at
   ff_hot narrow, 99 mV at ss_cold narrow (ota_loop, schematic). Phase margins still hold (>= 64 deg).
@@ -8,5 +8,6 @@
   vdd at ff_hot: the PMOS leg feeding the diode has ~ 50 mV and starves, so the replica vx also reads
   35-55 mV under the OTA's x1/x2. The NMOS (strong inversion) replica against a weakly inverted PMOS gm2
   also tracks temperature imperfectly.
-- Not fixed in the OTA (its only lever is W of MRZ). Needs the bias cell / contract: a wider replica
-  diode (lower Vgs) or a lower vx, then MRZ W re-fitted with the real bias cell.
+- Fix, in the bias cell: the replica diode carries ib/32 a finger (doc/notes/bias-replica-headroom.md), then
+  eight fingers (bias-vrz-start.md), and MRZ was re-fitted with the real bias cell (W = 20u as two 10u
+  fingers, ota-pm-extracted.md). Rz*gm2 against corner is followed in doc/design_review.rst (R5, M2).
