@@ -1,7 +1,9 @@
-* ota_op: device operating points of both OTAs in ota_loop's network (no row reads it; run it with
-* --schematic, since it reads devices by their schematic names, which an extraction renumbers).
+* ota_op: device operating points of both OTAs in ota_loop's integrating-phase network at the nominal point of
+* the input window (no row reads it; run it with --schematic, since it reads devices by their schematic names,
+* which an extraction renumbers).
 * Figures: Rz*gm2 of each OTA (1/gds of MRZ1 times gm of M3), Rz's overdrive (vrz - x1 - Vth of MRZ1),
 * the first-stage output x1 and the bias replica's copy of it (vx), each OTA's output CM against vcmo.
+.include $ROOT/benches/ota_env.spi
 .include $ROOT/benches/ota_net.spi
 
 .control
