@@ -1,11 +1,13 @@
 * settle: OTA2 integrating phase (phase 1) after a full-scale phase 2, wide range.
 * Phase 2 (0-400 ns): OTA2 holds its output at -0.4 V differential (set by .ic on its feedback cap CB);
-* C4 samples that output, C12 has both plates at vcmi, C3 is reset.
-* Phase 1 (from 410 ns, p1d 3 ns later): C12's bottom plate goes to OTA1's held output (+0.4 V
-* differential, a bench source with 5 kohm a side), C4 dumps cross-coupled (the damping charge) and C3
-* samples OTA2's output: the largest one-phase charge at full scale. The phase simply continues; the
-* error at 470 ns is taken against the value after a 20x longer phase.
-* Real tg switches driven by bench pulses (2 ns edges, 200 ohm), the bias cell as in ota_loop.
+* C4 samples that output, C12 has both plates at vcmi, C3 is reset. OTA1 holds +0.4 V differential all along
+* (set by .ic on its feedback cap CA), in its holding network: CA, the open top-plate switches of C1 and C3.
+* Phase 1 (from 410 ns, p1d 3 ns later): C12's bottom plate goes to OTA1's held output (OTA1 supplies C12's
+* charge and recovers), C4 dumps cross-coupled (the damping charge) and C3 samples OTA2's output: the largest
+* one-phase charge at full scale. The phase simply continues; settle_err_pct is the error at the end of the
+* phase (880 ns) against the value after a 20x longer phase.
+* Real tg switches driven by bench pulses (2 ns edges, 200 ohm), the bias cell as in ota_loop. Caps: unit
+* cap_cmim (cu_w x cu_l), counts from spice/core.sp.
 
 .param nar = {narrow}
 .param vcm = 0.6
@@ -13,18 +15,19 @@
 .param tph = 470n
 .option method=gear reltol=1e-4
 .include $ROOT/spice/ota.sp
+.include $ROOT/spice/core.sp
 
 vdd vdd 0 {vdd}
+vdd1 vdd vdd1 0
 vdd2 vdd vdd2 0
 vcmi vcmi 0 {vcm}
 vcmo vcmo 0 {vcm}
 
-* ---- bias: the bias cell, fed 1 uA from the bench (wide); ib1 goes to a dummy OTA-like diode load
+* ---- bias: the bias cell, fed 1 uA from the bench (wide)
 iref vdd iref 1u
 vwide wide 0 {vdd*(1-nar)}
 ven en 0 {vdd}
 xbias vdd 0 iref wide en ib1 ib2 vrz bias
-xib1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=8u ng=1 m=1
 
 * ---- phases: p2/p2d high first, then p1 and p1d (3 ns later); complements for the PMOS gates
 vp2   p2s   0 pwl(0 {vdd} 400n {vdd} 402n 0)
@@ -44,11 +47,32 @@ rp1b p1bs p1b 200
 rp1d p1ds p1d 200
 rp1db p1dbs p1db 200
 
-* ---- OTA1's held output: +0.4 V differential through 5 kohm a side
-vo1p o1ps 0 {vcm+0.2}
-vo1n o1ns 0 {vcm-0.2}
-ro1p o1ps o1p 5k
-ro1n o1ns o1n 5k
+* ---- OTA1 holds (phase 1, here all along): CA to the opposite output; C1 and C3 with their top plates at vcmi
+* ---- and their top-plate switches to the summing node open; 10 fF of wire at each summing node, 0.1 pF at each
+* ---- output. Its output drives C12's bottom plate on p1d (xs5, xs6 below).
+xota1 vdd1 0 g1p g1n o1p o1n o1p o1n vcmo ib1 vrz ota
+xca1p g1p o1n cap_cmim w={cu_w} l={cu_l} m={na}
+xca1n g1n o1p cap_cmim w={cu_w} l={cu_l} m={na}
+xs1op g1p t1p 0 vdd vdd 0 tg
+xs1on g1n t1n 0 vdd vdd 0 tg
+xs1rp t1p vcmi vdd 0 vdd 0 tg
+xs1rn t1n vcmi vdd 0 vdd 0 tg
+xc1p t1p b1p cap_cmim w={cu_w} l={cu_l} m={n1}
+xc1n t1n b1n cap_cmim w={cu_w} l={cu_l} m={n1}
+xs1ip b1p vcmi vdd 0 vdd 0 tg
+xs1in b1n vcmi vdd 0 vdd 0 tg
+xs3op g1p t31p 0 vdd vdd 0 tg
+xs3on g1n t31n 0 vdd vdd 0 tg
+xs3rp t31p vcmi vdd 0 vdd 0 tg
+xs3rn t31n vcmi vdd 0 vdd 0 tg
+xc31p t31p b31p cap_cmim w={cu_w} l={cu_l} m={n3}
+xc31n t31n b31n cap_cmim w={cu_w} l={cu_l} m={n3}
+xs3ip b31p vcmo vdd 0 vdd 0 tg
+xs3in b31n vcmo vdd 0 vdd 0 tg
+xw1gp g1p 0 cparasitic c=10f
+xw1gn g1n 0 cparasitic c=10f
+xw1p o1p 0 cparasitic c=100f
+xw1n o1n 0 cparasitic c=100f
 
 * ---- OTA2 and its network (per side; p = side whose virtual ground is OTA2's inp)
 xota2 vdd2 0 g2p g2n o2p o2n o2p o2n vcmo ib2 vrz ota
@@ -93,10 +117,11 @@ xs24 t3n vcmi p2 p2b vdd 0 tg
 xw2p o2p 0 cparasitic c=100f
 xw2n o2n 0 cparasitic c=100f
 
-* full-scale negative output held by CB's charge at the start of phase 2
+* full-scale outputs held by the integrating caps' charge: OTA2 negative (CB), OTA1 positive (CA)
 .ic v(o2p)={vcm-0.2} v(o2n)={vcm+0.2} v(g2p)={vcm} v(g2n)={vcm}
+.ic v(o1p)={vcm+0.2} v(o1n)={vcm-0.2} v(g1p)={vcm} v(g1n)={vcm}
 
-.save v(o2p) v(o2n) v(g2p) v(g2n)
+.save v(o2p) v(o2n) v(g2p) v(g2n) v(o1p) v(o1n)
 .control
 set noaskquit
 tran 0.5n 10u 0 2n
@@ -110,5 +135,13 @@ let vs = 1000*vstart
 echo "settle_err_pct = $&err"
 echo "v_step_mv = $&step"
 echo "v_start_mv = $&vs"
+* OTA1's held output before phase 1 and at its end (it supplies C12's charge and recovers)
+let v1d = v(o1p)-v(o1n)
+meas tran v1start find v1d at=405n
+meas tran v1end find v1d at=880n
+let v1s = 1000*v1start
+let v1e = 1000*v1end
+echo "v1_start_mv = $&v1s"
+echo "v1_end_mv = $&v1e"
 .endc
 .end
