@@ -4,6 +4,7 @@
 *   tramp  supply and reference ramp time            vinit   share of vdd at t = 0 (1: no ramp)
 *   ten    when en rises (after the ramp)               dcin    differential DC input (V)
 *   tone   amplitude of each tone per side (V); the tones are fc/4, fc and 4 fc (1/80, 4/80 and 16/80 of the clock)
+* A deck may set vincm, the input's common mode, after including this file (the last .param wins; default 0.60 V).
 * A deck that wants other amplitudes for single tones sets tone_lo, tone_fc, tone_hi after including this
 * file (the last .param wins); they default to tone.
 * Everything the IP gets comes through a real impedance with real edges; the next stage loads the output.
@@ -36,16 +37,17 @@ vcmi vcmis 0 pwl(0 {vinit*0.6} {tramp} 0.6)
 rcmi vcmis vcmi 200
 vcmo vcmos 0 pwl(0 {vinit*0.6} {tramp} 0.6)
 rcmo vcmos vcmo 200
-* input: three tones on 0.6 V, opposite on each side, 5 kohm a side (the previous stage)
+* input: three tones on the input common mode vincm, opposite on each side, 5 kohm a side (the previous stage)
+.param vincm = 0.6
 .param tone_lo = {tone} tone_fc = {tone} tone_hi = {tone}
 vp1 srcp sp1 sin(0 {tone_lo} {fs/80})
 vp2 sp1 sp2 sin(0 {tone_fc} {fs/20})
 vp3 sp2 sp3 sin(0 {tone_hi} {fs/5})
-vp0 sp3 0 pwl(0 {vinit*0.6+dcin/2} {tramp} {0.6+dcin/2})
+vp0 sp3 0 pwl(0 {vinit*vincm+dcin/2} {tramp} {vincm+dcin/2})
 vn1 srcn sn1 sin(0 {-tone_lo} {fs/80})
 vn2 sn1 sn2 sin(0 {-tone_fc} {fs/20})
 vn3 sn2 sn3 sin(0 {-tone_hi} {fs/5})
-vn0 sn3 0 pwl(0 {vinit*0.6-dcin/2} {tramp} {0.6-dcin/2})
+vn0 sn3 0 pwl(0 {vinit*vincm-dcin/2} {tramp} {vincm-dcin/2})
 rsp srcp inp 5k
 rsn srcn inn 5k
 * next stage: 0.5 pF cap_cmim a side, sampled through a tg on phase 2 (output valid), reset to vcmo on

@@ -3,18 +3,21 @@
     python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc)
     python3 -m jialf.post vocm [FOLDER]     vocm_mv: the OTA output common mode farther from 600 mV
     python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
-    python3 -m jialf.post vcmi [FOLDER]     vocm_lo_mv vocm_hi_mv: vocm with vcmi at 0.55 V and at 0.70 V
+    python3 -m jialf.post vcmi [FOLDER]     vocm_hi_mv vocm_lo_mv: vocm at the input window's diagonal corners,
+                                            with each OTA's output and summing-node common modes
     python3 -m jialf.post thd [FOLDER]      thd_tran_db: THD of the sampled output (one tone, bin 1 of 80)
 
 FOLDER defaults to $SIGNOFF_DIR. Each prints "name = number" lines and exits non-zero, printing no
 figure, when the table is missing, garbled or can't be measured.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from jialf import biquad
 from jialf.measure import MeasureError, falling_edges, farther, gain_db, sample, strobe_samples, thd_db, tone_gains
 from jialf.waves import WaveError, read_table
 
@@ -30,6 +33,11 @@ SETTLE, COUNT, TONES = 25, 40, (1 / 80, 4 / 80, 16 / 80)
 # harmonics need the whole period).
 THD_SETTLE, THD_COUNT = 25, 80
 VOCM_CENTRE = 0.600
+# The input window (one place for every bench): vcmi_lo/hi and vincm_lo/hi, .params of benches/window.spi.
+WINDOW = Path(__file__).resolve().parent.parent / "benches" / "window.spi"
+# The vcmi bench's runs: (name, table, vcmi bound, input common-mode bound), the window's diagonal corners.
+VCMI_RUNS = (("hi", "vocm_hi.dat", "vcmi_hi", "vincm_lo"), ("lo", "vocm_lo.dat", "vcmi_lo", "vincm_hi"))
+LEVEL_TOLERANCE = 0.005
 STARTUP_WINDOW = 0.030
 
 
@@ -53,17 +61,51 @@ def vocm_figures(folder, name="vocm.dat"):
     return {"vocm_mv": 1e3 * farther(cms, VOCM_CENTRE), "vocm1_mv": 1e3 * cms[0], "vocm2_mv": 1e3 * cms[1]}
 
 
-def vcmi_figures(folder):
-    """vocm_figures of the two runs of the vcmi bench (vcmi at 0.55 V, then 0.70 V), each checked to have
-    run at its vcmi."""
+def window_bounds(path=WINDOW):
+    """{vcmi_lo, vcmi_hi, vincm_lo, vincm_hi} in volts, from the .param lines of benches/window.spi."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no input window: {error}") from None
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            values.update((name.lower(), float(value)) for name, value in
+                          re.findall(r"(\w+)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)(?=\s|$)", line))
+    wanted = ("vcmi_lo", "vcmi_hi", "vincm_lo", "vincm_hi")
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no .param {', '.join(missing)}")
+    return {name: values[name] for name in wanted}
+
+
+def vcmi_figures(folder, window=None, core=biquad.CORE):
+    """The two runs of the vcmi bench, each at a diagonal corner of the input window ('hi': vcmi high with the
+    input common mode low; 'lo': the reverse), each checked to have run there. Per corner: vocm_figures of the
+    outputs, the summing nodes' common modes (vsum1, vsum2; the last clock period's mean) and the levels that
+    the CM charge balance of the core gives for them with the measured output common modes (vsum1_calc: OTA1,
+    C1 from the input and C3 from OTA2's output, dumped from vcmi; vsum2_calc: OTA2, C12 from OTA1's output
+    and C4 from OTA2's own, sampled at vcmi)."""
+    bounds = window if window is not None else window_bounds()
+    counts = biquad.read_core(core)[0]
+    n1, n3, n12, n4 = (counts[name] for name in ("n1", "n3", "n12", "n4"))
     figures = {}
-    for end, name, level in (("lo", "vocm_lo.dat", 0.55), ("hi", "vocm_hi.dat", 0.70)):
-        vcmi = read_table(Path(folder) / name, wanted=("vcmi_v",))["vcmi_v"][-1]
-        if abs(vcmi - level) > 0.005:
-            raise MeasureError(f"{name}: vcmi ends at {vcmi:.3f} V, not {level:.2f} V")
+    for end, name, vcmi_key, vincm_key in VCMI_RUNS:
+        data = read_table(Path(folder) / name, wanted=("cm1", "cm2", "sum1", "sum2", "tclk", "vcmi_v", "vcmo_v", "vincm_v"))
+        for key, column in ((vcmi_key, "vcmi_v"), (vincm_key, "vincm_v")):
+            if abs(data[column][-1] - bounds[key]) > LEVEL_TOLERANCE:
+                raise MeasureError(f"{name}: {column} ends at {data[column][-1]:.3f} V, not {bounds[key]:.3f} V ({key})")
         run = vocm_figures(folder, name)
+        last = data["time"] >= data["time"][-1] - float(data["tclk"][-1])
+        sum1, sum2 = (float(data[n][last].mean()) for n in ("sum1", "sum2"))
+        vcmi, vincm = float(data["vcmi_v"][-1]), float(data["vincm_v"][last].mean())
+        cm1, cm2 = run["vocm1_mv"] / 1e3, run["vocm2_mv"] / 1e3
+        calc1 = 2 * vcmi - (n1 * vincm + n3 * cm2) / (n1 + n3)
+        calc2 = (n12 * cm1 + 2 * n4 * vcmi - n4 * cm2) / (n12 + n4)
         figures.update({f"vocm_{end}_mv": run["vocm_mv"], f"vocm1_{end}_mv": run["vocm1_mv"],
-                        f"vocm2_{end}_mv": run["vocm2_mv"]})
+                        f"vocm2_{end}_mv": run["vocm2_mv"], f"vsum1_{end}_mv": 1e3 * sum1,
+                        f"vsum1_{end}_calc_mv": 1e3 * calc1, f"vsum2_{end}_mv": 1e3 * sum2,
+                        f"vsum2_{end}_calc_mv": 1e3 * calc2})
     return figures
 
 
@@ -107,7 +149,7 @@ def main(argv=None):
         return 2
     try:
         figures = JOBS[argv[0]](folder)
-    except (WaveError, MeasureError) as error:
+    except (WaveError, MeasureError, biquad.NetlistError) as error:
         print(f"post {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -72,3 +72,68 @@ def test_startup_that_never_settles_fails(tmp_path, capsys):
 
 def test_unknown_job_is_refused():
     assert post.main(["nonsense"]) == 2
+
+
+WINDOW = {"vcmi_lo": 0.55, "vcmi_hi": 0.70, "vincm_lo": 0.55, "vincm_hi": 0.65}
+
+
+def write_vcmi_run(folder, name, cm1, cm2, sum1, sum2, vcmi, vincm, drop=()):
+    """A vcmi-bench table: constant levels over 20 periods of 1 us (vcmo 0.60 V)."""
+    t = np.linspace(0, 20e-6, 4001)
+    columns = {"time": t, "cm1": np.full_like(t, cm1), "cm2": np.full_like(t, cm2), "sum1": np.full_like(t, sum1),
+               "sum2": np.full_like(t, sum2), "tclk": np.full_like(t, 1e-6), "vcmi_v": np.full_like(t, vcmi),
+               "vcmo_v": np.full_like(t, 0.6), "vincm_v": np.full_like(t, vincm)}
+    write_table(folder, name, {key: value for key, value in columns.items() if key not in drop})
+
+
+def test_vcmi_known_answer(tmp_path):
+    """Both corners, unequal levels: the farther output CM, the summing nodes, and the charge balance's levels
+    (OTA1: 2*vcmi - (vin_cm + cm2)/2; OTA2: (cm1 + 2*vcmi - cm2)/2, with the core's equal counts)."""
+    write_vcmi_run(tmp_path, "vocm_hi.dat", 0.625, 0.612, 0.820, 0.705, 0.70, 0.55)
+    write_vcmi_run(tmp_path, "vocm_lo.dat", 0.590, 0.596, 0.480, 0.552, 0.55, 0.65)
+    got = post.vcmi_figures(tmp_path, WINDOW)
+    assert got["vocm_hi_mv"] == pytest.approx(625.0, abs=0.01)
+    assert got["vocm_lo_mv"] == pytest.approx(590.0, abs=0.01)
+    assert got["vocm2_hi_mv"] == pytest.approx(612.0, abs=0.01)
+    assert got["vsum1_hi_mv"] == pytest.approx(820.0, abs=0.01)
+    assert got["vsum2_lo_mv"] == pytest.approx(552.0, abs=0.01)
+    assert got["vsum1_hi_calc_mv"] == pytest.approx(819.0, abs=0.01)
+    assert got["vsum2_hi_calc_mv"] == pytest.approx(706.5, abs=0.01)
+    assert got["vsum1_lo_calc_mv"] == pytest.approx(477.0, abs=0.01)
+    assert got["vsum2_lo_calc_mv"] == pytest.approx(547.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cms", [(0.612, 0.625), (0.625, 0.612)])
+def test_vcmi_picks_the_farther_in_either_order(tmp_path, cms):
+    write_vcmi_run(tmp_path, "vocm_hi.dat", *cms, 0.82, 0.70, 0.70, 0.55)
+    write_vcmi_run(tmp_path, "vocm_lo.dat", cms[1] - 0.03, cms[0] - 0.03, 0.48, 0.55, 0.55, 0.65)
+    got = post.vcmi_figures(tmp_path, WINDOW)
+    assert got["vocm_hi_mv"] == pytest.approx(625.0, abs=0.01)
+    assert got["vocm_lo_mv"] == pytest.approx(582.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fault", ["vcmi", "vincm", "column", "missing"])
+def test_vcmi_refuses_a_wrong_or_garbled_run(tmp_path, capsys, fault):
+    """A run at another level than the window's corner, a table without a column, or no table: no figures."""
+    write_vcmi_run(tmp_path, "vocm_lo.dat", 0.59, 0.596, 0.48, 0.552, 0.55, 0.65)
+    if fault == "vcmi":
+        write_vcmi_run(tmp_path, "vocm_hi.dat", 0.625, 0.612, 0.82, 0.705, 0.60, 0.55)
+    elif fault == "vincm":
+        write_vcmi_run(tmp_path, "vocm_hi.dat", 0.625, 0.612, 0.82, 0.705, 0.70, 0.60)
+    elif fault == "column":
+        write_vcmi_run(tmp_path, "vocm_hi.dat", 0.625, 0.612, 0.82, 0.705, 0.70, 0.55, drop=("sum2",))
+    with pytest.raises((post.MeasureError, post.WaveError)):
+        post.vcmi_figures(tmp_path, WINDOW)
+    (tmp_path / "vocm_lo.dat").unlink()
+    assert post.main(["vcmi", str(tmp_path)]) == 1
+    assert "= " not in capsys.readouterr().out
+
+
+def test_window_bounds(tmp_path):
+    path = tmp_path / "window.spi"
+    path.write_text("* window\n.param vcmi_lo = 0.55 vcmi_hi = 0.70\n.param vincm_lo = 0.5 vincm_hi = 0.65\n")
+    assert post.window_bounds(path) == {"vcmi_lo": 0.55, "vcmi_hi": 0.70, "vincm_lo": 0.5, "vincm_hi": 0.65}
+    path.write_text("* window\n.param vcmi_lo = 0.55 vcmi_hi = 0.70\n.param vincm_lo = 0.5\n")
+    with pytest.raises(post.MeasureError):
+        post.window_bounds(path)
+    assert set(post.window_bounds()) == {"vcmi_lo", "vcmi_hi", "vincm_lo", "vincm_hi"}
