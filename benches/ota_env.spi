@@ -3,6 +3,11 @@
 * node's DC level, and the netlists. {narrow} and {vdd} come from signoff. The netlists of the blocks that are
 * not drawn (ota_cm, bias, tg) are this fixture: in the filter's configuration, where they are cells, signoff
 * drops these copies and simulates its own. spice/core.sp gives the unit counts (n1 n3 na n12 nb n4).
+* A deck includes this file, then ota_net.spi and/or ota_hold_net.spi (OTAs 1, 2 integrating; 3, 4 holding). As
+* written every loop-break source is zero (DC 0, AC magnitude 0) and hold_k = 0, so .noise sees the networks
+* closed as in the filter (outputs o{k}p/o{k}n; any source, vcmi say, as the input). A DC transfer: hold_k = 1
+* (or the eh{k}p/n gains altered to 0.5) and a sweep of vtgt over +-0.45 V: each output follows vtgt within
+* vtgt/(1 + A0), and the input is in{k}p - in{k}n (g{k}p - g{k}n at DC). Other window points: alterparam pt.
 .include $ROOT/spice/ota.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/build/netlist/ota_cm.spice

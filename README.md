@@ -158,7 +158,7 @@ jialf/params/wide.json (or `--params FILE`).
 | scripts/ota_core_layout.py | the drawn OTA core: KLayout Python over the kit's PCells, placed one at a time (GDS under build/, never committed) |
 | scripts/kit_rules.py | the own check of two kit rules on the GDS (LU.b; wide-metal spacing on Metal1-5 and TopMetal2), run in CI |
 | scripts/ | make's helpers: sim.py (signoff sim for typ/corners), crossings.sh, mismatch.sh, model_record.sh, range_change.sh, netlist.sh |
-| benches/ | plain ngspice decks, one bench each; fixture.spi is the filter decks' source, clock, references and load, ota_net.spi the OTA loop network; benches/blocks/ block benches; benches/model/ the model's block decks, fc-tone and THD runs; benches/ctrl/ the Icarus benches; crossings.toml, mismatch.toml and ctrl_runs.toml configure the records, kept out of signoff/ so that CI does not run them |
+| benches/ | plain ngspice decks, one bench each; fixture.spi is the filter decks' source, clock, references and load; window.spi the input window; the OTA benches' networks ota_net.spi (integrating) and ota_hold_net.spi (holding) over ota_env.spi (supply, references, levels), measured by ota_margin.spi (ota_loop, ota_hold); benches/blocks/ block benches; benches/model/ the model's block decks, fc-tone and THD runs; benches/ctrl/ the Icarus benches; crossings.toml, mismatch.toml and ctrl_runs.toml configure the records, kept out of signoff/ so that CI does not run them |
 | tests/ | pytest of jialf/, the model, the range-change comparison and the kit-rules script; tests/cases/ garbled and missing inputs; tests/faults/ the planted fault patches |
 | signoff/ | jialf.toml (the filter, kind models), ota.toml (the drawn core, kind analog), the locked limits (copies), pending |
 | doc/datasheet.md | the datasheet |
