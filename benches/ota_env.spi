@@ -32,7 +32,7 @@
 .param hold_k = 0
 
 vdd vdd 0 {vdd}
-vcmi vcmi 0 {vcmi_v}
+vcmi vcmi 0 dc {vcmi_v} ac 0
 vcmo vcmo 0 {vcmo_v}
 * the input signal's common mode (the bottom plates of C1 while they sample) and the summing nodes' levels
 vincm vincm 0 {vincm_v}
