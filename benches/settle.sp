@@ -1,7 +1,8 @@
 * settle: OTA2 integrating phase (phase 1) after a full-scale phase 2, wide range.
-* Phase 2 (0-400 ns): OTA2 holds its output at -0.4 V differential (set by .ic on its feedback cap CB);
-* C4 samples that output, C12 has both plates at vcmi, C3 is reset. OTA1 holds +0.4 V differential all along
-* (set by .ic on its feedback cap CA), in its holding network: CA, the open top-plate switches of C1 and C3.
+* Phase 2 (0-400 ns): OTA2 holds its output at -0.4 V differential (the charge of its feedback cap CB, set at
+* the operating point below); C4 samples that output, C12 has both plates at vcmi, C3 is reset. OTA1 holds
+* +0.4 V differential all along (the charge of CA; within 2 mV, the operating point's tolerance times the loop
+* gain), in its holding network: CA, the open top-plate switches of C1 and C3.
 * Phase 1 (from 410 ns, p1d 3 ns later): C12's bottom plate goes to OTA1's held output (OTA1 supplies C12's
 * charge and recovers), C4 dumps cross-coupled (the damping charge) and C3 samples OTA2's output: the largest
 * one-phase charge at full scale. The phase simply continues; settle_err_pct is the error at the end of the
@@ -117,9 +118,22 @@ xs24 t3n vcmi p2 p2b vdd 0 tg
 xw2p o2p 0 cparasitic c=100f
 xw2n o2n 0 cparasitic c=100f
 
-* full-scale outputs held by the integrating caps' charge: OTA2 negative (CB), OTA1 positive (CA)
-.ic v(o2p)={vcm-0.2} v(o2n)={vcm+0.2} v(g2p)={vcm} v(g2n)={vcm}
-.ic v(o1p)={vcm+0.2} v(o1n)={vcm-0.2} v(g1p)={vcm} v(g1n)={vcm}
+* ---- Full-scale outputs held by the integrating caps' charge (OTA1 +0.4 V, OTA2 -0.4 V differential): for the
+* ---- operating point each summing node is held through 1 GH to vcm plus unity DC feedback towards that output
+* ---- (eh: half the error a side), so that every inner node of the OTAs agrees with it; the inductors' current
+* ---- cannot change over the run, so the summing nodes then float on the caps as in the filter. (An .ic on the
+* ---- outputs and summing nodes left the OTAs' inner nodes at odds with them: at ss_hot OTA1's output CM was
+* ---- still 150 mV high when phase 1 began, and settle read 0.103 %.)
+lh1p g1p h1p 1e9
+lh1n g1n h1n 1e9
+eh1p h1p vcmi t1 o1p 0.5
+eh1n h1n vcmi o1p t1 0.5
+vt1 t1 o1n dc 0.4
+lh2p g2p h2p 1e9
+lh2n g2n h2n 1e9
+eh2p h2p vcmi t2 o2p 0.5
+eh2n h2n vcmi o2p t2 0.5
+vt2 t2 o2n dc -0.4
 
 .save v(o2p) v(o2n) v(g2p) v(g2n) v(o1p) v(o1n)
 .control
