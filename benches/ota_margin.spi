@@ -25,7 +25,8 @@
 * DC slope at full scale: the hold sources eh{k}p/n become unity DC feedback (gain 0.5 a side) to the target
 * vtgt, which is swept from 0 to +-0.45 V in 25 mV steps, all OTAs at once (each output follows it within
 * vtgt/(1 + A0)); the slope d(output)/d(input at the pins) is taken across the two points either side of the
-* one whose output is nearest +-0.4 V (within 12.5 mV, or no figure), all DC loops closed.
+* one whose output is nearest +-0.4 V (within 12.5 mV, or no figure), all DC loops closed, at tightened solver
+* tolerances.
 .control
 set noaskquit
 set w_pmdm = 999
@@ -217,6 +218,9 @@ foreach wp 0 1 -1
       alter @eh{$k}p[gain] = 0.5
       alter @eh{$k}n[gain] = 0.5
     end
+    * the slope is a difference of microvolts at the pins: at the solver's default tolerances it moved by 0.13 dB
+    * with the sweep's path (ff_hot wide); the next point's reset takes the defaults back
+    option reltol=1e-5 vntol=1e-8
     foreach side 1 -1
       let vstop = $side*0.45
       let vstep = $side*0.025
