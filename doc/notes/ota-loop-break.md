@@ -8,7 +8,7 @@
   benches/ota_margin.spi): OTA1 3.43 MHz and 63.5 deg, OTA2 2.78 MHz and 66.4 deg at the same point. The same
   method at the output pins gives OTA1's DM loop within 0.002 MHz and 0.01 deg of it (a check of the method).
 - Second failure, met on the way: with the pins closed through the network, the CM loop broken at cmsp/cmsn read
-  +0 deg at 100 Hz (an open-loop gain of -13 instead of +3000): a second CM loop, output CM through CA to the
+  0 deg at 100 Hz (a loop gain of about -13, where the sense loop alone reads about +2800): a second CM loop, output CM through CA to the
   summing nodes and the input pair's tail back to the output, is positive feedback of about 52 dB below 100 Hz
   (its own crossover near 70 kHz), and the sense-pin break leaves it closed. The old bench cut it only because
   its 1 F held the gates at AC ground.
