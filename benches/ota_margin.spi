@@ -22,11 +22,10 @@
 * Crossover: the first fall through 0 dB above 100 Hz (the holds' LC resonance sits at a few Hz), interpolated
 * in log frequency; margin: the phase there, with the phase at 100 Hz taken to 180 +- 180 deg. No crossover: no
 * figure, so the row fails.
-* DC slope at full scale: the hold sources eh{k}p/n become unity DC feedback (gain 0.5 a side) to the target
-* vtgt, which is swept from 0 to +-0.45 V in 25 mV steps, all OTAs at once (each output follows it within
-* vtgt/(1 + A0)); the slope d(output)/d(input at the pins) is taken across the two points either side of the
-* one whose output is nearest +-0.4 V (within 12.5 mV, or no figure), all DC loops closed, at tightened solver
-* tolerances.
+* DC gain at full scale: the hold sources eh{k}p/n become unity DC feedback (gain 0.5 a side) to the target vtgt
+* = +0.4 V, then -0.4 V, all OTAs at once; each output sits within 0.4 V/(1 + A0) of it (within 12.5 mV, or no
+* figure), and the slope d(output)/d(input at the pins) there is the DM voltage run's ratio at 0.1 Hz, with every
+* DC loop closed (a DC sweep's difference of microvolts at the pins moved by 0.13 dB with the solver's path).
 .control
 set noaskquit
 set w_pmdm = 999
@@ -217,14 +216,18 @@ foreach wp 0 1 -1
       let g0{$k} = @eh{$k}p[gain]
       alter @eh{$k}p[gain] = 0.5
       alter @eh{$k}n[gain] = 0.5
+      alter @vz{$k}p[acmag] = 0.5
+      alter @vz{$k}n[acmag] = 0.5
     end
-    * the slope is a difference of microvolts at the pins: at the solver's default tolerances it moved by 0.13 dB
-    * with the sweep's path (ff_hot wide); the next point's reset takes the defaults back
-    option reltol=1e-5 vntol=1e-8
     foreach side 1 -1
-      let vstop = $side*0.45
-      let vstep = $side*0.025
-      dc vtgt 0 $&vstop $&vstep
+      let vt = $side*0.4
+      alter vtgt dc = $&vt
+      op
+      foreach k $lg_otas
+        let vdc{$k} = v(o{$k}p) - v(o{$k}n)
+      end
+      set plot_op = $curplot
+      ac lin 1 0.1 0.1
       if $side > 0
         set plot_pos = $curplot
       else
@@ -234,23 +237,15 @@ foreach wp 0 1 -1
       foreach k $lg_otas
         let nq = $nn + 1
         set nn = "$&nq"
-        let vo = v(o{$k}p) - v(o{$k}n)
-        let vi = v(in{$k}p) - v(in{$k}n)
-        let m = 1
-        let j = 1
-        while j < length(vo) - 1
-          if abs(vo[j] - $side*0.4) < abs(vo[m] - $side*0.4)
-            let m = j
-          end
-          let j = j + 1
-        end
-        let gfs{$k} = db((vo[m+1] - vo[m-1])/(vi[m+1] - vi[m-1]))
-        if abs(vo[m] - $side*0.4) > 0.0125
+        let gfs{$k} = db((v(o{$k}p) - v(o{$k}n))/(v(in{$k}p) - v(in{$k}n)))
+        let vdc = {$plot_op}.vdc{$k}
+        if abs(vdc - $side*0.4) > 0.0125
           echo "ota_margin: the output of OTA {$nn}{$sfx} did not reach $side*0.4 V"
           set lost_fs
         end
       end
     end
+    alter vtgt dc = 0
     set nn = 0
     foreach k $lg_otas
       let nq = $nn + 1
@@ -258,6 +253,8 @@ foreach wp 0 1 -1
       let g0 = {$plot_a}.g0{$k}
       alter @eh{$k}p[gain] = $&g0
       alter @eh{$k}n[gain] = $&g0
+      alter @vz{$k}p[acmag] = 0
+      alter @vz{$k}n[acmag] = 0
       let gw = {$plot_pos}.gfs{$k}
       let gn = {$plot_neg}.gfs{$k}
       if gn < gw
