@@ -1,10 +1,11 @@
 Jialf design review table
 =========================
 
-The plan was reviewed before design by reviewers who had no part in it (findings R1-R10); a second
-review of the plan added cases S1 and S2, and a second round R11-R15 on the plan of the drawn core,
-the model and the control logic. Each finding was worked into the plan or the circuit; no limit
-was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
+The block design was reviewed before any circuit was drawn, by reviewers who had no part in it (findings
+R1-R10); a second reading added cases S1 and S2, and a second round R11-R15 took the design of the drawn
+core, the model and the control logic. A third round (M1-M8, D1-D9) read the landed design, and a fourth
+(P1-P4) the design of the margins, the drawn array and the later blocks. Each finding was worked into the
+design or the circuit; no limit was eased. This table keeps, for each, the failing case, its severity, the fix (or the reason for none)
 and the test or run that covers it, with the state of that coverage in this revision. Figures are
 schematic simulations unless a row says otherwise; "CI" means ``signoff run signoff/jialf.toml`` as
 ``.ci/run`` calls it, whose figures are in ``build/signoff/jialf/report.json`` of that run.
@@ -36,7 +37,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - ``ota`` has sense ports cmsp, cmsn (the DDA inputs), wired to outp, outn in the core; ota_loop
        breaks the CM loop there (1 GH for DC, 1 F injection).
      - ota_loop pm_cm_deg with a real crossover at all four corners, both ranges (CI). The planted fault
-       moves pm_dm (see the faults check); no fault yet aims at the DDA itself.
+       dda_load_gate_on_cmb (MA's gate on cmb in ota_cm: the DDA's own loop turned positive) is caught by
+       pm_cm in CI's faults check (R14).
    * - R3
      - With the switches held, each OTA input touches only capacitors: no DC path, or with rshunt a dead
        OTA linearised at 0 V.
@@ -50,7 +52,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - Noise split adds wrongly: 82 uV of kT/C with an 80 uV OTA allowance is 114.6 uV RSS; at 0.5 pF it
        fails.
      - med.
-     - C1 = C3 = 7 units of about 0.1 pF (0.70 pF) a side, as planned. The OTA allowance did not hold: the
+     - C1 = C3 = 7 units of about 0.1 pF (0.70 pF) a side, as designed. The OTA allowance did not hold: the
        model's first noise run gave 154.8 uV (kT/C 80.8, OTAs 132.0; doc/notes noise-ota-sampled). The OTA's
        sampled noise has a first-stage part, about kT/(beta*Cc) times its noise factor, and a second-stage
        part, about kT/CL at the output; the first stage went x3 (pair four 12 um fingers, MT 18 units, MF and
@@ -67,7 +69,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        second-stage unit at ib/4) plus the Vgs of an NMOS diode of the same L. At ib/4 that diode's Vgs
        put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 a finger
        (8 fingers since the start-up fix, doc/notes bias-vrz-start) and the OTA's Rz is 20 um wide, drawn
-       as two 10 um fingers. The 0.1 V overdrive of the plan is not reached in narrow (12-46 mV); Rz then
+       as two 10 um fingers. The 0.1 V overdrive aimed at is not reached in narrow (12-46 mV); Rz then
        works in weak inversion, where its conductance still scales with the diode current and so with
        gm2. Rz*gm2 spans 0.88 (ss_cold narrow) to 2.12 (ff_hot narrow) against the 1-1.5 aim
        (``signoff sim signoff/jialf.toml ota_op --schematic``, four corners, both ranges, commit def4b87).
@@ -92,7 +94,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        t_start 22.0 us narrow at every corner (22.009 at ss_cold), 16.0 us wide; ph_en rises 1.5 clock
        periods after en in narrow, 2.0 in wide, where en rises on a clk edge (the logic's part of the
        rule), the first p1 one period later, since clkgen's own enable latches wait for one more edge: the
-       plan's "at most 2" is met by the logic, not by the pair (finding L2).
+       design's "at most 2" is met by the logic, not by the pair (finding L2).
    * - R7
      - Narrow to wide while running: the synchroniser raises the bias late while rdy stays high.
      - med.
@@ -108,8 +110,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - R8
      - CI over its time budget.
      - high
-     - Cycles are trimmed (30 settling and 80 sampled periods since the extracted core, R13), tolerances
-       are not loosened; the faults aim at ota_loop.
+     - Cycles are trimmed (25 settling periods and 40 fitted samples a filter run since the model bench
+       joined CI, R13), tolerances are not loosened; the faults aim at short benches (ota_loop, noise).
      - First figures recorded below (seconds per clock period of a filter run, CPU minutes of CI).
    * - R9
      - The bias bank's legs alone exceed its budget.
@@ -130,7 +132,7 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - S1
      - Narrow range, output at full scale (sides 0.2 V either way from vcmo): the DDA's square-law range
        halves at a quarter of the current and the CM loop keeps only about 10% of its gain; a 5 mV CM
-       offset would become 40 mV. No planned row sees it.
+       offset would become 40 mV. No row of the design sees it.
      - med.
      - The DDA pairs have triode source degeneration whose resistance falls as 1/sqrt(ib), so their linear
        range holds in both ranges (doc/notes ota-dda-accuracy): CM-sense gain at 0.2 V off vcmo is 65%
@@ -142,9 +144,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - en lowered after clk has stopped: a two-flop synchroniser never sees it, so bias and phases stay
        on and a later restart skips the reset.
      - med.
-     - In this revision en drives clkgen and the bias bank directly and asynchronously: en low turns the
-       phases and bias off and closes rst without a clock. The control logic, when it lands, must clear
-       its en synchroniser, counter and rdy asynchronously on en low and keep the synchronised release.
+     - en low acts without a clock: the control logic (rtl/ctrl.sv) clears its en synchroniser, counter
+       and rdy asynchronously on en low, so bias_en and ph_en fall at once; clkgen holds every phase off
+       and closes rst while its enable is low; the release stays synchronised.
      - The Icarus benches (CI): ctrl_bench lowers en with clk running, stopped high and stopped low and
        checks bias_en, ph_en and rdy low without an edge; ctrl_reset starts every flop unknown and checks
        that en low gives known outputs. On transistors (benches/blocks/ctrl_stop.sp, tt, wide, at the
@@ -208,8 +210,9 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        signoff/ota.toml; pair_drain_via_mirrored, a slip in the layout script (the pair's x1 strap via
        placed on the x2 trunk), is caught by lvs there too; dda_load_gate_on_cmb (MA's gate labelled
        cmb in ota_cm) is the ota_loop circuit fault of signoff/jialf.toml, caught by pm_cm. The model
-       fault vrz_feed_legs_on_we (bias: the wide vrz-feed legs' gates on we instead of gpw, so vrz rises
-       and Rz*gm2 goes from 1.4 to 7.7) moves the model's noise from 112.7 to 143.5 uV (tt, wide, the noise
+       fault vrz_feed_legs_on_we (bias: the wide vrz-feed legs' gates on we instead of gpw, so vrz falls,
+       Rz's gate drive with it, and Rz*gm2 goes from 1.38 to 7.66: ota_op --schematic, tt wide, on 2123e3f with
+       and without the patch) moves the model's noise from 112.7 to 143.5 uV (tt, wide, the noise
        branch merged with main) and is caught by the noise row. The logic faults en_sync_sync_clear and
        wide_sync_no_clear (patches to rtl/ctrl.sv) are caught by ctrl_bench and ctrl_reset.
      - The faults check of both configurations in CI (5c1de64): cc_bypasses_rz and pair_drain_via_mirrored
@@ -239,7 +242,7 @@ Found while building the model, the control logic and their runs; each with its 
      - covering test or run
    * - N1
      - The model put the in-band noise at 154.8 uV (tt, wide) against 120: each OTA's sampled noise
-       (first stage about kT/(beta*Cc), second stage about kT/CL) was about twice the plan's allowance.
+       (first stage about kT/(beta*Cc), second stage about kT/CL) was about twice the design's allowance.
      - The OTA's first stage x3, CC1/CC2 x4.5 (4.2 pF) and 1 pF across the outputs (R4 above; the
        attempts in doc/notes noise-ota-sizing). The narrow stretch current (25 uA) is lost: 29.5 uA.
      - noise row (CI); signoff/ota.toml on the redrawn core (107 x 256 um): DRC, LVS, pm_dm 58.1 .. 88.6
@@ -251,7 +254,7 @@ Found while building the model, the control logic and their runs; each with its 
        (doc/notes ctrl-rdy-after-wide-pulse).
      - ctrl_bench scenario 11(b) (CI): 2 failures on the first RTL, 0 after the fix.
    * - L2
-     - The plan's "phases at most 2 cycles after bias": the logic's ph_en comes 1.5 clock periods after en,
+     - The design's "phases at most 2 cycles after bias": the logic's ph_en comes 1.5 clock periods after en,
        but clkgen's own enable latches add an edge, so the first p1 comes 2.5 periods after en.
      - None: the start-up row holds (22.0 us narrow with the logic, 50 allowed); clkgen's latches make the
        first phase whole (R6). The datasheet gives the 2.5 periods.
