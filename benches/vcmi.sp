@@ -1,6 +1,6 @@
 * Jialf vcmi window: the whole filter on transistors, no tone, as the vocm bench, run twice in one deck at the two
 * diagonal corners of the input window (benches/window.spi): vcmi high with the input common mode low ('hi',
-* 0.66 and 0.55 V today), then vcmi low with the input common mode high ('lo', 0.55 and 0.65 V); vcmo stays at
+* 0.65 and 0.55 V today), then vcmi low with the input common mode high ('lo', 0.55 and 0.65 V); vcmo stays at
 * 0.60 V. There OTA1's summing nodes sit farthest from vcmo (the CM charge balance of C1 and C3). From the reset
 * (summing nodes at vcmi) they relax towards their level by a factor of about 0.7 a period, so each run lasts 20
 * periods in both ranges: the output common modes then move by about 0.1 mV a period and OTA1's summing nodes
