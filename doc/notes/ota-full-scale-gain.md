@@ -18,5 +18,7 @@
 - Fix: MLC1/MLC2 52u x 1u in four 13u fingers (lower Vdsat; the 13u finger's lower Vth lifts lp by 16 mV, which
   a shorter MCD takes back), MCD 0.5u x 4u. At full scale ML keeps at least 20 mV over Vdsat (ff_hot narrow)
   and MLC 32 mV (ss_hot wide); DC gain at +-0.4 V at least 65.4 dB (ss_hot wide), extracted, 0fc7a20 (ss_hot
-  wide at zero output 68.3; the rest of the fall is M3 of the high side at 1.08 V). The nominal DC gain and
+  wide at zero output 68.3; the rest of the fall is M3 of the high side at 1.08 V). ota_loop's dc_gain_fs row,
+  extracted, 48e2ea4: 65.4 dB at the nominal point (ss_hot wide; 63.2 before), 61.9 dB at the window's 'hi'
+  point (ss_hot wide, OTA1's inputs at 0.725 V: doc/notes/ota-window-gain.md). The nominal DC gain and
   the output CM are unchanged (ota_loop); the load legs, at a lower Vds, draw about 1 uA less an OTA wide.

@@ -20,10 +20,10 @@
 - Fix: replica one 5u x 2u finger at ib/4 (xschem/gen/bias_sch.py), Rz seven such fingers (35u x 2u), so replica
   and Rz share finger width and length. The feed has 90-172 mV and delivers 92-99 % (bias_dc). Rz*gm2 1.34 ..
   2.03 (ota_op --schematic, 0fc7a20: tt 1.40 / 1.88, ss_cold 1.39 / 1.93, ss_hot 1.34 / 1.73, ff_hot 1.46 / 2.03,
-  wide / narrow). Holding phase margin before ota_hold existed (a scratch deck of the same kind: the holding
-  networks of benches/model/ota_hold.spi, double injection at the pins), extracted, 0fc7a20: at least 67.2 deg
-  (tt wide, OTA2), ss_cold narrow 84.2, against 52.0 on a96be89. Cost: with en low the wider replica leaks 27 nA
-  more at ff_hot (81 nA in all).
+  wide / narrow). ota_hold, extracted, 48e2ea4 (the OTA of 0fc7a20, window 0.55-0.65 V), worst of both OTAs and
+  the three window points: tt 67.3 / 81.9 deg, ss_cold 68.4 / 84.4, ss_hot 67.6 / 79.5, ff_hot 68.8 / 84.5 (wide /
+  narrow); a scratch deck of the same kind, made before ota_hold existed, read 52.0 deg on a96be89 and 84.2 on
+  0fc7a20 at ss_cold narrow. Cost: with en low the wider replica leaks 27 nA more at ff_hot (81 nA in all).
   Whole filter (filter bench, ss_cold narrow, extracted core, OTA2's output through each phase 2, medians of the
   last 29): a96be89 swung back 71 % of the kick past its final value, rang back 23 % of that, and was within
   0.5 mV after 570 ns; 0fc7a20 swings back 35 %, rings back 5 %, and is within 0.5 mV after 287 ns (one
