@@ -65,16 +65,17 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
    * - R5
      - A PMOS Rz has no gate drive at ss_cold (channel near 0.5 V): Rz much larger than 1/gm2, Cc cut off.
      - high
-     - Rz is a long NMOS (L = 4 um) in triode, vrz = the first-stage level (PMOS replica of a
-       second-stage unit at ib/4) plus the Vgs of an NMOS diode of the same L. At ib/4 that diode's Vgs
-       put vrz at or above vdd (body effect, doc/notes bias-replica-headroom); it runs at ib/32 a finger
-       (8 fingers since the start-up fix, doc/notes bias-vrz-start) and the OTA's Rz is 20 um wide, drawn
-       as two 10 um fingers. The 0.1 V overdrive aimed at is not reached in narrow (12-46 mV); Rz then
-       works in weak inversion, where its conductance still scales with the diode current and so with
-       gm2. Rz*gm2 spans 0.88 (ss_cold narrow) to 2.12 (ff_hot narrow) against the 1-1.5 aim
-       (``signoff sim signoff/jialf.toml ota_op --schematic``, four corners, both ranges, commit def4b87).
-     - The op deck ota_op prints rz_gm2 and rz_vov_mv (no row reads it, R11); ota_loop holds pm_dm_deg at
-       all four corners, both ranges, on the extracted core (CI, both configurations). Planted fault
+     - Rz is an NMOS in triode, seven 5 um x 2 um fingers; vrz = the first-stage level (PMOS replica of a
+       second-stage unit at ib/4) plus the Vgs of one such finger as a diode at ib/4 in the bias cell, so
+       replica and Rz share finger width and length (doc/notes ota-hold-margin: eight 0.5 um fingers at ib/32
+       against a 10 um-finger Rz had left Rz*gm2 at 0.88 .. 2.12, under 1 at ss_cold, and the holding-phase
+       margin at 50.8 deg). The wide finger keeps the diode's Vgs low: 90-172 mV across its feed
+       (doc/notes bias-replica-headroom). Rz works near or in weak inversion (overdrive 9-16 mV wide, -34 to
+       -47 mV narrow), where its conductance scales with the diode current and so with gm2. Rz*gm2 spans
+       1.34 (ss_hot wide) to 2.03 (ff_hot narrow) (``signoff sim signoff/jialf.toml ota_op --schematic``, four
+       corners, both ranges, commit 0fc7a20).
+     - The op deck ota_op prints rz_gm2 and rz_vov_mv (no row reads it, R11); ota_loop holds pm_dm_deg and
+       ota_hold pm_dm_hold_deg at all four corners, both ranges, on the extracted core (CI). Planted fault
        cc_bypasses_rz (Rz shorted by a label) is caught by lvs in signoff/ota.toml (R14).
    * - R6
      - With clocks stopped (reset, en low) the OTA inputs float near vss: a latch the DDA can't undo.

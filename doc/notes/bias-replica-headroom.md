@@ -11,3 +11,6 @@ weak-inversion PMOS feed delivers 77-97% of ib/32 (bias_dc, four corners, both r
 **Consequence for the OTA.** vrz - vx is the Vgs of W=0.5u L=4u at ib/32: overdrive 55-70 mV wide, -8..+2 mV
 narrow (bias_dc). The >= 0.1 V Rz overdrive of review item R5 cannot be met in narrow by any vrz <= vdd: even
 vrz = vdd gives only about 50-95 mV there (same characterization). The OTA's Rz width is sized for this vrz (ota-pm-extracted.md).
+**Later.** The diode is now one 5u x 2u finger at ib/4, the finger of the OTA's Rz (seven of them): its lower
+density keeps vdd - vrz at 90-172 mV and the feed at 92-99 % (bias_dc, four corners, both ranges; commit 0fc7a20),
+and Rz*gm2 tracks (doc/notes/ota-hold-margin.md).

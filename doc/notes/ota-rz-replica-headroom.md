@@ -11,3 +11,5 @@
 - Fix, in the bias cell: the replica diode carries ib/32 a finger (doc/notes/bias-replica-headroom.md), then
   eight fingers (bias-vrz-start.md), and MRZ was re-fitted with the real bias cell (W = 20u as two 10u
   fingers, ota-pm-extracted.md). Rz*gm2 against corner is followed in doc/design_review.rst (R5, M2).
+- Later: the 0.5u replica fingers tracked the OTA's 10u-finger Rz badly (0.88 .. 2.12); replica and Rz now share a
+  5u x 2u finger (doc/notes/ota-hold-margin.md).
