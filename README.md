@@ -79,8 +79,9 @@ narrow (-1.63 .. +2.50 mV; mismatch_narrow.txt, 59b0c67, a document-only descend
 DC feedback at the holds (the OTA as used in the filter) is at least 66.9 deg wide and 66.7 deg narrow.
 Before the noise change (edd29bb) the offset sigma was 1.80 / 1.86 mV.
 
-Outside CI (doc/records/, each naming its commit): the vcmi window (`make vcmi`: output common mode 591.6 ..
-594.2 mV at vcmi 0.55 V and 620.4 .. 622.5 mV at 0.70 V, four corners, both ranges); the THD runs (`make
+Outside CI (doc/records/, each naming its commit): the vcmi window (`make vcmi`, 48e2ea4: output common mode 587.7 ..
+591.9 mV at vcmi 0.55 V with the input common mode at 0.65 V, and 614.2 .. 615.7 mV at 0.65 V with it at 0.55 V,
+four corners, both ranges); the THD runs (`make
 thd`); the control logic on transistors (doc/records/ctrl.txt, e7db49c .. 6923e13: start-up with the logic at
 every corner, 16.0 us wide and 22.0 us narrow; en lowered with the clock stopped high and low turns bias and
 phases off in 18 ns, rst closes in 1.4 ns and the supply falls to 0.125 uA; one ss_hot filter run with the

@@ -65,7 +65,7 @@ kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, n
 | clock | 1 MHz (wide) or 250 kHz (narrow), 50 % duty, rail to rail |
 | iref | 1 uA |
 | vcmo | 0.60 V |
-| vcmi | 0.60 V nominal; 0.55 .. 0.70 V with the output common-mode shift stated below |
+| vcmi | 0.60 V nominal; 0.55 .. 0.65 V with the output common-mode shift stated below |
 | signal | up to 0.8 Vpp differential at the input and the output (each side 0.4 .. 0.8 V) |
 | load | the simulated next stage: 0.5 pF a side sampled on phase 2 through a transmission gate, plus 0.1 pF of wire |
 
@@ -107,23 +107,26 @@ synchroniser takes restarts the 32-period count.
 
 ## The vcmi window
 
-The rows of this datasheet hold at vcmi = 0.60 V, the input signal's common mode. vcmi may sit between 0.55
-and 0.70 V if your input stage needs it, but the OTA input pair's tail follows vcmi while its other legs
-follow vcmo, and the sampling caps carry the difference between the input's common mode and vcmi into the
-integrators, so the output common mode moves with vcmi. Measured on the whole filter with the input's common
-mode and vcmo at 0.60 V (`make vcmi`, doc/records/vcmi.txt, OTA core extracted, the other blocks schematics):
+The rows of this datasheet hold at vcmi = 0.60 V with the input signal's common mode (vin_cm) at 0.60 V, and
+the OTA rows (dc_gain, dc_gain_fs, pm_dm, pm_cm, pm_dm_hold) also at the corners of the window below. vcmi may
+sit between 0.55 and 0.65 V, with vin_cm between 0.55 and 0.65 V, if your input stage needs it. The sampling
+caps carry the difference between vin_cm and vcmi into the first integrator, whose summing nodes settle at
+2*vcmi - (vin_cm + vcmo)/2 (0.475 .. 0.725 V over the window), and the OTA input pair's tail follows its input
+while its other legs follow vcmo, so the output common mode moves. Measured on the whole filter at the
+window's diagonal corners (`make vcmi`, doc/records/vcmi.txt, OTA core extracted, the other blocks
+schematics):
 
-| vcmi | output common mode, farther OTA, four corners, wide | the same, narrow |
+| vcmi, vin_cm | output common mode, farther OTA, four corners, wide | the same, narrow |
 |---|---|---|
-| 0.55 V | 591.6 .. 593.3 mV | 592.5 .. 594.2 mV |
-| 0.60 V | 602.0 .. 604.5 mV (Performance table, vocm row, both ranges) | |
-| 0.70 V | 621.9 .. 622.3 mV | 620.4 .. 622.5 mV |
+| 0.65 V, 0.55 V | 615.3 .. 615.7 mV | 614.2 .. 615.6 mV |
+| 0.60 V, 0.60 V | 602.0 .. 604.5 mV (Performance table, vocm row, both ranges) | |
+| 0.55 V, 0.65 V | 587.7 .. 590.8 mV | 589.7 .. 591.9 mV |
 
-At 0.70 V the output common mode is about 22 mV above vcmo before mismatch. Under mismatch at 0.60 V (10 seeds,
-tt, the vocm_mismatch row in the Performance table) the farther OTA's output common mode spread from 6 mV
-below to 3 mV above its nominal value; added to the 0.70 V figures that gives about 625.5 mV, inside the
-570 .. 630 mV limit by 4.5 mV. This is an estimate: no mismatch run was made at vcmi = 0.70 V. Keep vcmi at
-0.60 V where you can; between 0.60 and 0.70 V the output common mode moves about 0.19 mV per mV of vcmi.
+Under mismatch at 0.60 V (10 seeds, tt, the vocm_mismatch row in the Performance table) the farther OTA's output
+common mode spread from 6 mV below to 3 mV above its nominal value; added to the figures above that gives about
+618.7 and 581.7 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the window's
+corners. Above 0.65 V (with vin_cm at 0.55 V) the first integrator's input pair leaves saturation: at vcmi 0.70 V
+its DC gain falls to 47.7 dB at ss_hot wide (doc/notes/ota-window-gain.md).
 
 ## Untrimmed offset
 
