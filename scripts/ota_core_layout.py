@@ -11,9 +11,9 @@ device (net x1, outp, z1, lp) has its mirror image on the right (x2, outn, z2, l
 straddle the centre are ordered so that the mirror maps side 1 onto side 2, except the input pair,
 which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
-     top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (two 10u fingers) beside them; the
+     top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
-  C  MLC1/MLC2, two-finger units (6.5u) A B A B, a dummy at each end.
+  C  MLC1/MLC2, two-finger units (13u x 1u) A B A B, a dummy at each end.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
      ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
      for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
@@ -227,17 +227,20 @@ hbus(Y_Z2, -X_ZA, X_ZB)
 hbus(Y_OUTP, -X_OUT, X_ON), via(2, -X_OUT, Y_OUTP)
 hbus(Y_OUTN, -X_ON, X_OUT), via(2, X_OUT, Y_OUTN)
 
-# MRZ1 (left, mirrored) and MRZ2: two fingers 10u x 4u, strips z x z, gate vrz
-mrz_ups, mrz_tap, _, _ = channel(YB + 10.0, 2, 1)
+# MRZ1 (left, mirrored) and MRZ2: seven fingers 5u x 2u (the bias cell's replica finger), strips z x z x z x z x,
+# gate vrz
+MRZ_NG = 7
+mrz_ups, mrz_tap, _, _ = channel(YB + 5.0, 2, 1)
 for sx in (-1, 1):
-    m = Mos("nmos", 10.0, 4.0, 2, X_ZB + 1.7, YB, mirror=sx < 0)
+    m = Mos("nmos", 5.0, 2.0, MRZ_NG, X_ZB + 1.7, YB, mirror=sx < 0)
     yz, yx = mrz_ups
-    m.up(0, yz), m.up(2, yz), m.up(1, yx)
-    hbus(yz, m.strip(2), sx * X_ZB), via(2, sx * X_ZB, yz)
-    hbus(yx, m.strip(1), sx * X_X1), via(2, sx * X_X1, yx)
-    for j in (0, 1):
+    for i in range(MRZ_NG + 1):
+        m.up(i, yz if i % 2 == 0 else yx)
+    hbus(yz, sx * X_ZB, m.strip(MRZ_NG - 1)), via(2, sx * X_ZB, yz)
+    hbus(yx, m.strip(1), m.strip(MRZ_NG)), via(2, sx * X_X1, yx)
+    for j in range(MRZ_NG):
         m.gate_down(j, YB - 1.0)
-    hbus(YB - 1.0, m.gate(0), m.gate(1))
+    hbus(YB - 1.0, m.gate(0), m.gate(MRZ_NG - 1))
     vtrack(m.gate(0), YB - 1.0, Y_VRZ)
     via(2, m.gate(0), YB - 1.0), via(2, m.gate(0), Y_VRZ)
     ptap_row(*sorted((sx * EDGE, sx * (X_ZB + 1.2))), mrz_tap)
@@ -251,16 +254,17 @@ Y_TAP_AC = Y_CD + MHD + 1.6
 ptap_row(-EDGE, EDGE, Y_TAP_AC), taps.append(Y_TAP_AC)
 YC0 = Y_TAP_AC + TAP + 0.25 + 1.15
 Y_VCN = YC0 - 1.0
-UNIT = 2 * 2.38 + 0.3
-x = -(4 * UNIT + 2 * 2.68 + 5 * 0.6) / 2
-dummies_c = [Mos("nmos", 6.5, 2.0, 1, x, YC0)]
-x += 2.68 + 0.6
+WC, LC, NC = 13.0, 1.0, 4                   # MLC finger width and length; two-finger units, two a device
+UNIT, DUMMY = 2 * (LC + 0.38) + 0.3, LC + 0.38 + 0.3
+x = -(NC * UNIT + 2 * DUMMY + (NC + 1) * 0.6) / 2
+dummies_c = [Mos("nmos", WC, LC, 1, x, YC0)]
+x += DUMMY + 0.6
 c_units = []
-for k in range(4):
-    c_units.append(Mos("nmos", 6.5, 2.0, 2, x, YC0))
+for k in range(NC):
+    c_units.append(Mos("nmos", WC, LC, 2, x, YC0))
     x += UNIT + 0.6
-dummies_c.append(Mos("nmos", 6.5, 2.0, 1, x, YC0))
-(Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + 6.5, 4, 1)
+dummies_c.append(Mos("nmos", WC, LC, 1, x, YC0))
+(Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + WC, 4, 1)
 for k, unit in enumerate(c_units):
     side = k % 2 == 0          # A B A B: A = MLC1 (lp, outp), B = MLC2 (ln, outn)
     unit.up(0, Y_LP_C if side else Y_LN_C)
@@ -272,9 +276,9 @@ for d in dummies_c:
     d.gate_down(0, Y_TAP_AC + TAP / 2, bus=False)
 hbus(Y_VCN, c_units[0].gate(0), c_units[-1].gate(1))
 label("Metal2", "vcn", c_units[0].gate(0), Y_VCN)
-hbus(Y_LP_C, c_units[0].strip(0), c_units[2].strip(2)), via(2, -X_LP, Y_LP_C)
-hbus(Y_LN_C, c_units[1].strip(0), c_units[3].strip(2)), via(2, X_LP, Y_LN_C)
-hbus(Y_OUTP_C, -X_OUT, c_units[2].strip(1)), via(2, -X_OUT, Y_OUTP_C)
+hbus(Y_LP_C, c_units[0].strip(0), c_units[-2].strip(2)), via(2, -X_LP, Y_LP_C)
+hbus(Y_LN_C, c_units[1].strip(0), c_units[-1].strip(2)), via(2, X_LP, Y_LN_C)
+hbus(Y_OUTP_C, -X_OUT, c_units[-2].strip(1)), via(2, -X_OUT, Y_OUTP_C)
 hbus(Y_OUTN_C, c_units[1].strip(1), X_OUT), via(2, X_OUT, Y_OUTN_C)
 ptap_row(-EDGE, EDGE, tap_c), taps.append(tap_c)
 

@@ -100,14 +100,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 -40 0 0 {name=MT l=8u w=72u ng=18 m=1 model=s
 C {lab_pin.sym} -40 -40 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 0 -10 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 0 -40 0 1 {name=l23 lab=vss}
-T {MRZ1/MRZ2: triode NMOS Rz, L=4u as the bias replica
-diode (W=0.5u, source at the replica of x1/x2): channel
-at x1/x2, gate vrz; W=20u as two 10u fingers (as drawn)
-gives Rz*gm2 1.34 wide, 1.23 narrow (ota_op, tt, schematic).} -880 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MRZ1/MRZ2: triode NMOS Rz, seven 5u x 2u fingers: the finger
+of the bias cell's replica diode MNRZ (one 5u x 2u finger at ib/4,
+source at the replica of x1/x2), so both share the width and
+length effects on Vth. Rz*gm2 1.33..2.03 over the corners, both
+ranges (was 0.88..2.12 with a 0.5u-finger replica): the zero in
+the left half plane everywhere (doc/notes/ota-hold-margin.md).} -880 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=2u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -150 0 0 {name=l24 lab=vrz}
 C {lab_pin.sym} -540 -150 0 1 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -150 0 1 {name=MRZ2 l=2u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -150 0 1 {name=l26 lab=vrz}
 C {lab_pin.sym} 540 -150 0 0 {name=l27 lab=vss}
 N -540 -120 -540 -80 {lab=z1}
@@ -136,13 +138,16 @@ N 700 40 780 40 {lab=outn}
 N 700 40 700 70 {lab=outn}
 T {MLC1/MLC2: NMOS cascodes on the stage-2 loads
 (NMOS gm/gds only ~ 60 at L=8u held stage 2 near
-32 dB); gate vcn from ota_cm puts the load drains
-~ 0.2 V above vss: the output still swings to 0.35 V.
+32 dB); W=52u L=1u (four 13u fingers): low Vdsat.
+vcn from ota_cm puts the load drains lp/ln at 0.12-0.24 V:
+at full scale (output 0.4 V) ML keeps >= 20 mV and MLC
+>= 32 mV over Vdsat, every corner, both ranges
+(doc/notes/ota-full-scale-gain.md).
 ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -880 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=2u w=26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 100 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} -700 100 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=2u w=26u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 100 0 1 {name=l30 lab=vcn}
 C {lab_pin.sym} 700 100 0 0 {name=l31 lab=vss}
 N -700 130 -700 170 {lab=lp}
