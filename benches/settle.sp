@@ -138,7 +138,9 @@ vt2 t2 o2n dc -0.4
 .save v(o2p) v(o2n) v(g2p) v(g2n) v(o1p) v(o1n)
 .control
 set noaskquit
-tran 0.5n 10u 0 2n
+* tstep 0.1 ns: with 0.5 ns the first step after the operating point failed at ff_hot wide on the extracted core
+* (timestep too small at node iref, doc/notes/settle-first-step.md)
+tran 0.1n 10u 0 2n
 let vd = v(o2p)-v(o2n)
 meas tran vstart find vd at=405n
 meas tran vend find vd at=880n
@@ -146,7 +148,6 @@ meas tran vfin find vd at=9810n
 let err = 100*abs(vend-vfin)/abs(vfin-vstart)
 let step = 1000*(vfin-vstart)
 let vs = 1000*vstart
-echo "settle_err_pct = $&err"
 echo "v_step_mv = $&step"
 echo "v_start_mv = $&vs"
 * OTA1's held output before phase 1 and at its end (it supplies C12's charge and recovers)
@@ -157,5 +158,18 @@ let v1s = 1000*v1start
 let v1e = 1000*v1end
 echo "v1_start_mv = $&v1s"
 echo "v1_end_mv = $&v1e"
+* the step is full scale only if both OTAs start at their full-scale outputs (-0.4 V and +0.4 V within 20 mV):
+* an operating point found in another state (both outputs near 0, seen with other solver options) is no step,
+* and the run gives no settle_err_pct (signoff then fails the row as not measured)
+let off = abs(vs + 400)
+if abs(v1s - 400) > off
+  let off = abs(v1s - 400)
+end
+echo "start_off_mv = $&off"
+if off < 20
+  echo "settle_err_pct = $&err"
+else
+  echo "settle: the operating point is not the full-scale start (start_off_mv above); no figure"
+end
 .endc
 .end

@@ -1,0 +1,14 @@
+# settle: no figure at ff_hot wide on the redrawn core (first time step)
+
+- Failed: on the OTA core with the Rz replica finger (0fc7a20, extracted) benches/settle.sp stopped at its
+  first time step after the operating point at ff_hot wide: "timestep too small" at 1.9e-17 s, trouble with
+  node iref (the bias cell's input). The core before it, and this core's schematic, ran.
+- Cause: a numerical start, not the circuit: the operating point (dynamic gmin stepping) is the right one, and
+  the same deck with a first step five times smaller goes on from it. With more gmin steps instead
+  (gminsteps=100) the operating point came out in another state at ss_cold: both OTAs' outputs near 0 instead
+  of -0.4 and +0.4 V, a 2.3 mV "step" whose error the bench still printed as a pass (0.052 %).
+- Fix: tran's step is 0.1 ns (was 0.5 ns): settle reads 0.0056 % tt, 0.0037 % ss_cold, 0.037 % ss_hot,
+  0.0022 % ff_hot (wide, extracted, on 082b72e's merge of the OTA branch). And the bench prints
+  settle_err_pct only when both OTAs start within 20 mV of their full-scale outputs (start_off_mv): a start in
+  another state gives no figure, so signoff fails the row as not measured (checked with gminsteps=100 at
+  ss_cold).
