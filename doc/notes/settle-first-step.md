@@ -8,7 +8,7 @@
   (gminsteps=100) the operating point came out in another state at ss_cold: both OTAs' outputs near 0 instead
   of -0.4 and +0.4 V, a 2.3 mV "step" whose error the bench still printed as a pass (0.052 %).
 - Fix: tran's step is 0.1 ns (was 0.5 ns): settle reads 0.0056 % tt, 0.0037 % ss_cold, 0.037 % ss_hot,
-  0.0022 % ff_hot (wide, extracted, on 082b72e's merge of the OTA branch). And the bench prints
+  0.0022 % ff_hot (wide, extracted, bcc6210 with this change). And the bench prints
   settle_err_pct only when both OTAs start within 20 mV of their full-scale outputs (start_off_mv): a start in
   another state gives no figure, so signoff fails the row as not measured (checked with gminsteps=100 at
   ss_cold).
