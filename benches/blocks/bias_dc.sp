@@ -28,12 +28,13 @@ vm1 ib1 ib1d 0
 xl1 ib1d ib1d 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 * ib2: voltage source (its current is ib2)
 vm2 ib2 0 0.45
-* vrz: gate load, two OTAs x two Rz devices (W=2u L=4u each), channel held at a vx-like level
+* vrz: gate load, two OTAs x two Rz devices (MRZ1/MRZ2 of ota_core: W=35u L=2u, seven fingers each), channel
+* held at a vx-like level
 vch ch 0 {vsup - 0.5}
-xg1 ch vrz1 ch 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xg2 ch vrz1 ch 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xg3 ch vrz1 ch 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-xg4 ch vrz1 ch 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xg1 ch vrz1 ch 0 sg13_lv_nmos w=35u l=2u ng=7 m=1
+xg2 ch vrz1 ch 0 sg13_lv_nmos w=35u l=2u ng=7 m=1
+xg3 ch vrz1 ch 0 sg13_lv_nmos w=35u l=2u ng=7 m=1
+xg4 ch vrz1 ch 0 sg13_lv_nmos w=35u l=2u ng=7 m=1
 
 * ---------------- section 3: start-up instance ----------------
 vdd2 vdd2 0 pwl(0 0 10u {vsup})
@@ -47,7 +48,8 @@ vm3 ib1t ib1td 0
 xl3 ib1td ib1td 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 vm4 ib2t ib2td 0
 xl4 ib2td ib2td 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xg5 0 vrz2 0 0 sg13_lv_nmos w=8u l=4u ng=4 m=1
+* the four Rz gates of the start-up instance as one device of their total width
+xg5 0 vrz2 0 0 sg13_lv_nmos w=140u l=2u ng=28 m=1
 
 .control
 * ---- section 1: en = vdd (each op opens a new plot: echo there, carry numbers as variables) ----
