@@ -13,6 +13,7 @@
 
 .control
 set lg_otas = ( 3 4 )
+set lg_points = ( 0 1 -1 )
 set lg_name = dm_hold
 set lg_bode = ota_hold_bode.dat
 .endc

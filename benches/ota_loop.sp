@@ -15,6 +15,7 @@
 
 .control
 set lg_otas = ( 1 2 )
+set lg_points = ( 0 1 -1 )
 set lg_name = dm
 set lg_bode = ota_loop_bode.dat
 set lg_cm

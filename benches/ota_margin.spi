@@ -5,11 +5,12 @@
 *   lg_name   the stem of the DM figures: ugf_STEM{n}_mhz and pm_STEM{n}_deg for the n-th OTA of lg_otas, and
 *             pm_STEM_deg, the worst over the OTAs and the window points
 *   lg_bode   the file for the nominal point's loop gains (magnitude in dB, phase in degrees)
+*   lg_points the window points to run, a list of 0, 1, -1 (below)
 *   lg_cm     (if set) the CM loop too: ugf_cm{n}_mhz, pm_cm{n}_deg, and pm_cm_deg the worst
 *   lg_dc     (if set) the DC gains too: dc_gain{n}_db (at the pins, 0.1 Hz, output at 0) and dc_gain_fs{n}_db
 *             (the DC slope with the output held at +0.4 V and at -0.4 V differential, the worse sign);
 *             dc_gain_db and dc_gain_fs_db the worst
-* Window points (pt of benches/ota_env.spi): 0 nominal (figures without a suffix), 1 vcmi high with vin_cm low
+* Window points (pt of benches/ota_env.spi, in the order of lg_points; the file lg_bode needs 0 among them): 0 nominal (figures without a suffix), 1 vcmi high with vin_cm low
 * (suffix _hi), -1 vcmi low with vin_cm high (_lo). At each, the operating point (icm{n}_mv and ocm{n}_mv, the
 * OTA's input and output common modes; idd{n}_ua its supply current), then each loop by double injection
 * (Middlebrook) at a break between a driving side D and a driven side R: one AC run with the series sources
@@ -19,8 +20,9 @@
 *   DM: series vz from the summing node g (D) to the input pin in (R), iz into the pin; the two sides in
 *   opposite phase. CM: series vy from the output pin q (D) to the network's output node o (R), iy into o; the
 *   two sides in phase. All OTAs of the network at once (their networks are independent).
-* Crossover: the first fall through 0 dB above 100 Hz (the holds' LC resonance sits at a few Hz), interpolated
-* in log frequency; margin: the phase there, with the phase at 100 Hz taken to 180 +- 180 deg. No crossover: no
+* The loop sweeps run from 100 Hz (above the holds' LC resonance, a few Hz; below every pole of the loops) to 1 GHz
+* at 20 points a decade (40 moved no margin by 0.01 deg: ota_loop, tt wide, extracted). Crossover: the first fall
+* through 0 dB, interpolated in log frequency; margin: the phase there, with the phase at 100 Hz taken to 180 +- 180 deg. No crossover: no
 * figure, so the row fails.
 * DC gain at full scale: the hold sources eh{k}p/n become unity DC feedback (gain 0.5 a side) to the target vtgt
 * = +0.4 V, then -0.4 V, all OTAs at once; each output sits within 0.4 V/(1 + A0) of it (within 12.5 mV, or no
@@ -36,7 +38,7 @@ set kinds = ( 1 )
 if $?lg_cm
   set kinds = ( 1 2 )
 end
-foreach wp 0 1 -1
+foreach wp $lg_points
   if $wp = 0
     set sfx = ""
   end
@@ -71,12 +73,11 @@ foreach wp 0 1 -1
         alter @vy{$k}n[acmag] = 0.5
       end
     end
-    ac dec 40 0.1 1g
+    ac dec 20 100 1g
     set plot_v = $curplot
     foreach k $lg_otas
       if $kind = 1
         let tv{$k} = -(v(g{$k}p) - v(g{$k}n))/(v(in{$k}p) - v(in{$k}n))
-        let a{$k} = (v(o{$k}p) - v(o{$k}n))/(v(in{$k}p) - v(in{$k}n))
         alter @vz{$k}p[acmag] = 0
         alter @vz{$k}n[acmag] = 0
         alter @iz{$k}p[acmag] = 0.5
@@ -89,7 +90,7 @@ foreach wp 0 1 -1
         alter @iy{$k}n[acmag] = 0.5
       end
     end
-    ac dec 40 0.1 1g
+    ac dec 20 100 1g
     foreach k $lg_otas
       if $kind = 1
         let is = i(vz{$k}p) - i(vz{$k}n)
@@ -106,7 +107,6 @@ foreach wp 0 1 -1
     end
     if $kind = 1
       set plot_dm = $curplot
-      set plot_a = $plot_v
     else
       set plot_cm = $curplot
     end
@@ -199,14 +199,20 @@ foreach wp 0 1 -1
     set wr_vecnames
     wrdata $lg_bode $cols
   end
-  * ---- DC gains: at 0.1 Hz from the DM voltage run, then the slope at +-0.4 V output
+  * ---- DC gains: at 0.1 Hz with the DM series sources (a run of one point), then the slope at +-0.4 V output
   if $?lg_dc
-    setplot $plot_a
+    foreach k $lg_otas
+      alter @vz{$k}p[acmag] = 0.5
+      alter @vz{$k}n[acmag] = 0.5
+    end
+    ac lin 1 0.1 0.1
+    set plot_a = $curplot
     set nn = 0
     foreach k $lg_otas
       let nq = $nn + 1
       set nn = "$&nq"
-      let g = db(a{$k}[0])
+      let a{$k} = (v(o{$k}p) - v(o{$k}n))/(v(in{$k}p) - v(in{$k}n))
+      let g = db(a{$k})
       echo "dc_gain{$nn}{$sfx}_db = $&g"
       if g < $w_dc
         set w_dc = "$&g"

@@ -18,10 +18,10 @@ eps(Vo) = Vo/A0 for a linear OTA), charge conservation of the summing node over 
     Qin (OTA2, phase 1) = C12*V1 - C4*V4        V4: what C4 sampled of V2 in the last phase 2
     Qin (OTA1, phase 2) = C1*Vin - C3*V3        V3: what C3 sampled of V2 at the end of phase 1
 
-Settling: the output moves from Vo' towards that solution Vo with one pole at the loop crossover
-(tau = 1/(2 pi f_u), f_u = beta*GBW from ota_loop) and a slew limit, for the integrating phase less the
-non-overlap; it ends short by delta. Caps that sample the OTA while it integrates (C3 from OTA2) take
-Vo - delta. The input caps leave with the summing node off by delta*CI/Csum, so the held charge is
+Settling: the output moves from Vo' towards that solution Vo with one pole at the loop crossover (tau =
+1/(2 pi f_u), f_u from benches/model/ota_ugf.sp, the loop broken by double injection) and a slew limit, for
+the integrating phase less the non-overlap; it ends short by delta. Caps that sample the OTA while it
+integrates (C3 from OTA2) take Vo - delta. The input caps leave with the summing node off by delta*CI/Csum, so the held charge is
 Q_new = Q_f - delta*CI*sum(Ck)/Csum, and the held output solves CI*Vo + (CI + Cp)*eps(Vo) = Q_new.
 Switch charge: when an integrating phase ends, the top-plate switch of each input cap opens at the
 summing node (level vcmi + e/2 on one side, vcmi - e/2 on the other) and puts q(level) on it; q(v) comes

@@ -7,7 +7,8 @@ SIGNOFF_NETLIST (the cells, the OTA core extracted) and SIGNOFF_DIR (the run's f
 log and table goes). Each block bench is a plain deck under benches/ (or benches/model/), run once at the
 run's corner through ngspice, one thread:
 
-    ota_loop.sp            loop crossover (beta*GBW, loaded) and phase margin of each OTA
+    model/ota_ugf.sp       each OTA's loop crossover in its integrating network (double injection at the
+                           input pins: the settling pole) and phase margin, nominal window point
     model/ota_dc.sp        DC transfer of each OTA in its integrating network: A0 and its fall against Vout
     model/ota_noise.sp     .noise of each OTA closed in its integrating network (integrated, V rms)
     model/tg_charge.sp     the charge of one tg opening, at five levels
@@ -186,7 +187,7 @@ def sampled_noise(path, pole_hz):
 
 def block_parameters(run):
     """Run every block bench and fit the model's parameters."""
-    loop = run.simulate("ota_loop", "benches/ota_loop.sp")
+    loop = run.simulate("ota_ugf", "benches/model/ota_ugf.sp")
     run.simulate("ota_dc", "benches/model/ota_dc.sp")
     noise = run.simulate("ota_noise", "benches/model/ota_noise.sp")
     tg = run.simulate("tg_charge", "benches/model/tg_charge.sp")
@@ -207,8 +208,8 @@ def block_parameters(run):
     for k in (1, 2):
         poly, a0_db, offset = fit_dc(run.dir / f"ota_dc{k}.dat")
         otas[f"ota{k}"] = {"eps_poly": poly, "a0_db": a0_db, "offset_v": offset,
-                           "ugf_hz": 1e6 * one(loop, f"ugf_dm{k}_mhz", "ota_loop"),
-                           "pm_deg": one(loop, f"pm_dm{k}_deg", "ota_loop"),
+                           "ugf_hz": 1e6 * one(loop, f"ugf_dm{k}_mhz", "ota_ugf"),
+                           "pm_deg": one(loop, f"pm_dm{k}_deg", "ota_ugf"),
                            "noise_integ_vrms": sampled[f"integ{k}"], "noise_hold_vrms": sampled[f"hold{k}"],
                            "noise_integ_total_vrms": totals[k - 1], "noise_hold_total_vrms": totals[k + 1],
                            "noise_integ_pole_hz": poles[f"integ{k}"], "noise_hold_pole_hz": poles[f"hold{k}"]}
