@@ -22,7 +22,7 @@ C {ipin.sym} -900 -410 0 0 {name=p8 lab=pb}
 C {ipin.sym} -900 -380 0 0 {name=p9 lab=vcn}
 C {ipin.sym} -900 -350 0 0 {name=p10 lab=ib}
 C {ipin.sym} -900 -320 0 0 {name=p11 lab=vrz}
-T {M3/M4: second stage, 13 contract units each (finger
+T {M3/M4: second stage, 13 units each (finger
 W=1u L=0.5u at ib/4, the density of the bias replica):
 13 uA a side wide. gm2 ~ 0.2 mS puts p2 above the
 loop crossover into ~1.7 pF a side (~3.7 pF to the
