@@ -105,7 +105,7 @@ of the bias cell's replica diode MNRZ (one 5u x 2u finger at ib/4,
 source at the replica of x1/x2), so both share the width and
 length effects on Vth. Rz*gm2 1.33..2.03 over the corners, both
 ranges (was 0.88..2.12 with a 0.5u-finger replica): the zero in
-the left half plane everywhere (doc/notes/ota-hold-margin.md).} -880 -150 0 0 0.2 0.2 {}
+the left half plane everywhere (doc/notes/ota-hold-margin.md).} -880 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 -150 0 0 {name=MRZ1 l=2u w=35u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -150 0 0 {name=l24 lab=vrz}
 C {lab_pin.sym} -540 -150 0 1 {name=l25 lab=vss}
@@ -143,7 +143,7 @@ vcn from ota_cm puts the load drains lp/ln at 0.12-0.24 V:
 at full scale (output 0.4 V) ML keeps >= 20 mV and MLC
 >= 32 mV over Vdsat, every corner, both ranges
 (doc/notes/ota-full-scale-gain.md).
-ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -880 130 0 0 0.2 0.2 {}
+ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -510 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 100 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} -700 100 0 1 {name=l29 lab=vss}
