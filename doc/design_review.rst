@@ -337,6 +337,153 @@ Each repair with its case, its fix and the run that covers it. Figures name thei
        now depends on the GDS and sim.py reads a summary line without figures as a failure
        (tests/test_sim.py).
 
+Fourth step: margins, methods and claims
+----------------------------------------
+
+The third round's findings on the landed design (a96be89) and the fourth round's on the benches, each with
+its failing case, severity, fix and the test or run that covers it. "Extracted": the OTA core from its
+layout, the other blocks schematics. T1 is this step's own (the THD method). M7 (the narrow current) waits for the power work and stays in
+signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor array) waits for the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - covering test or run
+   * - M1, P1
+     - vcmi 0.70 V with vin_cm = vcmo = 0.60 V: OTA1's summing nodes settle at 2*vcmi - (vin_cm + vcmo)/2
+       = 0.80 V (791.6 mV at ss_hot wide), where its DC gain is 52.4 dB; the loop benches held every virtual
+       ground at vcmi, so that point was never simulated.
+     - high
+     - The loop benches hold each summing node through 1 GH at its own level (benches/ota_env.spi: OTA1 at
+       2*vcmi - (C1*vin_cm + C3*vcmo)/(C1 + C3), OTA2 at vcmo + 2*C4*(vcmi - vcmo)/(C12 + C4)) and run three
+       window points: nominal and the two diagonal corners (benches/window.spi). At 0.70 V OTA1's pair
+       leaves saturation (47.7 dB at ss_hot wide), so the window is vcmi 0.55-0.65 V with vin_cm 0.55-0.65 V
+       (doc/notes/ota-window-gain.md); the datasheet states the relation and this window.
+     - ota_loop (dc_gain, dc_gain_fs, pm_dm, pm_cm) and ota_hold (pm_dm_hold): the worst of both OTAs and
+       the three points, every corner, both ranges (CI, extracted; figures in R8 below). ``make vcmi``
+       (doc/records/vcmi.txt): the whole filter at the diagonal corners, 20 periods, the output, x1 and x2
+       common modes beside the charge balance's levels; post.vcmi_figures has a known-answer test, both
+       orders and refusals of a run at the wrong level or with a column missing (tests/test_post.py).
+   * - M2
+     - Holding (beta near 1), ss_cold narrow: OTA2 47.7 deg, OTA1 50.7; 38 % overshoot after each phase-2
+       kick in CI's filter waveform; Rz*gm2 0.88-2.12.
+     - high
+     - The bias cell's Rz replica is one 5u x 2u finger at ib/4 and Rz seven such fingers, so both share
+       finger width and length: Rz*gm2 1.34-2.03 over the corners (``ota_op --schematic``, 0fc7a20); the
+       attempts in doc/notes/ota-hold-margin.md.
+     - Own row pm_dm_hold >= 55 deg (benches/ota_hold.sp: both OTAs in their holding networks, double
+       injection at the pins, three window points), every corner, both ranges (CI, extracted). The planted
+       fault vrz_feed_legs_on_we (R14) moves Rz*gm2 from 1.38 to 7.66.
+   * - M3
+     - ota_loop broke at the OTA gate: the input capacitance sat on the driven side, beta read 0.69 for
+       0.57 and the crossover 20 % high, and the model took it as its settling pole.
+     - med.
+     - Middlebrook double injection at the OTA's input pins for the DM loop and at its output pins for the
+       CM loop (benches/ota_margin.spi, one measurement for ota_loop and ota_hold); the model's settling pole
+       is the same loop's crossover (benches/model/ota_ugf.sp, nominal point).
+     - ss_cold wide, extracted: OTA1 4.05 MHz / 62.5 deg at the gate break against 3.43 / 63.5 by double
+       injection, OTA2 3.41 / 64.0 against 2.78 / 66.4; the same method at the output pins agrees within
+       0.002 MHz (doc/notes/ota-loop-break.md). A CM loop through CA and the tail, which the sense-pin break
+       left closed, is now inside the break.
+   * - M4
+     - Output at 0.404 V: the stage-2 cascode MLC in triode (Vds 93 mV, Vdsat 134 at tt; 57/169 at ff_hot);
+       the gain fell 2-5 dB; ota_core.sch claimed the swing.
+     - med.
+     - MLC 52u x 1u in four fingers (lower Vdsat), the vcn diode MCD 0.5u x 4u: at full scale ML keeps 20 mV
+       and MLC 32 mV over Vdsat at every corner, both ranges (doc/notes/ota-full-scale-gain.md); the claim in
+       ota_core.sch states those margins.
+     - Own row dc_gain_fs >= 60 dB: the DC slope at the pins with the outputs held at +0.4 V and at -0.4 V
+       differential, the worse sign, OTA and window point, every corner, both ranges (CI, extracted).
+   * - M5
+     - The noise bench's 1 GH hold gave OTA1 a 1/f^2 density below about 1 kHz (54 of 127 uV before
+       folding), and the real 1/f part (corner about 19 kHz) was folded white.
+     - med.
+     - NOISE_FIX
+     - NOISE_COVER
+   * - M6
+     - settle drove C12 from a source with 5 kohm in place of OTA1's held output.
+     - low
+     - benches/settle.sp: OTA2 integrates from the real OTA1 in hold; both start from a held full-scale state
+       (doc/notes/settle-initial-state.md) with a 0.1 ns first step (doc/notes/settle-first-step.md), and no
+       figure is printed unless both OTAs start within 20 mV of it.
+     - settle row, every corner, wide (CI, extracted).
+   * - T1
+     - THD: the model's THD was its numerical floor (-119 dB), and the transistor record fitted 80 samples
+       after 25 periods, before the start transient was below -80 dB.
+     - med.
+     - THD_FIX
+     - THD_COVER
+   * - D1
+     - Notes spoke of a "lead" and a "contract", one marked open though resolved.
+     - low
+     - Reworded in the project's terms; doc/notes/ota-rz-replica-headroom.md marked resolved; ota_core.sch
+       counts "units".
+     - ``grep -rniw`` for those words over the sources: none.
+   * - D2
+     - README figures and plot captions named runs that had not made them.
+     - low
+     - Every results figure and plot now comes from the final CI run of this step, and its caption names it
+       (jialf.figures --run); records name their commits.
+     - README, doc/datasheet.md and doc/img/ against that run's folders.
+   * - D3
+     - R2, R8, R14 and S2 of this table were stale (R14 said vrz rises under the model fault; it falls).
+     - low
+     - Corrected: R14 from ``ota_op --schematic`` tt wide with and without the patch (vrz falls, Rz*gm2
+       1.38 to 7.66); R2 names the fault pm_cm catches; R8 the cycles in use; S2 the asynchronous clear.
+     - This table.
+   * - D4
+     - make crossings and make corners had not been run at the revision, and no reason was given.
+     - low
+     - RECORDS_FIX
+     - doc/records/crossings.txt, mismatch_*.txt, vcmi.txt, vocm_fs.txt, thd_*.txt, each naming its commit.
+   * - D5
+     - Tests that a mutant passed: start-up moving only one of the two common modes; range change with the
+       worst sample first; kT/C doubled (8kTC).
+     - med.
+     - tests/test_post.py: start-up waits for the later common mode, in both orders; tests/test_range_change.py:
+       the worst sample not first, in two places; tests/test_model.py: kT/C and the OTA parts pinned to their
+       closed forms within a few percent.
+     - pytest (CI); each case fails on its mutant.
+   * - D6
+     - post.thd_figures and post.vcmi_figures had no known-answer or bad-input test; one case of
+       test_measure.py could not fail.
+     - low
+     - Known answers, a short run and a garbled table for the THD job, wrong-level and missing-column runs
+       for the vcmi job; the dead case replaced by both ranges in both orders with different gains.
+     - pytest (CI).
+   * - D7
+     - The 'tool:' row sim-range said signoff sim exits 1 when it judges a row out of range; it exits 1
+       only when such a row misses.
+     - low
+     - The row states it exactly, with the row that misses (idd_narrow against a wide run).
+     - signoff/pending.
+   * - D8
+     - Files cited the design documents' sections, and machine paths sat in scripts.
+     - low
+     - Citations point at the project's own files; ctrl_netlist.py and netlist.sh require PDK_ROOT and HOME
+       and name no path; .ci/run keeps only environment defaults.
+     - tests/test_sim.py (the scripts refuse a missing PDK_ROOT).
+   * - D9
+     - README of 195 lines that repeated this table's CI history and never addressed the reader.
+     - low
+     - README rewritten as a user guide of about 80 lines; the CI history is in R8 below.
+     - README.
+   * - P2
+     - CI at 211 CPU minutes (28 min 54 s) with the window points, the holding row and the full-scale row
+       still to add.
+     - high
+     - The loop sweeps take 20 points a decade from 100 Hz (the margins moved by at most 0.01 deg against 40
+       from 0.1 Hz, tt wide); the model's settling pole from a one-point loop deck (5 s against 35 s a run);
+       the own row vocm_full_scale in CI at VOCMFS_CORNER only, every corner in ``make fullscale``
+       (doc/records/vocm_fs.txt). No filter cycles were cut: 20 settling periods moved the stopband gain by
+       up to 0.08 dB against 25 (ss_cold wide).
+     - CI timed on a clean clone (R8 below), with its runs x minutes table in the README.
+
 R8 figures
 ----------
 
