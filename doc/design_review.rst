@@ -479,7 +479,7 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
      - high
      - The loop sweeps take 20 points a decade from 100 Hz (the margins moved by at most 0.01 deg against 40
        from 0.1 Hz, tt wide); the model's settling pole from a one-point loop deck (5 s against 35 s a run);
-       the own row vocm_full_scale in CI at VOCMFS_CORNER only, every corner in ``make fullscale``
+       the own row vocm_full_scale in CI at ss_hot only (its worst corner: 606.4 mV wide; 601.5 .. 606.4 mV over every corner, both ranges, 79a7df8), every corner in ``make fullscale``
        (doc/records/vocm_fs.txt). No filter cycles were cut: 20 settling periods moved the stopband gain by
        up to 0.08 dB against 25 (ss_cold wide).
      - CI timed on a clean clone (R8 below), with its runs x minutes table in the README.
