@@ -138,9 +138,9 @@ vt2 t2 o2n dc -0.4
 .save v(o2p) v(o2n) v(g2p) v(g2n) v(o1p) v(o1n)
 .control
 set noaskquit
-* tstep 0.1 ns: with 0.5 ns the first step after the operating point failed at ff_hot wide on the extracted core
-* (timestep too small at node iref, doc/notes/settle-first-step.md)
-tran 0.1n 10u 0 2n
+* tstep 0.01 ns: the first step after the operating point failed with 0.5 ns at ff_hot wide on the extracted core
+* (node iref) and with 0.1 ns at the crossing ss_bcs wide on the schematic (node xbias.pg): doc/notes/settle-first-step.md
+tran 0.01n 10u 0 2n
 let vd = v(o2p)-v(o2n)
 meas tran vstart find vd at=405n
 meas tran vend find vd at=880n
