@@ -108,13 +108,24 @@ synchroniser takes restarts the 32-period count.
 ## The vcmi window
 
 The rows of this datasheet hold at vcmi = 0.60 V with the input signal's common mode (vin_cm) at 0.60 V, and
-the OTA rows (dc_gain, dc_gain_fs, pm_dm, pm_cm, pm_dm_hold) also at the corners of the window below. vcmi may
-sit between 0.55 and 0.65 V, with vin_cm between 0.55 and 0.65 V, if your input stage needs it. The sampling
-caps carry the difference between vin_cm and vcmi into the first integrator, whose summing nodes settle at
-2*vcmi - (vin_cm + vcmo)/2 (0.475 .. 0.725 V over the window), and the OTA input pair's tail follows its input
-while its other legs follow vcmo, so the output common mode moves. Measured on the whole filter at the
-window's diagonal corners (`make vcmi`, doc/records/vcmi.txt, OTA core extracted, the other blocks
-schematics):
+the OTA rows (dc_gain, dc_gain_fs, pm_dm, pm_cm, pm_dm_hold) also at the two diagonal corners of the window
+below, at every corner, in both ranges. vcmi may sit between 0.55 and 0.65 V, with vin_cm between 0.55 and
+0.65 V, if your input stage needs it. The OTA inputs do not sit at vcmi: the common-mode charge of the
+sampling caps puts the first integrator's summing nodes at
+
+    v_x1 = 2*vcmi - (C1*vin_cm + C3*vcmo)/(C1 + C3)  = 2*vcmi - (vin_cm + vcmo)/2   (C1 = C3)
+
+(0.475 V at vcmi 0.55 V with vin_cm 0.65 V, 0.725 V at vcmi 0.65 V with vin_cm 0.55 V), and the second
+integrator's at
+
+    v_x2 = vcmo + 2*C4*(vcmi - vcmo)/(C12 + C4)  = vcmi   (C12 = C4).
+
+The loop benches hold each summing node at that level, and the window is where the OTA rows hold there: at
+vcmi 0.70 V (v_x1 0.825 V) OTA1's input pair leaves saturation and its DC gain falls to 47.7 dB at ss_hot wide
+(doc/notes/ota-window-gain.md). The OTA input pair's tail follows v_x1 while its other legs follow vcmo, so
+the output common mode moves across the window. Measured on the whole filter at the window's diagonal corners
+(`make vcmi` on d458656, doc/records/vcmi.txt, OTA core extracted, the other blocks schematics; the summing
+nodes read within 3.9 mV of these relations taken with the OTAs' own output common modes in place of vcmo):
 
 | vcmi, vin_cm | output common mode, farther OTA, four corners, wide | the same, narrow |
 |---|---|---|
@@ -125,8 +136,7 @@ schematics):
 Under mismatch at 0.60 V (10 seeds, tt, the vocm_mismatch row in the Performance table) the farther OTA's output
 common mode spread from 6 mV below to 3 mV above its nominal value; added to the figures above that gives about
 618.7 and 581.7 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the window's
-corners. Above 0.65 V (with vin_cm at 0.55 V) the first integrator's input pair leaves saturation: at vcmi 0.70 V
-its DC gain falls to 47.7 dB at ss_hot wide (doc/notes/ota-window-gain.md).
+corners.
 
 ## Untrimmed offset
 
