@@ -4,9 +4,11 @@
 # simulations at a time (default: every core), the ranges of RANGES (default "0 1": narrow=0 wide, narrow=1
 # narrow). Writes doc/records/mismatch_wide.txt, _narrow.txt or _both.txt: each sample, the mean and the sigma of
 #   offset_mismatch      the filter's untrimmed differential output offset, DC input 0 (benches/offset.sp)
-#   pm_dm_mismatch       the OTA's differential loop phase margin, ota_loop as CI runs it
+#   pm_dm_mismatch       the OTA's differential loop phase margin, ota_loop as CI runs it (no DC feedback)
 #   pm_dm_dcfb_mismatch  the same with DC feedback at the holds (deck written below from ota_loop)
-# Exits 1 when a sample gave no value or a row was missed (the record is written either way).
+# Exits 1 when a sample gave no value or a row was missed (the record is written either way), except a miss of
+# pm_dm_mismatch: without DC feedback a sample's offset can rail an OTA, a state the filter never has, and the
+# record lists that miss plainly (with the sample's DC gain) while pm_dm_dcfb_mismatch judges the OTA in use.
 # Usage: [RANGES=0|1|"0 1"] scripts/mismatch.sh   (after make netlist and the GDS: make corners does both)
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -50,7 +52,9 @@ bad=0
   echo "pm_dm_mismatch is ota_loop as CI runs it: its holds tie each OTA input to its DC level with no DC feedback, so a sample's"
   echo "offset times the DC gain moves its outputs (see the ocm and dc_gain ranges that signoff printed, at the end), and"
   echo "its phase margin is taken at that shifted point. pm_dm_dcfb_mismatch holds each input to its level minus half the"
-  echo "output's differential swing (DC feedback, as the OTA has in the filter): the figure for the OTA in use."
+  echo "output's differential swing (DC feedback, as the OTA has in the filter): the figure for the OTA in use. A railed OTA"
+  echo "(dc_gain far under 60 dB without DC feedback) has no 180-degree loop phase at 100 Hz, where the bench takes its phase"
+  echo "reference, so its pm_dm_mismatch can read 360 degrees off: such a miss is listed below and does not fail the script."
   for row in offset:offset_mismatch ota_loop:pm_dm_mismatch ota_loop_dcfb:pm_dm_dcfb_mismatch; do
     b=${row%%:*}; r=${row#*:}
     for n in $ranges; do
@@ -70,7 +74,9 @@ bad=0
     echo
     echo "== what signoff printed for $b"
     grep -v '^Not a sign-off' "$out/$b.txt"
-    grep -qE '^row .*, (missed|not measured)' "$out/$b.txt" && bad=1
+    misses=$(grep -E '^row .*, (missed|not measured)' "$out/$b.txt" | grep -v '^row pm_dm_mismatch, missed')
+    [ -z "$misses" ] || bad=1
+    grep '^row pm_dm_mismatch, missed' "$out/$b.txt" | sed 's/^/listed miss (no DC feedback; pm_dm_dcfb_mismatch judges the OTA in use): /'
   done
 } > "$rec"
 echo "mismatch: wrote $rec"
