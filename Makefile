@@ -8,7 +8,8 @@
 #   make vcmi                    the common modes at the corners of the input window, every corner, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
 #   make params                  the model bench at tt, both ranges: the committed parameter files jialf/params/*.json
-#   make thd RANGE=...           one transistor run at 0.4 Vpp beside the model's THD, into doc/records/
+#   make thd RANGE=...           one transistor run at 0.4 Vpp (THD after 60 and 25 periods) beside the model's THD,
+#                                into doc/records/; make thd-model RANGE=... reruns the model's half alone
 #   make ctrl / make flow        the control logic's Icarus benches / its stock OpenROAD flow
 #   make range-change            a range change while running, both orders, ss_hot, into doc/records/
 #   make test                    pytest of the measurement code and the charge model
@@ -109,15 +110,20 @@ test:
 # ---- The model (jialf/model.py): its committed parameter files and the THD record (R10, R15)
 #   make params                  the model bench at tt in both ranges: jialf/params/wide.json, narrow.json (generated)
 #   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
-.PHONY: params thd
+#   make thd-model RANGE=...     the model's half of that record alone (after a change of the model)
+.PHONY: params thd thd-model
 params: netlist build/gds/ota_core.gds requirements
 	@echo "make params: the model bench at tt (block benches, the fit, a 37-period fc-tone run of the whole filter)"
 	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 
 thd: netlist build/gds/ota_core.gds requirements
-	@echo "make thd RANGE=$(RANGE): the whole filter at tt with one tone at fc/4, 0.4 Vpp (105 periods) beside the model's THD"
+	@echo "make thd RANGE=$(RANGE): the whole filter at tt with one tone at fc/4, 0.4 Vpp (143 periods at tclk/500 or less),"
+	@echo "  then the model's THD at the same tone"
 	scripts/model_record.sh thd $(RANGE)
+
+thd-model: netlist build/gds/ota_core.gds requirements
+	scripts/model_record.sh thd-model $(RANGE)
 
 # CI: the GDS is drawn from the script, then every configuration in signoff/ is run whole (the drawn core
 # first: DRC, LVS, extraction, pm_dm), the own kit-rules script on the GDS, and pytest.

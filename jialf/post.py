@@ -5,7 +5,8 @@
     python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
     python3 -m jialf.post vcmi [FOLDER]     vocm_hi_mv vocm_lo_mv: vocm at the input window's diagonal corners,
                                             with each OTA's output and summing-node common modes
-    python3 -m jialf.post thd [FOLDER]      thd_tran_db: THD of the sampled output (one tone, bin 1 of 80)
+    python3 -m jialf.post thd [FOLDER]      thd_tran_db: THD of the sampled output (one tone, bin 1 of 80) after 60
+                                            periods; thd_tran_25_db the same after 25 (the settle check)
 
 FOLDER defaults to $SIGNOFF_DIR. Each prints "name = number" lines and exits non-zero, printing no
 figure, when the table is missing, garbled or can't be measured.
@@ -29,9 +30,11 @@ from jialf.waves import WaveError, read_table
 # on four runs of 80 samples (tt and ss_hot, both ranges) the fit of the first 40 gave the DFT's figures of
 # all 80 within 0.005 dB at fc/4, 0.003 dB at fc and 0.009 dB at 4 fc (doc/notes/filter-bench-tone-fit.md).
 SETTLE, COUNT, TONES = 25, 40, (1 / 80, 4 / 80, 16 / 80)
-# The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples after 25 periods (a DFT: the
-# harmonics need the whole period).
-THD_SETTLE, THD_COUNT = 25, 80
+# The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples (a DFT: the harmonics need the whole
+# period), from two windows of the same run: after THD_SETTLE periods (the figure) and after THD_SETTLE_SHORT
+# (its check: the start transient, which falls by 1/e in about 4.5 periods, is at about -48 dB after 25 periods
+# and under -110 dB after 60).
+THD_SETTLE, THD_SETTLE_SHORT, THD_COUNT = 60, 25, 80
 VOCM_CENTRE = 0.600
 # The input window (one place for every bench): vcmi_lo/hi and vincm_lo/hi, .params of benches/window.spi.
 WINDOW = Path(__file__).resolve().parent.parent / "benches" / "window.spi"
@@ -126,12 +129,18 @@ def startup_figures(folder):
 
 
 def thd_figures(folder):
-    """THD of the output sampled at the end of each phase 2 (benches/model/thd_tran.sp: one tone, bin 1 of
-    80 samples after 25 periods), harmonics 2 to 9, and the tone's gain."""
+    """THD of the output sampled at the end of each phase 2 (benches/model/thd_tran.sp: one tone, bin 1 of 80
+    samples), harmonics 2 to 9, from two windows of the run: after THD_SETTLE periods (thd_tran_db, with the
+    tone's gain) and after THD_SETTLE_SHORT (thd_tran_25_db). A record too short for the later window fails."""
     data = read_table(Path(folder) / "thd_tran.dat", wanted=("vin", "vout", "p2", "vdd"))
-    xs, ys = strobe_samples(data["time"], (data["vin"], data["vout"]), data["p2"], 0.5 * float(data["vdd"][-1]),
-                            THD_SETTLE, THD_COUNT)
-    return {"thd_tran_db": thd_db(ys, 1), "gain_tone_db": gain_db(xs, ys, 1)}
+    level = 0.5 * float(data["vdd"][-1])
+    figures = {}
+    for settle, name in ((THD_SETTLE, "thd_tran_db"), (THD_SETTLE_SHORT, f"thd_tran_{THD_SETTLE_SHORT}_db")):
+        xs, ys = strobe_samples(data["time"], (data["vin"], data["vout"]), data["p2"], level, settle, THD_COUNT)
+        figures[name] = thd_db(ys, 1)
+        if settle == THD_SETTLE:
+            figures["gain_tone_db"] = gain_db(xs, ys, 1)
+    return figures
 
 
 JOBS = {"filter": filter_figures, "vocm": vocm_figures, "startup": startup_figures, "vcmi": vcmi_figures,

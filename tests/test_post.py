@@ -75,11 +75,12 @@ def test_startup_waits_for_the_later_common_mode(tmp_path, capsys, late):
     assert float(printed["t_start_us"]) == pytest.approx(31.0, abs=0.01)
 
 
-def thd_run(tclk, harmonics, settle, count=80):
+def thd_run(tclk, harmonics, settle, count=80, early=None):
     """A record like benches/model/thd_tran.sp's: p2 high over the second half of each period, a tone in bin 1
     of `count` samples at the input and at the output, the output held from the end of phase 1 to the end of
     the period with the harmonics {order: amplitude relative to the tone} added, garbage (its negative) in
-    phase 1."""
+    phase 1. `early` harmonics are added only before period post.THD_SETTLE (a start transient that the
+    long window leaves out and the short one sees)."""
     periods, per = settle + count + 3, 200
     t = np.arange(periods * per) * tclk / per
     phase = (t / tclk) % 1.0
@@ -88,25 +89,53 @@ def thd_run(tclk, harmonics, settle, count=80):
     vin = 0.2 * np.sin(2 * np.pi * t / (count * tclk))
     held = 0.1 * np.sin(2 * np.pi * n_at / count + 0.4)
     held += sum(0.1 * a * np.sin(2 * np.pi * h * n_at / count + 0.1 * h) for h, a in harmonics.items())
+    for h, a in (early or {}).items():
+        held += np.where(n_at < post.THD_SETTLE, 0.1 * a * np.sin(2 * np.pi * h * n_at / count), 0.0)
     vout = np.where(phase >= 0.5, held, -held)
     return {"time": t, "vin": vin, "vout": vout, "p2": p2, "vdd": np.full_like(t, 1.2)}
 
 
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 @pytest.mark.parametrize("tclk", [1e-6, 4e-6])
 def test_thd_known_answer(tmp_path, capsys, tclk):
-    """HD2 at 1e-3 and HD3 at 3e-4 of the tone: THD = 20 log10(sqrt(1e-6 + 9e-8)) = -59.63 dB; the tone's gain
-    is 0.1/0.2 = -6.02 dB. Sampling at the wrong edge of p2 or counting from the record's start would not read
-    these."""
+    """HD2 at 1e-3 and HD3 at 3e-4 of the tone: THD = 20 log10(sqrt(1e-6 + 9e-8)) = -59.63 dB in both windows; the
+    tone's gain is 0.1/0.2 = -6.02 dB. Sampling at the wrong edge of p2 or counting from the record's start would
+    not read these."""
     write_table(tmp_path, "thd_tran.dat", thd_run(tclk, {2: 1e-3, 3: 3e-4}, post.THD_SETTLE, post.THD_COUNT))
     assert post.main(["thd", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["thd_tran_db"]) == pytest.approx(-59.63, abs=0.02)
-    assert float(printed["gain_tone_db"]) == pytest.approx(-6.02, abs=0.01)
+    printed = printed_figures(capsys)
+    assert printed["thd_tran_db"] == pytest.approx(-59.63, abs=0.02)
+    assert printed[f"thd_tran_{post.THD_SETTLE_SHORT}_db"] == pytest.approx(-59.63, abs=0.02)
+    assert printed["gain_tone_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+def test_thd_two_windows_known_answer(tmp_path, capsys):
+    """A start transient at HD4's bin, 1e-2 of the tone, until period THD_SETTLE (60): the long window reads the
+    steady HD3 alone (1e-3: -60.00 dB); the short one (after 25) holds the transient in 35 of its 80 samples and
+    reads the THD of those samples, summed by hand below (above -45 dB). Two windows that read the same table
+    at the same place would not give both."""
+    run = thd_run(1e-6, {3: 1e-3}, post.THD_SETTLE, post.THD_COUNT, early={4: 1e-2})
+    write_table(tmp_path, "thd_tran.dat", run)
+    assert post.main(["thd", str(tmp_path)]) == 0
+    printed = printed_figures(capsys)
+    assert printed["thd_tran_db"] == pytest.approx(-60.0, abs=0.02)
+    # the short window by hand: samples 25..104 of the held output, harmonics 2..9 of bin 1
+    n = np.arange(post.THD_SETTLE_SHORT, post.THD_SETTLE_SHORT + post.THD_COUNT)
+    y = 0.1 * np.sin(2 * np.pi * n / 80 + 0.4) + 1e-4 * np.sin(2 * np.pi * 3 * n / 80 + 0.3)
+    y += np.where(n < post.THD_SETTLE, 1e-3 * np.sin(2 * np.pi * 4 * n / 80), 0.0)
+    want = post.thd_db(y, 1)
+    assert want > -45
+    assert printed[f"thd_tran_{post.THD_SETTLE_SHORT}_db"] == pytest.approx(want, abs=0.02)
 
 
 def test_thd_too_short_a_record_fails(tmp_path, capsys):
+    """A record that holds the short window (25 + 80 periods) but not the long one (60 + 80) gives no figure."""
     run = thd_run(1e-6, {3: 1e-3}, post.THD_SETTLE, post.THD_COUNT)
     short = run["time"] < (post.THD_SETTLE + post.THD_COUNT - 5) * 1e-6
+    assert short.sum() / 200 > post.THD_SETTLE_SHORT + post.THD_COUNT + 5          # 200 points a period
     write_table(tmp_path, "thd_tran.dat", {k: v[short] for k, v in run.items()})
     assert post.main(["thd", str(tmp_path)]) == 1
     assert "= " not in capsys.readouterr().out
