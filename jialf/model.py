@@ -10,7 +10,8 @@ with a message and exit status 1, never a number.
 The equations (differential voltages relative to vcmi, caps in farads; spice/core.sp's header gives the
 ideal form). Period n is phase 1 then phase 2; OTA2 integrates on phase 1 and holds on phase 2, OTA1
 integrates on phase 2 and holds on phase 1. Each integrator's summing node carries the charge of its
-integrating cap CI, its parasitic Cp and, while it integrates, its input caps Ck. With the OTA's input
+integrating cap CI, its parasitic Cp (its wire, cp_f, and the OTA's input capacitance, cg_f) and, while it
+integrates, its input caps Ck. With the OTA's input
 error e = -eps(Vo) (eps: the input voltage that the OTA needs for the output Vo, from its DC transfer;
 eps(Vo) = Vo/A0 for a linear OTA), charge conservation of the summing node over an integrating phase is
 
@@ -30,12 +31,34 @@ vcmi put equal charges on both sides; the bottom-plate switches open after the t
 their charge reaches a cap's top plate only through parasitics: the model leaves both out.
 Noise: every sampling cap takes kT/C twice a period (sampling and transfer) on each side, a differential
 charge of variance 4kTC a period into the integrator it feeds. Each OTA's noise comes from .noise of its
-differential output, integrated through the pole of the switches and cap that sample it (the fit's work):
-in its integrating network it rides on what is sampled at the end of that phase and, through the summing
-node (CI/Csum of it), on the charge the input caps leave with; in its holding network it rides on the
-samples taken while it holds (C12 of OTA1; C4 and the output of OTA2). A sampled noise is white over
-0..fs/2 (folded). Each enters the period's equations where it acts; its transfer to the output sampled
-once a period comes from the equations linearised about zero, and the in-band noise integrates 0..fc.
+differential output in its integrating and in its holding network (benches/model/ota_noise.sp), whose density
+below the white floor is fitted (jialf.modelbench.fit_density) as
+
+    S(f) = W + K/f + G/f^2
+
+and split in three parts, each entering the period equations where it acts:
+  white (W and everything above the fit, less K/f below fs/2 and G/f^2): sampled by the switches and caps
+    through their pole fp and folded, a white sequence of variance
+        s2 = integral over the sweep of (S(f) - K/f [f < fs/2] - G/f^2) / (1 + (f/fp)^2) df
+    over 0..fs/2 (density s2/(fs/2)). In its integrating network it rides on what is sampled at the end of
+    that phase and, through the summing node (CI/Csum of it), on the charge the input caps leave with (n*i);
+    in its holding network on the samples taken while it holds (C12 of OTA1; C4 and the output of OTA2; n*h).
+  1/f (K): the OTA's own flicker noise, slow against the clock, so not aliased: an input voltage u(t) that
+    drives both entries at once, n*i = u*Csum/CI and n*h = u*(CI + Cp)/CI, which is the offset of the OTA
+    in the charge equations above. Its input density Ku/f comes from the two networks, which differ only in
+    the input caps on the summing node: sqrt(K_integ) - sqrt(K_hold) = sqrt(Ku)*(C_in - C_wire)/CI (the
+    rest of the node, CI and the OTA's own input capacitance Cg, is the same in both, and Cg follows from
+    sqrt(K_hold) = sqrt(Ku)*(CI + Cg + C_wire)/CI; the model adds it to Cp). In band its output is
+        v2 = integral from FLICKER_LOW_HZ to fc of |Hu(f)|^2 Ku/f df,
+    Hu the transfer from u to the output sampled once a period (DC: (C1 + C3)/C3 for OTA1, 0 for OTA2).
+    The low cut FLICKER_LOW_HZ = 10 Hz is the bottom of the .noise sweep (each decade below adds
+    ln(10)/ln(fc/10 Hz), 27 % of the 1/f power, wide).
+  1/f^2 (G): a white current i at the summing node (the input pair's gate current, and the open switches'
+    leakage in the holding network), which the bench's integrating cap turns into G/f^2 = Si/(2 pi CI)^2
+    at the output. In the switched circuit it is charge that the summing node gathers over each period,
+    a white sequence of variance Si*T/2 (Si one-sided, T the clock period) into the integrator (qg*).
+The transfer of each to the output sampled once a period comes from the equations linearised about zero;
+the in-band noise integrates 0..fc.
 """
 import argparse
 import json
@@ -53,7 +76,9 @@ PARAMS = Path(__file__).resolve().parent / "params"
 RANGES = {"wide": 1.0e6, "narrow": 0.25e6}     # clock frequency of each range; fc = fs/20
 VCM = 0.6                                       # vcmi, the level of every top-plate switch
 FULL_SCALE = 0.4                                # differential peak of the full-scale output (0.8 Vpp)
-NOISE_KEYS = ("qc1", "qc3", "qc12", "qc4", "n1i", "n1h", "n2i", "n2h")
+NOISE_KEYS = ("qc1", "qc3", "qc12", "qc4", "n1i", "n1h", "n2i", "n2h", "u1", "u2", "qg1", "qg2")
+KTC_KEYS, WHITE_KEYS, FLICKER_KEYS, GATE_KEYS = NOISE_KEYS[:4], NOISE_KEYS[4:8], NOISE_KEYS[8:10], NOISE_KEYS[10:]
+FLICKER_LOW_HZ = 10.0                           # the low cut of the 1/f part: the bottom of the .noise sweep
 
 
 class ParamError(ValueError):
@@ -91,6 +116,11 @@ def check_params(params, where="parameters"):
         table = params.get(ota)
         for key in ("ugf_hz", "noise_integ_vrms", "noise_hold_vrms"):
             _number(table, key, f"{where}: {ota}", positive=True)
+        for key in ("flicker_v2", "gate_noise_a2_hz", "cg_f"):      # Ku (V^2), Si (A^2/Hz), Cg (F): zero or more
+            if _number(table, key, f"{where}: {ota}") < 0:
+                raise ParamError(f"{where}: {ota}: {key} must not be negative")
+        if table["cg_f"] > 1e-11:
+            raise ParamError(f"{where}: {ota}: cg_f = {table['cg_f']:g} F is not an OTA's input capacitance")
         _number(table, "pm_deg", f"{where}: {ota}")            # printed; the settling takes one pole
         poly = table.get("eps_poly")
         if not isinstance(poly, list) or len(poly) < 1 or not all(
@@ -137,9 +167,9 @@ def ideal_params(range_name, gain=1e12):
         "range": range_name, "fs_hz": RANGES[range_name], "temp_c": 27.0, "cap_unit_f": 1e-13, "cp_f": 1e-14,
         "t_nonoverlap_s": 1e-9, "slew_v_per_s": 1e10,
         "ota1": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
-                 "noise_hold_vrms": 1e-12},
+                 "noise_hold_vrms": 1e-12, "flicker_v2": 0.0, "gate_noise_a2_hz": 0.0, "cg_f": 0.0},
         "ota2": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
-                 "noise_hold_vrms": 1e-12},
+                 "noise_hold_vrms": 1e-12, "flicker_v2": 0.0, "gate_noise_a2_hz": 0.0, "cg_f": 0.0},
         "tg_charge": {"levels_v": [0.35, 0.6, 0.85], "q_c": [0.0, 0.0, 0.0]},
     }, "ideal parameters")
 
@@ -155,6 +185,8 @@ class Integrator:
         self.eps_poly = np.asarray(ota["eps_poly"], float)      # eps(V) = sum eps_poly[k] * V**(k+1)
         self.tau = 1.0 / (2 * np.pi * ota["ugf_hz"])
         self.t_int, self.slew, self.tg_poly = t_int, slew, tg_poly
+        # an input voltage u of the OTA reaches its output as u*Csum/CI integrating, u*(CI + Cp)/CI holding
+        self.gain_integ, self.gain_hold = self.c_sum / ci, (ci + cp) / ci
 
     def eps(self, v):
         return sum(c * v ** (k + 1) for k, c in enumerate(self.eps_poly))
@@ -210,25 +242,30 @@ class Model:
         t_int = 0.5 / self.fs - params["t_nonoverlap_s"]
         tg = params["tg_charge"]
         tg_poly = np.poly1d(np.polyfit(tg["levels_v"], tg["q_c"], 2))
-        cp = params["cp_f"]
-        self.ota1 = Integrator(self.ca, cp, self.c1 + self.c3, params["ota1"], t_int, params["slew_v_per_s"], tg_poly)
-        self.ota2 = Integrator(self.cb, cp, self.c12 + self.c4, params["ota2"], t_int, params["slew_v_per_s"], tg_poly)
+        # the summing node's parasitic: its wire (cp_f) and the OTA's input capacitance (cg_f)
+        cp1, cp2 = (params["cp_f"] + params[ota]["cg_f"] for ota in ("ota1", "ota2"))
+        self.ota1 = Integrator(self.ca, cp1, self.c1 + self.c3, params["ota1"], t_int, params["slew_v_per_s"], tg_poly)
+        self.ota2 = Integrator(self.cb, cp2, self.c12 + self.c4, params["ota2"], t_int, params["slew_v_per_s"], tg_poly)
         self.ota1.n_switches = self.ota2.n_switches = 2      # input caps' top-plate switches at each summing node
         self.kt = K_BOLTZMANN * (params["temp_c"] + 273.15)
 
     # One clock period: state (V1 held, V2 held, V4 held on C4). noise (NOISE_KEYS, zero for a clean run):
     # qc* the kT/C charge of each cap; n*i an OTA's output noise at the end of its integrating phase (on
-    # what is sampled then, and on the charge its input caps leave with), n*h its noise while it holds.
+    # what is sampled then, and on the charge its input caps leave with), n*h its noise while it holds;
+    # u* an OTA's slow input noise (1/f), which drives both: n*i += u*Csum/CI, n*h += u*(CI + Cp)/CI;
+    # qg* the charge that its summing node's current noise gathers over the period.
     def period(self, state, vin, noise=None):
         v1, v2, v4 = state
         n = dict.fromkeys(NOISE_KEYS, 0.0) if noise is None else noise
+        n1i, n1h = n["n1i"] + n["u1"] * self.ota1.gain_integ, n["n1h"] + n["u1"] * self.ota1.gain_hold
+        n2i, n2h = n["n2i"] + n["u2"] * self.ota2.gain_integ, n["n2h"] + n["u2"] * self.ota2.gain_hold
         # phase 1: OTA2 integrates C12 (OTA1's held output) and C4 (damping); C1 samples the input
-        q_in2 = self.c12 * (v1 + n["n1h"]) - self.c4 * v4 + n["qc12"] + n["qc4"]
-        v3, v2 = self.ota2.integrate(v2, q_in2, n["n2i"])     # C3 samples OTA2 while it integrates
+        q_in2 = self.c12 * (v1 + n1h) - self.c4 * v4 + n["qc12"] + n["qc4"] + n["qg2"]
+        v3, v2 = self.ota2.integrate(v2, q_in2, n2i)          # C3 samples OTA2 while it integrates
         # phase 2: OTA1 integrates C1 (the input) and C3 (the output, crossed); C4 and the next stage sample
-        q_in1 = self.c1 * vin - self.c3 * v3 + n["qc1"] + n["qc3"]
-        _, v1 = self.ota1.integrate(v1, q_in1, n["n1i"])
-        out = v2 + n["n2h"]
+        q_in1 = self.c1 * vin - self.c3 * v3 + n["qc1"] + n["qc3"] + n["qg1"]
+        _, v1 = self.ota1.integrate(v1, q_in1, n1i)
+        out = v2 + n2h
         return (v1, v2, out), out
 
     def run(self, vin):
@@ -243,7 +280,7 @@ class Model:
         """State-space matrices (A, B, C, D) of the period about zero: B's first column is the input,
         the others the noise sources in NOISE_KEYS order (charges in coulombs, voltages in volts)."""
         names = ("vin",) + NOISE_KEYS
-        scale = {"vin": h, "n1i": h, "n1h": h, "n2i": h, "n2h": h}
+        scale = {"vin": h, "n1i": h, "n1h": h, "n2i": h, "n2h": h, "u1": h, "u2": h}
 
         def step(state, inputs):
             noise = {k: inputs[i + 1] for i, k in enumerate(NOISE_KEYS)}
@@ -300,23 +337,40 @@ class Model:
                  (self.ota2, (self.c12 + self.c4) * FULL_SCALE / self.cb))
         return max(100 * abs(ota.residual(step) / step) for ota, step in steps)
 
-    def noise_uvrms(self):
-        """In-band (0..fc) noise of the output sampled once a period, differential: (total, kT/C part,
-        OTA part), in uVrms."""
+    def noise_parts(self):
+        """In-band (0..fc) noise of the output sampled once a period, differential, in uVrms: total, kT/C,
+        OTAs (white + 1/f + summing-node current) and each OTA part."""
         matrices = self.linear()
+        t = 1 / self.fs
+        o1, o2 = self.params["ota1"], self.params["ota2"]
+        # white sequences (variance a period): kT/C charges, the OTAs' sampled white noise, the gathered charge
         variance = {"qc1": 4 * self.kt * self.c1, "qc3": 4 * self.kt * self.c3,
                     "qc12": 4 * self.kt * self.c12, "qc4": 4 * self.kt * self.c4,
-                    "n1i": self.params["ota1"]["noise_integ_vrms"] ** 2, "n1h": self.params["ota1"]["noise_hold_vrms"] ** 2,
-                    "n2i": self.params["ota2"]["noise_integ_vrms"] ** 2, "n2h": self.params["ota2"]["noise_hold_vrms"] ** 2}
+                    "n1i": o1["noise_integ_vrms"] ** 2, "n1h": o1["noise_hold_vrms"] ** 2,
+                    "n2i": o2["noise_integ_vrms"] ** 2, "n2h": o2["noise_hold_vrms"] ** 2,
+                    "qg1": o1["gate_noise_a2_hz"] * t / 2, "qg2": o2["gate_noise_a2_hz"] * t / 2}
         f = np.linspace(0.0, self.fc, 801)
-        parts = {}
+        power = {}
         for j, name in enumerate(NOISE_KEYS):
-            h = self.transfer(f, j + 1, matrices)
-            # a white sequence of variance s2 has the density s2/(fs/2) over 0..fs/2
-            parts[name] = variance[name] / (self.fs / 2) * integrate.trapezoid(abs(h) ** 2, f)
-        ktc = sum(parts[k] for k in ("qc1", "qc3", "qc12", "qc4"))
-        ota = sum(parts[k] for k in ("n1i", "n1h", "n2i", "n2h"))
-        return 1e6 * math.sqrt(ktc + ota), 1e6 * math.sqrt(ktc), 1e6 * math.sqrt(ota)
+            if name in variance:
+                h = self.transfer(f, j + 1, matrices)
+                # a white sequence of variance s2 has the density s2/(fs/2) over 0..fs/2
+                power[name] = variance[name] / (self.fs / 2) * integrate.trapezoid(abs(h) ** 2, f)
+        # 1/f: the input density Ku/f of each OTA through its transfer, FLICKER_LOW_HZ..fc (log grid)
+        fl = np.geomspace(FLICKER_LOW_HZ, self.fc, 801)
+        for name, ota in (("u1", o1), ("u2", o2)):
+            h = self.transfer(fl, NOISE_KEYS.index(name) + 1, matrices)
+            power[name] = ota["flicker_v2"] * integrate.trapezoid(abs(h) ** 2 / fl, fl)
+        sums = {part: sum(power[k] for k in keys) for part, keys in
+                (("ktc", KTC_KEYS), ("ota_white", WHITE_KEYS), ("ota_flicker", FLICKER_KEYS), ("ota_gate", GATE_KEYS))}
+        sums["ota"] = sums["ota_white"] + sums["ota_flicker"] + sums["ota_gate"]
+        sums["total"] = sums["ktc"] + sums["ota"]
+        return {f"noise_{k}_uvrms" if k != "total" else "noise_uvrms": 1e6 * math.sqrt(v) for k, v in sums.items()}
+
+    def noise_uvrms(self):
+        """(total, kT/C part, OTA part) of noise_parts, in uVrms."""
+        parts = self.noise_parts()
+        return parts["noise_uvrms"], parts["noise_ktc_uvrms"], parts["noise_ota_uvrms"]
 
     def sampled_tone(self, f, amplitude, settle, count):
         """Input and output samples of a tone (differential peak `amplitude`), `count` after `settle`."""
@@ -338,9 +392,8 @@ def check_tone(f, fs):
 def report(params, tone):
     model = Model(params)
     gain = model.gain_db(tone)
-    total, ktc, ota = model.noise_uvrms()
-    return {"gain_db": gain, "settle_err_pct": model.settle_error_pct(), "noise_uvrms": total,
-            "noise_ktc_uvrms": ktc, "noise_ota_uvrms": ota, "fc_hz": model.corner_frequency()}
+    return {"gain_db": gain, "settle_err_pct": model.settle_error_pct(), **model.noise_parts(),
+            "fc_hz": model.corner_frequency()}
 
 
 def main(argv=None):
@@ -370,7 +423,9 @@ def main(argv=None):
     print(f"gain_db = {figures['gain_db']:.4f}   (at {tone:g} Hz)")
     print(f"settle_err_pct = {figures['settle_err_pct']:.3g}   (full-scale step, end of the integrating phase)")
     print(f"noise_uvrms = {figures['noise_uvrms']:.2f}   (0..fc, sampled once a period, differential;"
-          f" kT/C {figures['noise_ktc_uvrms']:.2f}, OTAs {figures['noise_ota_uvrms']:.2f})")
+          f" kT/C {figures['noise_ktc_uvrms']:.2f}, OTAs {figures['noise_ota_uvrms']:.2f}: white"
+          f" {figures['noise_ota_white_uvrms']:.2f}, 1/f {figures['noise_ota_flicker_uvrms']:.2f}, summing-node"
+          f" current {figures['noise_ota_gate_uvrms']:.2f})")
     print(f"fc_hz = {figures['fc_hz']:.1f}")
     return 0
 

@@ -10,7 +10,8 @@ run's corner through ngspice, one thread:
     model/ota_ugf.sp       each OTA's loop crossover in its integrating network (double injection at the
                            input pins: the settling pole) and phase margin, nominal window point
     model/ota_dc.sp        DC transfer of each OTA in its integrating network: A0 and its fall against Vout
-    model/ota_noise.sp     .noise of each OTA closed in its integrating network (integrated, V rms)
+    model/ota_noise.sp     .noise of each OTA's differential output in its integrating and its holding
+                           network: the densities, fitted as white + 1/f + 1/f^2 (fit_density)
     model/tg_charge.sp     the charge of one tg opening, at five levels
     model/cap_unit.sp      the unit cap_cmim
     settle.sp              the full-scale step of OTA2, and its steepest slope (the slew limit)
@@ -19,12 +20,15 @@ The fit turns their figures into the model's parameters (params.json in the run'
 run). Then:
     model  the model's gain at fc, and a transistor run of the whole filter with the fc tone alone
            (benches/model/fc_tone.sp, the fixture of benches/filter.sp): agree_db = |model - transistors|
-    noise  noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts
+    noise  noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts, the OTA part
+           split into white (sampled, folded), 1/f (slow, through the period equations) and the summing
+           nodes' current noise
     thd    thd_db of the model at 0.4 Vpp differential, fc/4
 A simulation that fails, a table that can't be read or a fit that can't be made ends the bench with a
 message on stderr and exit status 1, printing no figure.
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -48,6 +52,11 @@ DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (
 NONOVERLAP = 25e-9
 NEXT_STAGE = 0.5e-12                  # the next stage's sampling cap (benches/fixture.spi)
 LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
+# The fit of the noise densities: S = W + K/f + G/f^2 from the sweep's bottom (10 Hz) to FIT_HI_HZ, below the
+# OTA's closed-loop bandwidth (the density is flat from about 100 kHz to 1 MHz); refused when a point of that
+# span is off the fit by more than FIT_TOLERANCE (on tt wide, 39349b6, the worst point of the four was 0.4 %).
+FIT_HI_HZ, FIT_TOLERANCE = 200e3, 0.05
+HOLD_WIRE = 10e-15                    # benches/model/ota_hold.spi: the wire on each summing node of the hold network
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector"
                     r"|measure.*failed|unable to open|undefined parameter|^Too (few|many) parameters")
 SLOPE = """
@@ -172,17 +181,71 @@ def fit_dc(path):
     return [float(c) for c in poly], float(-20 * np.log10(poly[0])), offset
 
 
-def sampled_noise(path, pole_hz):
-    """The integral (V rms) of an OTA's output noise density (ngspice's onoise_spectrum, V/rtHz) as a cap
-    samples it through its switches: one pole at pole_hz."""
+def noise_table(path):
+    """Frequency and density (V/rtHz) of ngspice's onoise_spectrum as wrdata wrote it."""
     try:
-        table = np.loadtxt(path.read_text().split("\n")[1:], ndmin=2)
+        table = np.loadtxt(Path(path).read_text().split("\n")[1:], ndmin=2)
     except (OSError, ValueError) as error:
-        raise BenchError(f"{path.name}: not a noise table: {error}") from None
-    if table.shape[0] < 20 or table.shape[1] < 2 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise BenchError(f"{path.name}: too few rows, a value that is not finite, or frequency not rising")
-    f, density = table[:, 0], table[:, 1]
-    return float(np.sqrt(integrate.trapezoid(density ** 2 / (1 + (f / pole_hz) ** 2), f)))
+        raise BenchError(f"{Path(path).name}: not a noise table: {error}") from None
+    if table.shape[0] < 20 or table.shape[1] < 2 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0) \
+            or np.any(table[:, 1] <= 0):
+        raise BenchError(f"{Path(path).name}: too few rows, a value that is not finite or positive, or frequency not rising")
+    return table[:, 0], table[:, 1]
+
+
+def fit_density(path, hi=FIT_HI_HZ):
+    """W (V^2/Hz), K (V^2) and G (V^2 Hz) of S(f) = W + K/f + G/f^2, the density squared from the sweep's
+    bottom to `hi`, by least squares on the relative error; refused when a point is off by more than
+    FIT_TOLERANCE, when a term is negative, or when the span holds under a decade and a half."""
+    f, density = noise_table(path)
+    inside = f <= hi
+    if inside.sum() < 20 or f[inside][-1] / f[0] < 30:
+        raise BenchError(f"{Path(path).name}: the sweep holds too few points from {f[0]:g} Hz to {hi:g} Hz for the fit")
+    fi, s = f[inside], density[inside] ** 2
+    terms = np.vstack([np.ones_like(fi), 1 / fi, 1 / fi ** 2]).T / s[:, None]
+    (w, k, g), *_ = np.linalg.lstsq(terms, np.ones_like(fi), rcond=None)
+    misfit = float(np.max(np.abs((w + k / fi + g / fi ** 2) / s - 1)))
+    if misfit > FIT_TOLERANCE or min(w, k, g) < 0:
+        raise BenchError(f"{Path(path).name}: the density is not white + 1/f + 1/f^2 below {hi:g} Hz (W {w:.3g}, "
+                         f"K {k:.3g}, G {g:.3g}; worst point off by {100 * misfit:.1f} %)")
+    return float(w), float(k), float(g), misfit
+
+
+def sampled_noise(path, pole_hz, k=0.0, g=0.0, fs=None):
+    """The variance's root (V rms) of an OTA's output noise density as a cap samples it through its switches
+    (one pole at pole_hz), less the 1/f part K/f below fs/2 and the 1/f^2 part G/f^2 (the model takes those
+    apart): what the switches fold."""
+    f, density = noise_table(path)
+    slow = k / f * (f < fs / 2) if fs else 0.0
+    white = density ** 2 - slow - g / f ** 2
+    variance = integrate.trapezoid(white / (1 + (f / pole_hz) ** 2), f)
+    if not variance > 0:
+        raise BenchError(f"{Path(path).name}: nothing is left of the density after its 1/f and 1/f^2 parts")
+    return float(np.sqrt(variance))
+
+
+def ota_noise(folder, k, ci, c_in, poles, fs):
+    """One OTA's noise parameters from its two densities (ota_noise_integK.dat, ota_noise_holdK.dat): the
+    white parts as sampled (V rms), the 1/f input density Ku (V^2), the input capacitance Cg (F) and the
+    summing node's current noise Si (A^2/Hz). See jialf.model's docstring for the equations."""
+    integ, hold = (Path(folder) / f"ota_noise_{name}{k}.dat" for name in ("integ", "hold"))
+    wi, ki, gi, mi = fit_density(integ)
+    wh, kh, gh, mh = fit_density(hold)
+    ai, ah = math.sqrt(ki), math.sqrt(kh)
+    if not ai > ah > 0:
+        raise BenchError(f"ota_noise: OTA{k}'s 1/f part is not larger in its integrating network than in its "
+                         f"holding network (K {ki:.3g} and {kh:.3g} V^2): the networks are not as drawn")
+    root_ku = (ai - ah) * ci / (c_in - HOLD_WIRE)
+    cg = ci * ah / root_ku - ci - HOLD_WIRE
+    if not 0 <= cg <= 1e-11:
+        raise BenchError(f"ota_noise: OTA{k}'s input capacitance from the 1/f parts is {cg:.3g} F")
+    return {"noise_integ_vrms": sampled_noise(integ, poles["integ"], ki, gi, fs),
+            "noise_hold_vrms": sampled_noise(hold, poles["hold"], kh, gh, fs),
+            "flicker_v2": root_ku ** 2, "cg_f": cg,
+            "gate_noise_a2_hz": 0.5 * (gi + gh) * (2 * math.pi * ci) ** 2,
+            "noise_fit": {"integ": {"w_v2_hz": wi, "k_v2": ki, "g_v2hz": gi, "misfit": mi},
+                          "hold": {"w_v2_hz": wh, "k_v2": kh, "g_v2hz": gh, "misfit": mh}},
+            "flicker_corner_hz": ki / wi}
 
 
 def block_parameters(run):
@@ -202,17 +265,20 @@ def block_parameters(run):
     unit = 1e-15 * one(cap, "cap_unit_ff", "cap_unit")
     counts = biquad.read_core(run.root / "spice" / "core.sp")[0]
     pole = {name: 1 / (2 * np.pi * 2 * ron * unit * counts[name]) for name in ("n1", "n12", "n4")}
-    poles = {"integ1": pole["n1"], "hold1": pole["n12"], "integ2": pole["n12"], "hold2": 1 / (2 * np.pi * ron * NEXT_STAGE)}
-    sampled = {name: sampled_noise(run.dir / f"ota_noise_{name}.dat", hz) for name, hz in poles.items()}
+    poles = {1: {"integ": pole["n1"], "hold": pole["n12"]},
+             2: {"integ": pole["n12"], "hold": 1 / (2 * np.pi * ron * NEXT_STAGE)}}
+    caps = {1: (unit * counts["na"], unit * (counts["n1"] + counts["n3"])),
+            2: (unit * counts["nb"], unit * (counts["n12"] + counts["n4"]))}
+    fs = jmodel.RANGES[run.range]
     otas = {}
     for k in (1, 2):
         poly, a0_db, offset = fit_dc(run.dir / f"ota_dc{k}.dat")
         otas[f"ota{k}"] = {"eps_poly": poly, "a0_db": a0_db, "offset_v": offset,
                            "ugf_hz": 1e6 * one(loop, f"ugf_dm{k}_mhz", "ota_ugf"),
                            "pm_deg": one(loop, f"pm_dm{k}_deg", "ota_ugf"),
-                           "noise_integ_vrms": sampled[f"integ{k}"], "noise_hold_vrms": sampled[f"hold{k}"],
+                           **ota_noise(run.dir, k, *caps[k], poles[k], fs),
                            "noise_integ_total_vrms": totals[k - 1], "noise_hold_total_vrms": totals[k + 1],
-                           "noise_integ_pole_hz": poles[f"integ{k}"], "noise_hold_pole_hz": poles[f"hold{k}"]}
+                           "noise_integ_pole_hz": poles[k]["integ"], "noise_hold_pole_hz": poles[k]["hold"]}
     charges = [1e-15 * one(tg, f"q{k}_fc", "tg_charge") for k in range(1, 6)]
     core = (run.root / "spice" / "core.sp").read_text()
     wire = re.search(r"(?im)^x\w+\s+x1p\s+vss\s+cparasitic\s+c=([\d.]+)f", core)
@@ -277,8 +343,7 @@ def main(argv=None):
             out = {"agree_db": abs(model_db - tran_db), "model_gain_fc_db": model_db, "tran_gain_fc_db": tran_db,
                    "model_settle_err_pct": the_model.settle_error_pct()}
         elif job == "noise":
-            total, ktc, ota = the_model.noise_uvrms()
-            out = {"noise_uvrms": total, "noise_ktc_uvrms": ktc, "noise_ota_uvrms": ota}
+            out = the_model.noise_parts()
         else:
             out = {"thd_db": the_model.thd_db(amplitude=0.2)}
         out |= {"a0_ota1_db": params["ota1"]["a0_db"], "a0_ota2_db": params["ota2"]["a0_db"],

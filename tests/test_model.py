@@ -71,23 +71,89 @@ def test_settling_single_pole_and_slew():
     assert slewing < 0
 
 
-def test_noise_known_answer():
-    """kT/C alone (silent OTAs): 4kTC of differential charge a period on each of C1, C3, C12, C4; with every
-    cap twice as large the noise falls by sqrt(2); an OTA noise of 200 uV rms adds to the OTA part only."""
-    p = model.ideal_params("wide")
-    total, ktc, ota = model.Model(p).noise_uvrms()
-    assert ota < 1e-3 and total == pytest.approx(ktc)
-    # C1 alone, by hand: input-referred sqrt(4kT/C1) over 0..fs/2, in band through |H|
-    m = model.Model(p)
-    f = np.linspace(0, m.fc, 2001)
-    c1_part = 4 * m.kt / m.c1 / (m.fs / 2) * np.trapezoid(abs(biquad.closed_form(f / m.fs, m.counts)) ** 2, f)
-    assert ktc > 1e6 * math.sqrt(c1_part) * 1.5
+def ktc_closed_form(m, temp_c):
+    """The kT/C part (uVrms) by hand for OTAs of endless gain: 4kTC a period on each cap, white over 0..fs/2;
+    C1's and C3's charge reaches the output as the input does through C1 (H/C1); C12's and C4's enter OTA2,
+    whose transfer is |z - 1| |H| / (C12 C1/CA) (the header's equations with a charge into V2)."""
+    kt = 1.380649e-23 * (temp_c + 273.15)
+    f = np.linspace(0, m.fc, 4001)
+    h = abs(biquad.closed_form(f / m.fs, m.counts))
+    z1 = abs(np.exp(2j * np.pi * f / m.fs) - 1)
+    power = 4 * kt * (m.c1 + m.c3) / m.c1 ** 2 * np.trapezoid(h ** 2, f)
+    power += 4 * kt * (m.c12 + m.c4) / (m.c12 * m.c1 / m.ca) ** 2 * np.trapezoid((z1 * h) ** 2, f)
+    return 1e6 * math.sqrt(power / (m.fs / 2))
+
+
+@pytest.mark.parametrize("name", ["wide", "narrow"])
+def test_ktc_is_the_closed_form(name):
+    """kT/C alone (silent OTAs) within 1 % of the closed form (a model with 8kTC a cap, not 4kTC, reads 41 %
+    high); every cap twice as large: sqrt(2) less."""
+    p = model.ideal_params(name)
+    parts = model.Model(p).noise_parts()
+    assert parts["noise_ota_uvrms"] < 1e-3 and parts["noise_uvrms"] == pytest.approx(parts["noise_ktc_uvrms"])
+    assert parts["noise_ktc_uvrms"] == pytest.approx(ktc_closed_form(model.Model(p), p["temp_c"]), rel=0.01)
     p2 = dict(p, cap_unit_f=2 * p["cap_unit_f"])
-    assert model.Model(p2).noise_uvrms()[1] == pytest.approx(ktc / math.sqrt(2), rel=1e-3)
-    p3 = json.loads(json.dumps(p))
-    p3["ota2"]["noise_hold_vrms"] = 200e-6
-    total3, ktc3, ota3 = model.Model(p3).noise_uvrms()
-    assert ktc3 == pytest.approx(ktc) and 30 < ota3 < 70      # white 200 uV over 0..fs/2: 63 uV in band
+    assert model.Model(p2).noise_parts()["noise_ktc_uvrms"] == pytest.approx(parts["noise_ktc_uvrms"] / math.sqrt(2), rel=1e-3)
+
+
+def test_white_ota_noise_adds_to_its_part_only():
+    """A white OTA noise of 200 uV rms on OTA2's held output, white over 0..fs/2: it is on the sampled output
+    and on what C4 samples, whose charge -C4*n enters OTA2 a phase later, so its transfer is
+    1 - d (z - 1)/D(z) (d = C4/CB, D the denominator of the header's H): 43 uV in band (63 uV if it were 1 up
+    to fc); the kT/C part stays."""
+    p = model.ideal_params("wide")
+    ktc = model.Model(p).noise_parts()["noise_ktc_uvrms"]
+    p["ota2"]["noise_hold_vrms"] = 200e-6
+    m = model.Model(p)
+    parts = m.noise_parts()
+    f = np.linspace(0, m.fc, 4001)
+    z, a, b, d = np.exp(2j * np.pi * f / m.fs), m.c1 / m.ca, m.c12 / m.cb, m.c4 / m.cb
+    h = 1 - d * (z - 1) / (z ** 2 - (2 - d - a * b) * z + (1 - d))
+    want = 1e6 * math.sqrt(200e-6 ** 2 / (m.fs / 2) * np.trapezoid(abs(h) ** 2, f))
+    assert parts["noise_ktc_uvrms"] == pytest.approx(ktc)
+    assert parts["noise_ota_white_uvrms"] == pytest.approx(want, rel=0.01) and 40 < want < 46
+    assert parts["noise_ota_flicker_uvrms"] == 0 and parts["noise_ota_gate_uvrms"] == 0
+
+
+def test_flicker_input_known_answer():
+    """A slow input voltage u of OTA1 (its 1/f noise, its offset) reaches the sampled output as
+    (C1 + C3)/C3 times the filter's H at low f (its charge balance: C1*Vin - C3*V2 + (C1 + C3)*u = 0 at DC);
+    OTA2's reaches it in proportion to f (none at DC: OTA1's integrator sets V2)."""
+    m = model.Model(model.ideal_params("wide"))
+    f = np.array([1e-4, 1e-3, 1e-2]) * m.fc
+    h = biquad.closed_form(f / m.fs, m.counts)
+    u1 = m.transfer(f, model.NOISE_KEYS.index("u1") + 1)
+    u2 = m.transfer(f, model.NOISE_KEYS.index("u2") + 1)
+    assert np.allclose(abs(u1), (m.c1 + m.c3) / m.c3 * abs(h), rtol=1e-4)
+    assert abs(u2[1] / u2[0]) == pytest.approx(10, rel=1e-3) and abs(u2[2] / u2[1]) == pytest.approx(10, rel=1e-3)
+    assert abs(u2[0]) < 1e-3
+
+
+def test_flicker_part_known_answer():
+    """Ku/f on OTA1 alone: its part is Ku times the integral of |2 H|^2/f from FLICKER_LOW_HZ to fc; with H about
+    1 over most of that (log) span, close to 2 sqrt(Ku ln(fc/10 Hz)). A 1/f noise folded white, or taken from
+    0 Hz, would not read this."""
+    p = model.ideal_params("wide")
+    p["ota1"]["flicker_v2"] = 5e-12
+    m = model.Model(p)
+    parts = m.noise_parts()
+    f = np.geomspace(model.FLICKER_LOW_HZ, m.fc, 4001)
+    want = 1e6 * math.sqrt(5e-12 * np.trapezoid(abs(2 * biquad.closed_form(f / m.fs, m.counts)) ** 2 / f, f))
+    assert parts["noise_ota_flicker_uvrms"] == pytest.approx(want, rel=0.01)
+    assert want == pytest.approx(1e6 * 2 * math.sqrt(5e-12 * math.log(m.fc / model.FLICKER_LOW_HZ)), rel=0.1)
+    assert parts["noise_ota_white_uvrms"] < 1e-3 and parts["noise_ota_gate_uvrms"] == 0
+
+
+def test_summing_node_current_known_answer():
+    """A white current of density Si (one-sided) into OTA1's summing node gathers Si*T/2 of charge variance a
+    period, which reaches the output as the input does through C1: Si*T/2/C1^2 through |H|^2 over 0..fs/2."""
+    p = model.ideal_params("wide")
+    p["ota1"]["gate_noise_a2_hz"] = 1e-28
+    m = model.Model(p)
+    f = np.linspace(0, m.fc, 4001)
+    want = 1e6 * math.sqrt(1e-28 / m.fs / 2 / m.c1 ** 2 / (m.fs / 2)
+                           * np.trapezoid(abs(biquad.closed_form(f / m.fs, m.counts)) ** 2, f))
+    assert m.noise_parts()["noise_ota_gate_uvrms"] == pytest.approx(want, rel=0.01)
 
 
 def test_thd_of_a_linear_model_is_a_floor():
@@ -259,3 +325,85 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert modelbench.main(["noise"]) == 1
     assert "noise_uvrms" not in capsys.readouterr().out
+
+
+# ---- the noise densities: white + 1/f + 1/f^2 ----------------------------------------------------------
+
+def write_density(path, f, s):
+    path.write_text(" frequency onoise_spectrum\n" + "".join(f"{x:.12e} {math.sqrt(y):.12e}\n" for x, y in zip(f, s)))
+
+
+def test_fit_density_known_answer(tmp_path):
+    """W = 8e-16 V^2/Hz, K = 1.6e-11 V^2 (corner 20 kHz), G = 3e-8 V^2 Hz below 200 kHz, a pole at 10 MHz above
+    (outside the fit's span): the fit gives them back."""
+    f = np.logspace(1, 9, 161)
+    s = (8e-16 + 1.6e-11 / f + 3e-8 / f ** 2) / (1 + (f / 10e6) ** 2)
+    write_density(tmp_path / "n.dat", f, s)
+    w, k, g, misfit = modelbench.fit_density(tmp_path / "n.dat")
+    assert w == pytest.approx(8e-16, rel=0.01) and k == pytest.approx(1.6e-11, rel=0.01)
+    assert g == pytest.approx(3e-8, rel=0.01) and misfit < 0.01
+
+
+@pytest.mark.parametrize("shape", ["bump", "steeper", "nan", "falling_f", "short"])
+def test_fit_density_refuses(tmp_path, shape):
+    """A density that is not white + 1/f + 1/f^2 below 200 kHz (a resonance at 1 kHz; a 1/f^3 rise, which
+    would need a negative term), a garbled table, or a sweep that starts above the fit's span: no fit."""
+    f = np.logspace(1, 9, 161)
+    s = 8e-16 + 1.6e-11 / f + 3e-8 / f ** 2
+    if shape == "bump":
+        s = s * (1 + 2 / (1 + ((f - 1e3) / 200) ** 2))
+    elif shape == "steeper":
+        s = 8e-16 + 1e-3 / f ** 3
+    elif shape == "short":
+        f = np.logspace(5, 9, 81)
+        s = np.full_like(f, 8e-16)
+    write_density(tmp_path / "n.dat", f, s)
+    if shape == "nan":
+        (tmp_path / "n.dat").write_text((tmp_path / "n.dat").read_text() + "1e10 nan\n")
+    elif shape == "falling_f":
+        lines = (tmp_path / "n.dat").read_text().splitlines()
+        lines[5], lines[6] = lines[6], lines[5]
+        (tmp_path / "n.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.fit_density(tmp_path / "n.dat")
+
+
+def test_ota_noise_known_answer(tmp_path):
+    """An OTA with a 1/f input density Ku/f (5e-12 V^2), an input capacitance of 1 pF, a summing-node current of
+    1e-29 A^2/Hz and white output floors, in networks of CI = 3.2 pF with 1.4 pF of input caps (integrating) or
+    HOLD_WIRE (holding): its densities are W + Ku ((CI + Cg + C)/CI)^2/f + Si/(2 pi CI f)^2. ota_noise gives
+    Ku, Cg and Si back, and the white parts as the switches sample them (one pole fp): W fp (atan(fmax/fp) -
+    atan(fmin/fp)) plus the 1/f part above fs/2 through the pole. The model then reads the 1/f part as
+    test_flicker_part_known_answer does."""
+    ci, c_in, cg, ku, si, fs = 3.2e-12, 1.4e-12, 1e-12, 5e-12, 1e-29, 1e6
+    f = np.logspace(1, 9, 1601)
+    walls = {"integ": (7.8e-16, c_in, 80e6), "hold": (4.4e-16, modelbench.HOLD_WIRE, 40e6)}
+    want = {}
+    for name, (w, c, fp) in walls.items():
+        k = ku * ((ci + cg + c) / ci) ** 2
+        write_density(tmp_path / f"ota_noise_{name}1.dat", f, w + k / f + si / (2 * math.pi * ci * f) ** 2)
+
+        def slow(x):
+            return k * (math.log(x) - 0.5 * math.log(1 + (x / fp) ** 2))
+        want[name] = math.sqrt(w * fp * (math.atan(f[-1] / fp) - math.atan(f[0] / fp)) + slow(f[-1]) - slow(fs / 2))
+    got = modelbench.ota_noise(tmp_path, 1, ci, c_in, {"integ": 80e6, "hold": 40e6}, fs)
+    assert got["flicker_v2"] == pytest.approx(ku, rel=0.01)
+    assert got["cg_f"] == pytest.approx(cg, rel=0.01)
+    assert got["gate_noise_a2_hz"] == pytest.approx(si, rel=0.01)
+    assert got["noise_integ_vrms"] == pytest.approx(want["integ"], rel=0.01)
+    assert got["noise_hold_vrms"] == pytest.approx(want["hold"], rel=0.01)
+    p = model.ideal_params("wide")
+    p["ota1"]["flicker_v2"] = got["flicker_v2"]
+    m = model.Model(p)
+    fl = np.geomspace(model.FLICKER_LOW_HZ, m.fc, 4001)
+    flicker = 1e6 * math.sqrt(ku * np.trapezoid(abs(2 * biquad.closed_form(fl / m.fs, m.counts)) ** 2 / fl, fl))
+    assert m.noise_parts()["noise_ota_flicker_uvrms"] == pytest.approx(flicker, rel=0.02)
+
+
+def test_ota_noise_refuses_networks_not_as_drawn(tmp_path):
+    """The holding network's 1/f part as large as the integrating network's: no input density can be taken."""
+    f = np.logspace(1, 9, 161)
+    for name in ("integ", "hold"):
+        write_density(tmp_path / f"ota_noise_{name}1.dat", f, 8e-16 + 1.6e-11 / f + 3e-8 / f ** 2)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.ota_noise(tmp_path, 1, 3.2e-12, 1.4e-12, {"integ": 80e6, "hold": 40e6}, 1e6)

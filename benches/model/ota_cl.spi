@@ -1,8 +1,11 @@
 * Both OTAs closed in their integrating-phase networks (switches held on, as in benches/ota_net.spi but
 * with no loop break), for the model's block benches: the DC transfer (ota_dc.sp) and .noise (ota_noise.sp).
-* Each virtual ground is held at DC by 1 GH to vcmi through a source (vh*) that the DC transfer sweeps: at
-* DC the caps are open and the OTA sees its inputs at vcmi + vh, at every frequency above a few Hz the
-* inductor is open and the OTA works in its capacitive loop. {narrow} and {vdd} come from the header.
+* Each virtual ground is held at DC by 1 TH to vcmi through a source (vh*) that the DC transfer sweeps: at
+* DC the caps are open and the OTA sees its inputs at vcmi + vh; the hold's corner (L with the summing node's
+* 5 pF or so) is under 0.1 Hz, two decades below the .noise sweep, where the OTA works in its capacitive loop.
+* (With 1 GH the corner was at 2 Hz and the noise gain 5 % high at 10 Hz. Neither hold moves the 1/f^2 rise of
+* the output density below 1 kHz: it is the summing node's current noise integrating on CI, which no hold at
+* a virtual ground can divert; the model takes it as charge, jialf/model.py.) {narrow} and {vdd} come from the header.
 .include $ROOT/spice/ota.sp
 .param nar = {narrow}
 .param vcm = 0.6
@@ -32,8 +35,8 @@ xcap g1p o1n cap_cmim w=8.1u l=8.1u m=32
 xcan g1n o1p cap_cmim w=8.1u l=8.1u m=32
 xw1p o1p 0 cparasitic c=100f
 xw1n o1n 0 cparasitic c=100f
-lh1p g1p h1p 1e9
-lh1n g1n vcmi 1e9
+lh1p g1p h1p 1e12
+lh1n g1n vcmi 1e12
 vh1 h1p vcmi dc 0
 
 * ---- OTA2, integrating phase: C12 and C4 (7 units each) from the virtual ground, bottom plates to vcmi
@@ -58,6 +61,6 @@ xtt3p to3p vcmi vdd 0 vdd 0 tg
 xtt3n to3n vcmi vdd 0 vdd 0 tg
 xw2p o2p 0 cparasitic c=100f
 xw2n o2n 0 cparasitic c=100f
-lh2p g2p h2p 1e9
-lh2n g2n vcmi 1e9
+lh2p g2p h2p 1e12
+lh2n g2n vcmi 1e12
 vh2 h2p vcmi dc 0

@@ -1,7 +1,7 @@
 * Both OTAs in their holding phase (switches held on or off as in that phase), for ota_noise.sp: the
 * OTA's noise on the samples taken of its held output. Include after ota_cl.spi (its supplies, references
 * and bias inputs); this network has a bias cell of its own. Each summing node sees its integrating cap, its
-* wire and the open top-plate switches of its input caps; DC held by 1 GH to vcmi.
+* wire and the open top-plate switches of its input caps; DC held by 1 TH to vcmi (as ota_cl.spi).
 xbiash vdd 0 iref_h wide en ib3 ib4 vrz_h bias
 irefh vdd iref_h 1u
 
@@ -28,8 +28,8 @@ xw3gp g3p 0 cparasitic c=10f
 xw3gn g3n 0 cparasitic c=10f
 xw3p o3p 0 cparasitic c=30f
 xw3n o3n 0 cparasitic c=30f
-lh3p g3p vcmi 1e9
-lh3n g3n vcmi 1e9
+lh3p g3p vcmi 1e12
+lh3n g3n vcmi 1e12
 
 * ---- OTA2 holds (phase 2): CB (20 units); its output drives C4 (7 units, bottom through the p2d tg, top to
 * vcmi through the p2 tg) and the next stage (0.5 pF cap_cmim through a tg, 0.1 pF of wire) and 30 fF.
@@ -58,5 +58,5 @@ xw4gp g4p 0 cparasitic c=10f
 xw4gn g4n 0 cparasitic c=10f
 xw4p o4p 0 cparasitic c=130f
 xw4n o4n 0 cparasitic c=130f
-lh4p g4p vcmi 1e9
-lh4n g4n vcmi 1e9
+lh4p g4p vcmi 1e12
+lh4n g4n vcmi 1e12
