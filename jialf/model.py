@@ -24,6 +24,10 @@ Settling: the output moves from Vo' towards that solution Vo with one pole at th
 the integrating phase less the non-overlap; it ends short by delta. Caps that sample the OTA while it
 integrates (C3 from OTA2) take Vo - delta. The input caps leave with the summing node off by delta*CI/Csum, so the held charge is
 Q_new = Q_f - delta*CI*sum(Ck)/Csum, and the held output solves CI*Vo + (CI + Cp)*eps(Vo) = Q_new.
+Sampling: each sampling cap delivers C*v*(1 + k3*v^2/4) for a differential level v at its switches (C1: the
+input; C3: OTA2's output while it integrates; C12: OTA1's held output; C4: OTA2's held output), k3 the cubic
+of its charge a period against the level of one side (benches/model/tg_sample.sp, the core's switches and the
+clock generator's phases; the even terms cancel between the sides).
 Switch charge: when an integrating phase ends, the top-plate switch of each input cap opens at the
 summing node (level vcmi + e/2 on one side, vcmi - e/2 on the other) and puts q(level) on it; q(v) comes
 from the tg bench, so the two sides differ by q(vcmi + e/2) - q(vcmi - e/2). The switches that open at
@@ -136,6 +140,12 @@ def check_params(params, where="parameters"):
         raise ParamError(f"{where}: tg_charge needs levels_v and q_c, three or more finite numbers each")
     if not min(levels) <= VCM <= max(levels):
         raise ParamError(f"{where}: tg_charge levels do not span vcmi ({VCM} V)")
+    sample = params.get("tg_sample")
+    for kind in ("c1", "c3", "c12", "c4"):
+        table = sample.get(kind) if isinstance(sample, dict) else None
+        k3 = _number(table, "k3_per_v2", f"{where}: tg_sample: {kind}")
+        if abs(k3) > 1.0:
+            raise ParamError(f"{where}: tg_sample: {kind}: k3 = {k3:g} /V^2 is not a switch's nonlinearity")
     if params["t_nonoverlap_s"] >= 0.5 / fs:
         raise ParamError(f"{where}: the non-overlap leaves no integrating phase")
     return params
@@ -171,6 +181,7 @@ def ideal_params(range_name, gain=1e12):
         "ota2": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
                  "noise_hold_vrms": 1e-12, "flicker_v2": 0.0, "gate_noise_a2_hz": 0.0, "cg_f": 0.0},
         "tg_charge": {"levels_v": [0.35, 0.6, 0.85], "q_c": [0.0, 0.0, 0.0]},
+        "tg_sample": {kind: {"k3_per_v2": 0.0} for kind in ("c1", "c3", "c12", "c4")},
     }, "ideal parameters")
 
 
@@ -247,6 +258,8 @@ class Model:
         self.ota1 = Integrator(self.ca, cp1, self.c1 + self.c3, params["ota1"], t_int, params["slew_v_per_s"], tg_poly)
         self.ota2 = Integrator(self.cb, cp2, self.c12 + self.c4, params["ota2"], t_int, params["slew_v_per_s"], tg_poly)
         self.ota1.n_switches = self.ota2.n_switches = 2      # input caps' top-plate switches at each summing node
+        # each sampling cap's charge for a differential level v: C v (1 + k3 v^2/4) (tg_sample; k2 cancels)
+        self.k3 = {kind: params["tg_sample"][kind]["k3_per_v2"] / 4 for kind in ("c1", "c3", "c12", "c4")}
         self.kt = K_BOLTZMANN * (params["temp_c"] + 273.15)
 
     # One clock period: state (V1 held, V2 held, V4 held on C4). noise (NOISE_KEYS, zero for a clean run):
@@ -260,13 +273,17 @@ class Model:
         n1i, n1h = n["n1i"] + n["u1"] * self.ota1.gain_integ, n["n1h"] + n["u1"] * self.ota1.gain_hold
         n2i, n2h = n["n2i"] + n["u2"] * self.ota2.gain_integ, n["n2h"] + n["u2"] * self.ota2.gain_hold
         # phase 1: OTA2 integrates C12 (OTA1's held output) and C4 (damping); C1 samples the input
-        q_in2 = self.c12 * (v1 + n1h) - self.c4 * v4 + n["qc12"] + n["qc4"] + n["qg2"]
+        q_in2 = self.sampled("c12", v1 + n1h) - self.sampled("c4", v4) + n["qc12"] + n["qc4"] + n["qg2"]
         v3, v2 = self.ota2.integrate(v2, q_in2, n2i)          # C3 samples OTA2 while it integrates
         # phase 2: OTA1 integrates C1 (the input) and C3 (the output, crossed); C4 and the next stage sample
-        q_in1 = self.c1 * vin - self.c3 * v3 + n["qc1"] + n["qc3"] + n["qg1"]
+        q_in1 = self.sampled("c1", vin) - self.sampled("c3", v3) + n["qc1"] + n["qc3"] + n["qg1"]
         _, v1 = self.ota1.integrate(v1, q_in1, n1i)
         out = v2 + n2h
         return (v1, v2, out), out
+
+    def sampled(self, kind, v):
+        """The differential charge that a sampling cap delivers for its level v, its switches' nonlinearity in."""
+        return getattr(self, kind) * v * (1 + self.k3[kind] * v * v)
 
     def run(self, vin):
         """Output sampled once a period (end of phase 2) for the input samples vin (end of phase 1)."""

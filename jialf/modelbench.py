@@ -13,6 +13,9 @@ run's corner through ngspice, one thread:
     model/ota_noise.sp     .noise of each OTA's differential output in its integrating and its holding
                            network: the densities, fitted as white + 1/f + 1/f^2 (fit_density)
     model/tg_charge.sp     the charge of one tg opening, at five levels
+    model/tg_sample.sp     the charge a period of each kind of sampling cap (C1, C3, C12, C4) against the level
+                           it samples, with the core's switches and the clock generator's phases: its
+                           nonlinearity (fit_tg_sample)
     model/cap_unit.sp      the unit cap_cmim
     settle.sp              the full-scale step of OTA2, and its steepest slope (the slew limit)
 
@@ -56,6 +59,11 @@ LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
 # OTA's closed-loop bandwidth (the density is flat from about 100 kHz to 1 MHz); refused when a point of that
 # span is off the fit by more than FIT_TOLERANCE (on tt wide, 39349b6, the worst point of the four was 0.4 %).
 FIT_HI_HZ, FIT_TOLERANCE = 200e3, 0.05
+# tg_sample.sp: its levels, the clock's start, each kind's integrator (units) and the phase after its transfer
+SAMPLE_LEVELS = [0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80]
+SAMPLE_START = 20e-9
+SAMPLE_KINDS = {"c1": ("a", "n1", 32, 0.25), "c3": ("b", "n3", 32, 0.25), "c12": ("c", "n12", 20, 0.75),
+                "c4": ("d", "n4", 20, 0.75)}
 HOLD_WIRE = 10e-15                    # benches/model/ota_hold.spi: the wire on each summing node of the hold network
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector"
                     r"|measure.*failed|unable to open|undefined parameter|^Too (few|many) parameters")
@@ -248,12 +256,42 @@ def ota_noise(folder, k, ci, c_in, poles, fs):
             "flicker_corner_hz": ki / wi}
 
 
+def fit_tg_sample(path, tclk, unit, counts):
+    """Each kind's charge a period q(L) against the level L it samples (tg_sample.dat: its integrator's output in
+    the middle of the phase after each transfer; q = -CI times the last period's step), fitted as
+    c1 x + c2 x^2 + c3 x^3 + c0 (x = L - 0.6 V). The model takes k2 = c2/c1 (1/V) and k3 = c3/c1 (1/V^2): a cap
+    delivers C x (1 + k2 x + k3 x^2) for a side at x, C v (1 + k3 v^2/4) for a differential v. Refused when a
+    kind's gain |c1| is not its cap within 2 %, or the cubic leaves a residue over 1e-4 of the swing's charge."""
+    columns = [f"v({letter}{i})" for letter, *_ in SAMPLE_KINDS.values() for i in range(1, len(SAMPLE_LEVELS) + 1)]
+    data = read_table(path, wanted=columns)
+    t = data["time"]
+    x = np.array(SAMPLE_LEVELS) - 0.6
+    fits = {}
+    for kind, (letter, count, units, offset) in SAMPLE_KINDS.items():
+        at = SAMPLE_START + (np.arange(6) + offset) * tclk
+        at = at[at < t[-1]]
+        if at.size < 3:
+            raise BenchError(f"{Path(path).name}: the run holds {at.size} transfers of {kind}, not 3 or more")
+        q = np.array([-units * unit * np.diff(np.interp(at[-2:], t, data[f"v({letter}{i})"]))[0]
+                      for i in range(1, len(SAMPLE_LEVELS) + 1)])
+        c3, c2, c1, c0 = np.polyfit(x, q, 3)
+        cap = unit * counts[count]
+        residue = float(np.max(np.abs(np.polyval([c3, c2, c1, c0], x) - q)))
+        if not 0.98 < abs(c1) / cap < 1.02 or residue > 1e-4 * cap * 0.2:
+            raise BenchError(f"{Path(path).name}: {kind} delivers {abs(c1) / cap:.4f} of its cap a volt (residue "
+                             f"{residue:.3g} C): not the sampling cap as drawn")
+        fits[kind] = {"gain": float(abs(c1) / cap), "k2_per_v": float(c2 / c1), "k3_per_v2": float(c3 / c1),
+                      "offset_c": float(c0)}
+    return fits
+
+
 def block_parameters(run):
     """Run every block bench and fit the model's parameters."""
     loop = run.simulate("ota_ugf", "benches/model/ota_ugf.sp")
     run.simulate("ota_dc", "benches/model/ota_dc.sp")
     noise = run.simulate("ota_noise", "benches/model/ota_noise.sp")
     tg = run.simulate("tg_charge", "benches/model/tg_charge.sp")
+    run.simulate("tg_sample", "benches/model/tg_sample.sp")
     cap = run.simulate("cap_unit", "benches/model/cap_unit.sp")
     settle = run.simulate("settle", "benches/settle.sp", extra=SLOPE)
     totals = noise.get("onoise_total", [])
@@ -292,6 +330,7 @@ def block_parameters(run):
         "settle_err_pct_transistors": one(settle, "settle_err_pct", "settle"),
         "ron_ohm": ron, "ota1": otas["ota1"], "ota2": otas["ota2"],
         "tg_charge": {"levels_v": LEVELS, "q_c": charges},
+        "tg_sample": {"levels_v": SAMPLE_LEVELS, **fit_tg_sample(run.dir / "tg_sample.dat", 1 / fs, unit, counts)},
     }
 
 

@@ -407,3 +407,73 @@ def test_ota_noise_refuses_networks_not_as_drawn(tmp_path):
         write_density(tmp_path / f"ota_noise_{name}1.dat", f, 8e-16 + 1.6e-11 / f + 3e-8 / f ** 2)
     with pytest.raises(modelbench.BenchError):
         modelbench.ota_noise(tmp_path, 1, 3.2e-12, 1.4e-12, {"integ": 80e6, "hold": 40e6}, 1e6)
+
+
+# ---- the switches' sampling nonlinearity (tg_sample) ----------------------------------------------------
+
+def test_sampling_cubic_known_answer():
+    """A cubic k3 on C1 alone (the input cap: a memoryless nonlinearity in front of a linear filter): C1 v (1 +
+    k3 v^2/4) with v = A sin(wt) holds a third harmonic of C1 (k3/4)(A^3/4), k3 A^2/16 of the tone, which the
+    filter passes as |H(3f)/H(f)|: HD3 = 20 log10(k3 A^2/16 |H(3f)/H(f)|) at fc/4 (3f = 3 fc/4); twice k3,
+    6.02 dB more."""
+    found = []
+    for k3 in (0.05, 0.1):
+        p = model.ideal_params("wide", gain=1e9)
+        p["tg_sample"]["c1"]["k3_per_v2"] = k3
+        m = model.Model(p)
+        ratio = abs(biquad.closed_form(3 / 80, m.counts) / biquad.closed_form(1 / 80, m.counts))
+        want = 20 * math.log10(k3 * 0.2 ** 2 / 16 * ratio)
+        found.append(m.thd_db(amplitude=0.2))
+        assert found[-1] == pytest.approx(want, abs=0.1)
+    assert found[1] - found[0] == pytest.approx(6.02, abs=0.05)
+
+
+def test_sampling_even_term_cancels_and_zero_is_the_floor():
+    """The side's quadratic k2 cancels between the two sides of the differential circuit: the model takes k3
+    alone, and with every k3 zero (and linear OTAs) its THD is its numerical floor."""
+    p = model.ideal_params("wide", gain=4000)
+    p["tg_sample"]["c3"]["k2_per_v"] = 0.5
+    assert model.Model(p).thd_db(amplitude=0.2) < -150
+
+
+def write_sample_table(path, kinds, unit, tclk=1e-6, drop=None):
+    """A tg_sample.dat like the deck's: each kind's integrator output stepping each period by -q(L)/CI at its
+    transfer phase, q(L) = sign C (x + k2 x^2 + k3 x^3), x = L - 0.6."""
+    counts = biquad.read_core()[0]
+    t = np.arange(0, modelbench.SAMPLE_START + 6 * tclk, tclk / 100)
+    columns = {"time": t}
+    for kind, (letter, count, units, offset) in modelbench.SAMPLE_KINDS.items():
+        k2, k3, sign = kinds.get(kind, (0.0, 0.0, -1.0))
+        for i, level in enumerate(modelbench.SAMPLE_LEVELS, start=1):
+            x = level - 0.6
+            q = sign * unit * counts[count] * (x + k2 * x ** 2 + k3 * x ** 3)
+            steps = np.floor((t - modelbench.SAMPLE_START) / tclk - offset + 0.5)
+            columns[f"v({letter}{i})"] = -q / (units * unit) * np.clip(steps, 0, None)
+    if drop:
+        columns.pop(drop)
+    names = list(columns)
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{columns[n][j]:.12e}" for n in names) + "\n"
+                                                      for j in range(t.size)))
+
+
+def test_fit_tg_sample_known_answer(tmp_path):
+    """k2 = 0.01 /V and k3 = -0.02 /V^2 on C3, either sign of the charge: the fit gives them back."""
+    unit = 1e-13
+    write_sample_table(tmp_path / "tg_sample.dat", {"c3": (0.01, -0.02, -1.0), "c12": (0.0, 0.03, 1.0)}, unit)
+    fits = modelbench.fit_tg_sample(tmp_path / "tg_sample.dat", 1e-6, unit, biquad.read_core()[0])
+    assert fits["c3"]["k2_per_v"] == pytest.approx(0.01, rel=1e-3)
+    assert fits["c3"]["k3_per_v2"] == pytest.approx(-0.02, rel=1e-3)
+    assert fits["c12"]["k3_per_v2"] == pytest.approx(0.03, rel=1e-3)
+    assert fits["c1"]["gain"] == pytest.approx(1.0, rel=1e-6) and abs(fits["c1"]["k3_per_v2"]) < 1e-6
+
+
+@pytest.mark.parametrize("fault", ["gain", "column"])
+def test_fit_tg_sample_refuses(tmp_path, fault):
+    """A kind that delivers 10 % more than its cap (not the cap as drawn), or a table without a column: no fit."""
+    unit = 1e-13
+    if fault == "gain":
+        write_sample_table(tmp_path / "tg_sample.dat", {"c4": (0.0, 0.0, -1.1)}, unit)
+    else:
+        write_sample_table(tmp_path / "tg_sample.dat", {}, unit, drop="v(b5)")
+    with pytest.raises((modelbench.BenchError, modelbench.WaveError)):
+        modelbench.fit_tg_sample(tmp_path / "tg_sample.dat", 1e-6, unit, biquad.read_core()[0])
