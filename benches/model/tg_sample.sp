@@ -84,7 +84,7 @@ xl9 p1 p1b p1d p1db p2 p2b p2d p2db vcmi vdd a9 b9 c9 d9 level lev=0.80
 .save v(p1) v(p2) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) v(a9) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
 + v(b7) v(b8) v(b9) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 + v(d7) v(d8) v(d9)
-.csparam tstop = {tstart + 6*tclk} tmax = {tclk/500}
+.csparam tstop = {tstart + 4*tclk} tmax = {tclk/500}
 .control
 set noaskquit
 set wr_singlescale
