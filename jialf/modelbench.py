@@ -60,7 +60,7 @@ LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
 # span is off the fit by more than FIT_TOLERANCE (on tt wide, 39349b6, the worst point of the four was 0.4 %).
 FIT_HI_HZ, FIT_TOLERANCE = 200e3, 0.05
 # tg_sample.sp: its levels, the clock's start, each kind's integrator (units) and the phase after its transfer
-SAMPLE_LEVELS = [0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80]
+SAMPLE_LEVELS = [0.375, 0.450, 0.525, 0.675, 0.750, 0.825]
 SAMPLE_START = 20e-9
 SAMPLE_KINDS = {"c1": ("a", "n1", 32, 0.25), "c3": ("b", "n3", 32, 0.25), "c12": ("c", "n12", 20, 0.75),
                 "c4": ("d", "n4", 20, 0.75)}

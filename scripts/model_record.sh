@@ -15,8 +15,13 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 job=${1:-}; range=${2:-}
 case "$range" in wide) n=0 ;; narrow) n=1 ;; *) echo "model_record: RANGE must be wide or narrow" >&2; exit 1 ;; esac
-commit=$(git rev-parse --short HEAD)
-git diff --quiet HEAD -- . ':!doc/records' ':!jialf/params' || commit="$commit with uncommitted changes"
+# the commit of the tree as a half starts (the model's half of 'thd' starts after the transistor run)
+head_commit() {
+  local c; c=$(git rev-parse --short HEAD)
+  git diff --quiet HEAD -- . ':!doc/records' ':!jialf/params' || c="$c with uncommitted changes"
+  echo "$c"
+}
+commit=$(head_commit)
 out=${RECORD_DIR:-build}/$job\_$range
 mkdir -p "$(dirname "$out")"
 start=$(date +%s)
@@ -58,6 +63,7 @@ thd|thd-model)
     tran=$(grep -m1 "^thd_tran tt" "$rec")
   fi
   mstart=$(date +%s)
+  commit=$(head_commit)
   signoff sim signoff/jialf.toml thd --corner tt --at "narrow=$n" --out "$out/model" > "$out.model.txt" 2>&1
   cat "$out.model.txt"
   model=$(grep -m1 "^thd tt" "$out.model.txt")
