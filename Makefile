@@ -118,8 +118,8 @@ params: netlist build/gds/ota_core.gds requirements
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 
 thd: netlist build/gds/ota_core.gds requirements
-	@echo "make thd RANGE=$(RANGE): the whole filter at tt with one tone at fc/4, 0.4 Vpp (143 periods at tclk/500 or less),"
-	@echo "  then the model's THD at the same tone"
+	@echo "make thd RANGE=$(RANGE): the whole filter at tt with one tone at fc/4, 0.4 Vpp (143 periods at tclk/500 or less,"
+	@echo "  about 26 min), then the model's THD at the same tone (about 2 min)"
 	scripts/model_record.sh thd $(RANGE)
 
 thd-model: netlist build/gds/ota_core.gds requirements

@@ -56,6 +56,21 @@ def test_finite_gain_leaks():
     assert abs(good.gain_db(good.fc) - ideal.gain_db(ideal.fc)) < 0.05
 
 
+def test_input_capacitance_joins_the_summing_node():
+    """The OTA's input capacitance cg_f is summing-node capacitance: with a gain of 100 the held output leaks
+    as (CI + (CI + Cp)/A)/(CI + Csum/A) with Cp = cp_f + cg_f, and an input voltage u reaches the output as
+    u*Csum/CI integrating and u*(CI + Cp)/CI holding."""
+    p = model.ideal_params("wide", gain=100)
+    p["ota2"]["cg_f"] = 1e-12
+    ota = model.Model(p).ota2
+    cp = p["cp_f"] + 1e-12
+    assert ota.cp == pytest.approx(cp) and ota.c_sum == pytest.approx(ota.ci + cp + ota.c_in)
+    want = 0.1 * (ota.ci + (ota.ci + cp) / 100) / (ota.ci + (ota.ci + cp + ota.c_in) / 100)
+    assert ota.integrate(0.1, 0.0)[1] == pytest.approx(want, rel=1e-9)
+    assert ota.gain_integ == pytest.approx((ota.ci + cp + ota.c_in) / ota.ci)
+    assert ota.gain_hold == pytest.approx((ota.ci + cp) / ota.ci)
+
+
 def test_settling_single_pole_and_slew():
     params = model.ideal_params("wide")
     params["ota2"]["ugf_hz"] = 1 / (2 * math.pi * 50e-9)      # tau = 50 ns
