@@ -19,3 +19,6 @@
   over). The remaining gap is in the phase of HD3 too (model -80 / -75 deg, transistors -92 / -105 deg,
   against the tone's cube): the bench's integrator is a linear transconductance with 1 pF of linear input
   capacitance, where the core has the OTA's nonlinear gate capacitance on the summing node.
+- Checked at full scale (0.8 Vpp differential, wide, tt; benches/model/thd_tran.sp of 39349b6 run by hand with
+  tone = 0.2 and 128 periods, read after 45): transistors -86.1 dB (HD3 -86.2, 14.2 dB over 0.4 Vpp: a cubic),
+  the model of 8bcd3d4 -85.0 dB (12.1 dB over).
