@@ -22,3 +22,6 @@
 - Checked at full scale (0.8 Vpp differential, wide, tt; benches/model/thd_tran.sp of 39349b6 run by hand with
   tone = 0.2 and 128 periods, read after 45): transistors -86.1 dB (HD3 -86.2, 14.2 dB over 0.4 Vpp: a cubic),
   the model of 8bcd3d4 -85.0 dB (12.1 dB over).
+- The solver's tolerance moves the transistor figure by about 1 dB: the same deck (39349b6) at reltol 1e-5
+  instead of the fixture's 1e-4, wide, 128 periods read after 45, gave -98.3 dB (HD3 -99.0) against -98.8 dB
+  (HD3 -100.0) at 1e-4 after 45 (and -99.6 dB after 60, the record). The record stays at the fixture's 1e-4.
