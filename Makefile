@@ -8,7 +8,7 @@
 #   make vcmi                    the common modes at the corners of the input window, every corner, into doc/records/
 #   make fullscale               the output common mode with a full-scale DC input, every corner, into doc/records/
 #   make layout RANGE=...        draw the OTA core, sign it off (signoff/ota.toml), the filter at tt on its extraction
-#   make params                  the model bench at tt, both ranges: the committed parameter files jialf/params/*.json
+#   make params                  the model's block benches at tt, both ranges: the committed parameter files jialf/params/*.json
 #   make thd RANGE=...           one transistor run at 0.4 Vpp (THD after 60 and 25 periods) beside the model's THD,
 #                                into doc/records/; make thd-model RANGE=... reruns the model's half alone
 #   make ctrl / make flow        the control logic's Icarus benches / its stock OpenROAD flow
@@ -121,13 +121,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- The model (jialf/model.py): its committed parameter files and the THD record (R10, R15)
-#   make params                  the model bench at tt in both ranges: jialf/params/wide.json, narrow.json (generated)
+#   make params                  the model's block benches and fit (bench thd) at tt in both ranges: jialf/params/*.json (generated)
 #   make thd RANGE=...           one transistor run at 0.4 Vpp, tt, beside the model's THD: doc/records/thd_RANGE.txt
 #   make thd-model RANGE=...     the model's half of that record alone (after a change of the model)
 .PHONY: params thd thd-model
 params: netlist build/gds/ota_core.gds requirements
-	@echo "make params: the model bench at tt (block benches, the fit, a 37-period fc-tone run of the whole filter)"
-	@echo "  in both ranges side by side: about 6 min (tt, one run alone: 5 min wide, 6 min narrow)"
+	@echo "make params: bench thd at tt (the model's block benches, the switches' cubic and the fit)"
+	@echo "  in both ranges side by side: about 3 min"
 	scripts/model_record.sh params wide & w=$$!; scripts/model_record.sh params narrow; n=$$?; wait $$w && [ $$n -eq 0 ]
 
 thd: netlist build/gds/ota_core.gds requirements

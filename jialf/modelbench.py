@@ -22,11 +22,13 @@ run's corner through ngspice, one thread:
 The fit turns their figures into the model's parameters (params.json in the run's folder, naming its
 run). Then:
     model  the model's gain at fc, and a transistor run of the whole filter with the fc tone alone
-           (benches/model/fc_tone.sp, the fixture of benches/filter.sp): agree_db = |model - transistors|
+           (benches/model/fc_tone.sp, the fixture of benches/filter.sp): agree_db = |model - transistors|;
+           without tg_sample (the switches' cubic, distortion alone, is 0 in its parameters)
     noise  noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts, the OTA part
            split into white (sampled, folded), 1/f (slow, through the period equations) and the summing
            nodes' current noise
-    thd    thd_db of the model at 0.4 Vpp differential, fc/4
+    thd    thd_db of the model at 0.4 Vpp differential, fc/4 (its params.json is the committed parameter
+           file's source: make params)
 A simulation that fails, a table that can't be read or a fit that can't be made ends the bench with a
 message on stderr and exit status 1, printing no figure.
 """
@@ -285,13 +287,17 @@ def fit_tg_sample(path, tclk, unit, counts):
     return fits
 
 
-def block_parameters(run):
-    """Run every block bench and fit the model's parameters."""
+def block_parameters(run, switches=True):
+    """Run every block bench and fit the model's parameters. switches=False leaves out tg_sample (57 s at tt
+    wide) and sets the switches' sampling cubic to 0: it acts on distortion alone (at the model job's fc tone,
+    0.1 V differential, it moves the gain by about 1e-4 dB), so the model job, run at every corner in CI,
+    does without it."""
     loop = run.simulate("ota_ugf", "benches/model/ota_ugf.sp")
     run.simulate("ota_dc", "benches/model/ota_dc.sp")
     noise = run.simulate("ota_noise", "benches/model/ota_noise.sp")
     tg = run.simulate("tg_charge", "benches/model/tg_charge.sp")
-    run.simulate("tg_sample", "benches/model/tg_sample.sp")
+    if switches:
+        run.simulate("tg_sample", "benches/model/tg_sample.sp")
     cap = run.simulate("cap_unit", "benches/model/cap_unit.sp")
     settle = run.simulate("settle", "benches/settle.sp", extra=SLOPE)
     totals = noise.get("onoise_total", [])
@@ -330,7 +336,10 @@ def block_parameters(run):
         "settle_err_pct_transistors": one(settle, "settle_err_pct", "settle"),
         "ron_ohm": ron, "ota1": otas["ota1"], "ota2": otas["ota2"],
         "tg_charge": {"levels_v": LEVELS, "q_c": charges},
-        "tg_sample": {"levels_v": SAMPLE_LEVELS, **fit_tg_sample(run.dir / "tg_sample.dat", 1 / fs, unit, counts)},
+        "tg_sample": ({"levels_v": SAMPLE_LEVELS, **fit_tg_sample(run.dir / "tg_sample.dat", 1 / fs, unit, counts)}
+                      if switches else
+                      {"levels_v": [], "not_measured": "tg_sample is not run by the model job; the cubic is 0",
+                       **{kind: {"k3_per_v2": 0.0} for kind in ("c1", "c3", "c12", "c4")}}),
     }
 
 
@@ -373,7 +382,7 @@ def main(argv=None):
     job = argv[0]
     try:
         run = Run()
-        params = write_params(run, block_parameters(run), job)
+        params = write_params(run, block_parameters(run, switches=job != "model"), job)
         the_model = jmodel.Model(params)
         out = {}
         if job == "model":

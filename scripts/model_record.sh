@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The model's generated files, outside CI (make params, make thd):
-#   scripts/model_record.sh params RANGE   bench model of signoff/jialf.toml at tt (block benches, fit, the fc-tone
-#                                          run); its fitted parameters go to jialf/params/RANGE.json, which names
+#   scripts/model_record.sh params RANGE   bench thd of signoff/jialf.toml at tt (every block bench, the switches'
+#                                          cubic too, and the fit); its parameters go to jialf/params/RANGE.json, which names
 #                                          its generator, configuration, corner and commit
 #   scripts/model_record.sh thd RANGE      bench thd_tran (the whole filter on transistors, one tone at fc/4,
 #                                          0.4 Vpp differential, 143 periods: THD after 60 and after 25), then
@@ -27,10 +27,10 @@ mkdir -p "$(dirname "$out")"
 start=$(date +%s)
 case "$job" in
 params)
-  signoff sim signoff/jialf.toml model --corner tt --at "narrow=$n" --out "$out" > "$out.txt" 2>&1
+  signoff sim signoff/jialf.toml thd --corner tt --at "narrow=$n" --out "$out" > "$out.txt" 2>&1
   cat "$out.txt"
-  made=$out/spec/model/tt_narrow_$n.0/params.json
-  [ -f "$made" ] || { echo "model_record: the model bench wrote no $made" >&2; exit 1; }
+  made=$out/spec/thd/tt_narrow_$n.0/params.json
+  [ -f "$made" ] || { echo "model_record: the thd bench wrote no $made" >&2; exit 1; }
   mkdir -p jialf/params
   cp "$made" "jialf/params/$range.json"
   echo "model_record: jialf/params/$range.json from $made ($(( $(date +%s) - start )) s)"
