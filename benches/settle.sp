@@ -119,28 +119,31 @@ xw2p o2p 0 cparasitic c=100f
 xw2n o2n 0 cparasitic c=100f
 
 * ---- Full-scale outputs held by the integrating caps' charge (OTA1 +0.4 V, OTA2 -0.4 V differential): for the
-* ---- operating point each summing node is held through 1 GH to vcm plus unity DC feedback towards that output
-* ---- (eh: half the error a side), so that every inner node of the OTAs agrees with it; the inductors' current
-* ---- cannot change over the run, so the summing nodes then float on the caps as in the filter. (An .ic on the
-* ---- outputs and summing nodes left the OTAs' inner nodes at odds with them: at ss_hot OTA1's output CM was
-* ---- still 150 mV high when phase 1 began, and settle read 0.103 %.)
-lh1p g1p h1p 1e9
-lh1n g1n h1n 1e9
+* ---- operating point each summing node is tied by a closed switch to vcm plus unity DC feedback towards that
+* ---- output (eh: half the error a side), so that every inner node of the OTAs agrees with it; no current flows
+* ---- through it (the summing nodes see gates and caps), and it opens 0.15 ns into the run, so the summing nodes
+* ---- then float on the caps as in the filter. (An .ic on the outputs and summing nodes left the OTAs' inner
+* ---- nodes at odds with them: settle read 0.103 % at ss_hot. 1 GH inductors in the switches' place held the
+* ---- same state but, carrying no current, made the time step's error check on their flux fail at random
+* ---- corners within femtoseconds of the start: doc/notes/settle-first-step.md.)
+sh1p g1p h1p hc 0 shold
+sh1n g1n h1n hc 0 shold
 eh1p h1p vcmi t1 o1p 0.5
 eh1n h1n vcmi o1p t1 0.5
 vt1 t1 o1n dc 0.4
-lh2p g2p h2p 1e9
-lh2n g2n h2n 1e9
+sh2p g2p h2p hc 0 shold
+sh2n g2n h2n hc 0 shold
 eh2p h2p vcmi t2 o2p 0.5
 eh2n h2n vcmi o2p t2 0.5
 vt2 t2 o2n dc -0.4
+* the hold's switches: closed for the operating point, open from 0.15 ns (roff: 1e15 ohm, under 1e-20 C over the run)
+vhc hc 0 pwl(0 1 0.1n 1 0.2n 0)
+.model shold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 .save v(o2p) v(o2n) v(g2p) v(g2n) v(o1p) v(o1n)
 .control
 set noaskquit
-* tstep 0.01 ns: the first step after the operating point failed with 0.5 ns at ff_hot wide on the extracted core
-* (node iref) and with 0.1 ns at the crossing ss_bcs wide on the schematic (node xbias.pg): doc/notes/settle-first-step.md
-tran 0.01n 10u 0 2n
+tran 0.1n 10u 0 2n
 let vd = v(o2p)-v(o2n)
 meas tran vstart find vd at=405n
 meas tran vend find vd at=880n

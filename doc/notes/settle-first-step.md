@@ -12,9 +12,16 @@
   settle_err_pct only when both OTAs start within 20 mV of their full-scale outputs (start_off_mv): a start in
   another state gives no figure, so signoff fails the row as not measured (checked with gminsteps=100 at
   ss_cold).
-- Failed again: make crossings on d458656 (schematic core) gave no figure at ss_bcs wide with the 0.1 ns step:
-  "timestep too small" at 3.8e-18 s, node xbias.pg. The same deck ran with a 0.01 ns step, and also with
-  gmin 1e-14 or rshunt 1e15 at 0.1 ns: the start is fragile, not the circuit.
-- Fix: tran's step is 0.01 ns. settle then reads 0.0056 % tt, 0.0037 % ss_cold, 0.0372 % ss_hot, 0.0023 % ff_hot
-  (extracted) and 0.00057 % ss_bcs, 0.0113 % ff_wcs, 0.0030 % ff_lv_hot, 0.00049 % ff_hv_cold (schematic),
-  wide (signoff sim settle at those corners, the change on a44a908, uncommitted then).
+- Failed again: make crossings on d458656 (schematic core) gave no figure at ss_bcs wide with the 0.1 ns step
+  ("timestep too small" at 3.8e-18 s, node xbias.pg); with 0.01 ns that corner ran, but then the model's
+  settle run at tt narrow stopped the same way (node xbias.vx), and gmin, rshunt or itl4 changes each mended
+  one case and broke another.
+- Cause: the summing nodes were held through 1 GH inductors, which carry no current at the operating point;
+  the time step's error check on an inductor's flux (L*i, against an absolute charge tolerance of 1e-14) then
+  reads femtoamps of solver noise as a large error, and cut the step to nothing at random corners.
+- Fix: switches (ideal, 1 ohm closed, 1e15 ohm open) in the inductors' place, closed for the operating point
+  and opened 0.15 ns into the run; the step is 0.1 ns again. On the decks that had failed: 0.00053 % at
+  ss_bcs wide and 3.698 % at tt narrow (the model's slope run; the row is wide only) with 0.1 ns and 0.01 ns
+  alike (scratch copies of the runs' decks). At the four corners (extracted, signoff sim settle on da96132, the change uncommitted then): 0.0056 %
+  tt, 0.0037 % ss_cold, 0.0372 % ss_hot, 0.0025 % ff_hot; at the crossings (schematic): 0.00053 % ss_bcs, 0.0110 %
+  ff_wcs, 0.0033 % ff_lv_hot, 0.00035 % ff_hv_cold, wide.
