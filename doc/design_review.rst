@@ -403,8 +403,17 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
      - The noise bench's 1 GH hold gave OTA1 a 1/f^2 density below about 1 kHz (54 of 127 uV before
        folding), and the real 1/f part (corner about 19 kHz) was folded white.
      - med.
-     - NOISE_FIX
-     - NOISE_COVER
+     - The 1/f^2 part is not the hold (with 1 TH the densities matched to three digits): it is a white
+       current at the summing node integrating on CI, a charge a period in the switched circuit. The noise
+       bench fits each OTA density below 200 kHz as W + K/f + G/f^2: W (and all above) sampled and folded
+       as before, K as the OTA's slow input voltage through the period equations from 10 Hz to fc, G as
+       charge a period; the OTA's input capacitance (about 1 pF) joins the summing node's parasitic
+       (doc/notes/noise-model-flicker.md). The holds are 1 TH (corner below 0.1 Hz).
+     - noise row (CI, tt wide) prints noise_uvrms with its kT/C part and the OTA part split into white, 1/f
+       and summing-node current: 100.45 uVrms (kT/C 80.83; OTAs 59.64: white 57.86, 1/f 14.40, current 1.31)
+       at 61b4332, against 112.4 by the old method; the aim of 108 is met. tests/test_model.py: a 1/f input
+       against the closed form of the period equations, kT/C and the OTA parts pinned (8kTC fails), the
+       W + K/f + G/f^2 fit with a known answer and a garbled table refused.
    * - M6
      - settle drove C12 from a source with 5 kohm in place of OTA1's held output.
      - low
@@ -416,8 +425,14 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
      - THD: the model's THD was its numerical floor (-119 dB), and the transistor record fitted 80 samples
        after 25 periods, before the start transient was below -80 dB.
      - med.
-     - THD_FIX
-     - THD_COVER
+     - The record runs 143 periods at a step of tclk/500 and takes THD after 60 periods, printing the one after 25
+       beside it (from 45 periods on the figure moves by under 1 dB); the model takes each sampling cap's
+       charge against level from benches/model/tg_sample.sp (the core's switches and clock load), whose cubic
+       dominates, besides the OTAs' gain against output (doc/notes/thd-start-transient.md).
+     - ``make thd`` both ranges (doc/records/thd_*.txt): transistors -99.6 dB wide, -100.3 dB narrow after 60
+       periods (-74.0 / -71.8 after 25; 39349b6); the model -97.1 / -97.3 dB (8150e5f), within 2.5 and 3.0 dB.
+       The thd row (model, stretch, CI) prints it; tests/test_post.py and test_model.py cover both windows and
+       the cubic's closed-form harmonics.
    * - D1
      - Notes spoke of a "lead" and a "contract", one marked open though resolved.
      - low
@@ -439,7 +454,13 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
    * - D4
      - make crossings and make corners had not been run at the revision, and no reason was given.
      - low
-     - RECORDS_FIX
+     - Rerun on clean clones at this step's design: make vcmi (d458656), make crossings (86059ec, after settle's
+       first step was mended at the crossing ss_bcs: doc/notes/settle-first-step.md), make corners in both
+       ranges (filter and vocm on d458656; the mismatch records on 86059ec, whose script lists a railed
+       sample's pm_dm_mismatch without DC feedback as a miss), make fullscale (79a7df8), make thd (39349b6 and
+       8150e5f). The range-change and control-logic records (e7db49c .. 6923e13) were not rerun: they are of the
+       OTA before this step's changes (the logic did not change), and their runs take over an hour; CI's
+       startup_with_logic row runs the logic with this step's OTA.
      - doc/records/crossings.txt, mismatch_*.txt, vcmi.txt, vocm_fs.txt, thd_*.txt, each naming its commit.
    * - D5
      - Tests that a mutant passed: start-up moving only one of the two common modes; range change with the

@@ -150,34 +150,55 @@ trim; the offset is that of the OTAs' input pairs and the switches, referred to 
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so the noise
 figure is an estimate, not a simulation of the clocked circuit. It comes from the Python model (jialf/model.py,
-`python -m jialf.model`), whose parameters the model bench fits from block benches at the same corner:
+`python3 -m jialf.model`), whose parameters the noise bench fits from block benches at the same corner:
 
-- kT/C: every sampling capacitor takes kT/C twice a period (sampling and transfer) on each side; the model
-  carries that charge through the filter's charge equations to the output.
+- kT/C: every sampling capacitor takes kT/C twice a period (sampling and transfer) on each side, a
+  differential charge of variance 4kTC a period; the model carries it through the filter's charge equations
+  to the output.
 - OTAs: `.noise` of each OTA's differential output in its integrating and in its holding network
-  (benches/model/ota_noise.sp), integrated through the pole of the switch and capacitor that sample it, is
-  taken as white over 0 .. fs/2 (folded) and enters the equations where it acts: on the samples taken at the
-  end of each phase, and on the charge that the input caps leave with.
+  (benches/model/ota_noise.sp, 10 Hz to 1 GHz, the summing nodes held at DC through 1 TH, whose corner sits
+  below 0.1 Hz) is fitted below 200 kHz as W + K/f + G/f^2:
+  - the white part W and everything above 200 kHz is sampled through the switch and capacitor that take it
+    and folded white into 0 .. fs/2; it enters the equations where it acts (on the samples taken at the end
+    of each phase, and on the charge that the input caps leave with);
+  - the 1/f part is slow against the clock, so it is not folded: it enters as the OTA's input voltage in both
+    phases, and its output density is |H(f)|^2 times its own density, integrated from 10 Hz (the bottom of
+    the sweep) to fc;
+  - the 1/f^2 part is a white current at each summing node (about 3.5 fA/rtHz) integrating on the integrating
+    cap; in the switched circuit it is a charge a period.
 - The in-band figure integrates the output spectrum, sampled once a clock period at the end of phase 2, over
-  0 .. fc, differential.
+  0 .. fc, differential. The noise row prints the total and each part (doc/notes/noise-model-flicker.md).
 
-The estimate is pessimistic at low frequency: below about 1 kHz the OTA's `.noise` rises as the input pair's
-gate-current noise integrates on the summing node, which the noise bench ties to vcmi only through 1 GH; in
-the switched filter that node is reset every period. The model folds that part in as white noise.
+## Distortion
 
-## Plots
+THD at 0.4 Vpp differential with a tone at fc/4, tt (`make thd`, doc/records/thd_wide.txt and thd_narrow.txt):
+on transistors (OTA core extracted, the other blocks schematics; 143 periods, THD from 80 samples after 60
+periods, transistor half on 39349b6) -99.6 dB wide and -100.3 dB narrow, all but a trace of it third
+harmonic. After only 25 periods the same runs read -74.0 and -71.8 dB: the filter's start transient, not
+distortion (doc/notes/thd-start-transient.md). The model (its half of the record on 8150e5f) reads -97.1 and
+-97.3 dB: it takes each OTA's gain against output voltage from a DC transfer in its integrating network and
+each sampling cap's charge against level from benches/model/tg_sample.sp (the core's switches and clock
+generator), whose cubic dominates. At full scale (0.8 Vpp, wide, a run by hand of the same deck) the
+transistors read -86.1 dB and the model -85.0 dB.
 
-Each plot is drawn by `python3 -m jialf.figures` (jialf/figures.py) from the run folders named in its caption,
-except the layout picture (scripts/ota_core_layout.py --png).
+## Schematic and plots
 
-- Frequency response, model line and transistor points: ![response](img/response.png)
-- Output spectrum, 0.4 Vpp at fc/4, narrow, tt (the THD record's transistor run): ![spectrum](img/spectrum.png)
+The OTA core (xschem/ota_core.sch, exported by scripts/sch_png.sh; the signal path wired, the sizing reasons
+beside the devices): ![ota_core schematic](img/ota_core_sch.png)
+
+Each plot is drawn by `python3 -m jialf.figures` (jialf/figures.py) and names its run in its title, except
+the layout picture (scripts/ota_core_layout.py --png).
+
+- The OTA's loop rows against corner, both ranges (ota_loop and ota_hold, extracted; the worst of both OTAs
+  and the three window points): ![loop rows](img/loop_rows.png)
+- Frequency response, model lines and transistor points: ![response](img/response.png)
 - OTA loop gains in the integrating phase (ota_loop, tt, wide): ![bode](img/ota_loop_bode.png)
 - Start-up from a supply ramp (startup, tt, both ranges): ![startup](img/startup.png)
-- The drawn OTA core (107 x 256 um): ![layout](img/ota_core_layout.png)
+- Output spectrum, 0.4 Vpp at fc/4, narrow, tt, 80 samples after 60 periods (the THD record's transistor
+  run): ![spectrum](img/spectrum.png)
+- The drawn OTA core (107 x 262 um): ![layout](img/ota_core_layout.png)
 
-Run folders: ota_loop, startup and the response's transistor points from the CI run on fed4c4f (tt); the
-model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` (doc/records/thd_narrow.txt).
+PLOT_RUNS
 
 ## What was not run
 
@@ -189,5 +210,5 @@ model lines from jialf/params/*.json; the spectrum from `make thd RANGE=narrow` 
   (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
   test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
-- THD: the model's figure is a numerical floor (the model holds no switch or OTA nonlinearity that matters at
-  0.4 Vpp); the transistor figure is the recorded run.
+- THD on transistors is the recorded run at tt (`make thd`), not a CI row; CI's THD row is the model's. The
+  records were not rerun at every corner.
