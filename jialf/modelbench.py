@@ -346,7 +346,9 @@ def block_parameters(run, switches=True):
 def commit(root):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        # the generated files (another range's parameter file, written by a run beside this one) are not changes
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":!jialf/params", ":!doc/records"], cwd=root,
                                capture_output=True, text=True)
     except OSError:
         return "unknown"
