@@ -454,10 +454,11 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
    * - D4
      - make crossings and make corners had not been run at the revision, and no reason was given.
      - low
-     - Rerun on clean clones at this step's design: make vcmi (d458656), make crossings (86059ec, after settle's
-       first step was mended at the crossing ss_bcs: doc/notes/settle-first-step.md), make corners in both
-       ranges (filter and vocm on d458656; the mismatch records on 86059ec, whose script lists a railed
-       sample's pm_dm_mismatch without DC feedback as a miss), make fullscale (79a7df8), make thd (39349b6 and
+     - Rerun on clean clones at this step's design: make vcmi (d458656), make crossings (614cfe8, after settle's
+       start was mended at the crossing ss_bcs: doc/notes/settle-first-step.md), make corners in both ranges
+       (filter and vocm on d458656; each range's make stopped at a railed sample's pm_dm_mismatch without DC
+       feedback, so the mismatch records were made again on 86059ec (wide) and 614cfe8 (narrow) by the script
+       that lists such a miss), make fullscale (79a7df8), make thd (39349b6 and
        8150e5f). The range-change and control-logic records (e7db49c .. 6923e13) were not rerun: they are of the
        OTA before this step's changes (the logic did not change), and their runs take over an hour; CI's
        startup_with_logic row runs the logic with this step's OTA.
