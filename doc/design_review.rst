@@ -434,7 +434,7 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
        The thd row (model, stretch, CI) prints it; tests/test_post.py and test_model.py cover both windows and
        the cubic's closed-form harmonics.
    * - D1
-     - Notes spoke of a "lead" and a "contract", one marked open though resolved.
+     - Notes used words outside the project's own terms, and one was marked open though resolved.
      - low
      - Reworded in the project's terms; doc/notes/ota-rz-replica-headroom.md marked resolved; ota_core.sch
        counts "units".

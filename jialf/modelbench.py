@@ -51,9 +51,9 @@ from jialf.waves import WaveError, read_table
 FC_SETTLE, FC_COUNT = 25, 10          # fc_tone.sp: 25 periods to settle, 10 sampled, the fc tone (1/20 of the clock)
 #                                       fitted by least squares over half its period (CI time, R13; doc/notes/filter-bench-tone-fit.md)
 DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (full scale is +-0.4 V)
-# The integrating phase is the half period less the non-overlap: the clock generator's upper bound (25 ns at
-# ss_cold, architecture; its bench clkgen_timing runs a minute, so it is not rerun here). Settling at the
-# loop crossovers measured takes under a tenth of the phase, so this bound moves no figure.
+# The integrating phase is the half period less the non-overlap: the clock generator's upper bound by design
+# (25 ns at ss_cold; its bench clkgen_timing runs a minute, so it is not rerun here). Settling at the loop
+# crossovers measured takes under a tenth of the phase, so this bound moves no figure.
 NONOVERLAP = 25e-9
 NEXT_STAGE = 0.5e-12                  # the next stage's sampling cap (benches/fixture.spi)
 LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels

@@ -2,7 +2,7 @@
 
 - Failed: the crossings run (scripts/crossings.sh, benches/crossings.toml, corner ff_hv_cold: ff,
   1.32 V, -20 C, bcs; schematic, commit 025d97b) gave dlag_ns 2.77 in both ranges (clkgen_timing), under
-  the architecture's >= 3 ns for p1d/p2d after p1/p2 (bottom-plate sampling: the top-plate switch
+  the design's >= 3 ns for p1d/p2d after p1/p2 (bottom-plate sampling: the top-plate switch
   opens first). The locked corners read 3.8 (tt) to 5.8 ns (ss_hot); ff_hot 4.0.
 - Cause: the lag chain (long-L inverters L = 4u, 2u, 0.5u) is fastest cold at high supply: these long,
   low-threshold devices gain more from mobility than they lose to threshold when cold.

@@ -2,7 +2,7 @@
 
 - Failed: the first run of the model's noise bench (`signoff sim signoff/jialf.toml noise --corner tt --at narrow=0`,
   OTA core extracted, the other blocks schematics) gave noise_uvrms = 154.8 (kT/C 80.8, OTAs 132.0) against
-  the 120 uV row. The architecture's budget held the two OTAs to 60 uV after folding.
+  the 120 uV row. The design's budget held the two OTAs to 60 uV after folding.
 - Cause: each OTA's closed-loop output noise, integrated (.noise in its integrating network, 10 Hz to 1 GHz), is
   about 240 uVrms differential (about 217 uV as a cap samples it through two switches, a pole at 84 MHz), a
   kT/C-like figure set by the OTA's compensation, the feedback factor and its loads' noise, not by its current.

@@ -27,6 +27,6 @@ and tg are the deck's schematic fixture), ota_loop, pm_dm_deg, worse of the two 
   | ss_cold narrow| 0.61 |  70 mV | 0.87 | 47 mV |
 
   Rz*gm2 now spans 0.87 to 1.34 (0.61 to 1.07 before; below 1 the zero is still in the right half
-  plane, further out), at the cost of overdrive: the architecture's aim of >= 0.1 V of overdrive at
+  plane, further out), at the cost of overdrive: the design's aim of >= 0.1 V of overdrive at
   ss_cold was already missed in the narrow range with one finger and is missed by more now (47 mV): open.
 - Since the noise change (doc/notes/noise-ota-sizing.md) the table above is of the former core; the redrawn core's pm_dm, extracted, is 58.1 (ss_cold narrow) .. 88.6 deg over the four corners and both ranges (CI on a clean clone of 6c480dc).
