@@ -57,10 +57,14 @@ DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (
 NONOVERLAP = 25e-9
 NEXT_STAGE = 0.5e-12                  # the next stage's sampling cap (benches/fixture.spi)
 LEVELS = [0.35, 0.475, 0.6, 0.725, 0.85]      # tg_charge.sp's levels
-# The fit of the noise densities: S = W + K/f + G/f^2 from the sweep's bottom (10 Hz) to FIT_HI_HZ, below the
-# OTA's closed-loop bandwidth (the density is flat from about 100 kHz to 1 MHz); refused when a point of that
-# span is off the fit by more than FIT_TOLERANCE (on tt wide, 39349b6, the worst point of the four was 0.4 %).
-FIT_HI_HZ, FIT_TOLERANCE = 200e3, 0.05
+# The fit of the noise densities: S = W + K/f + G/f^2 from FIT_LO_HZ to FIT_HI_HZ, below the OTA's closed-loop
+# bandwidth (the density is flat from about 100 kHz to 1 MHz); refused when a point of that span is off the fit
+# by more than FIT_TOLERANCE (on tt wide, 39349b6, the worst point of the four was 0.4 %). From 30 Hz, not the
+# sweep's bottom (10 Hz): at ss_hot the holding networks' density flattens below about 20 Hz (6-7 % under the
+# fit at 10 Hz in CI on b233624, so the model bench stopped there), a conductance at the summing node that the
+# form leaves out; G is the summing node's current, a charge a period in the model, taken above that corner.
+# From 30 Hz the worst point of every CI run's densities was 2.2 % (ss_hot).
+FIT_LO_HZ, FIT_HI_HZ, FIT_TOLERANCE = 30.0, 200e3, 0.05
 # tg_sample.sp: its levels, the clock's start, each kind's integrator (units) and the phase after its transfer
 SAMPLE_LEVELS = [0.375, 0.450, 0.525, 0.675, 0.750, 0.825]
 SAMPLE_START = 20e-9
@@ -203,14 +207,14 @@ def noise_table(path):
     return table[:, 0], table[:, 1]
 
 
-def fit_density(path, hi=FIT_HI_HZ):
-    """W (V^2/Hz), K (V^2) and G (V^2 Hz) of S(f) = W + K/f + G/f^2, the density squared from the sweep's
-    bottom to `hi`, by least squares on the relative error; refused when a point is off by more than
-    FIT_TOLERANCE, when a term is negative, or when the span holds under a decade and a half."""
+def fit_density(path, lo=FIT_LO_HZ, hi=FIT_HI_HZ):
+    """W (V^2/Hz), K (V^2) and G (V^2 Hz) of S(f) = W + K/f + G/f^2, the density squared from `lo` to `hi`,
+    by least squares on the relative error; refused when a point is off by more than FIT_TOLERANCE, when a
+    term is negative, or when the span holds under a decade and a half."""
     f, density = noise_table(path)
-    inside = f <= hi
-    if inside.sum() < 20 or f[inside][-1] / f[0] < 30:
-        raise BenchError(f"{Path(path).name}: the sweep holds too few points from {f[0]:g} Hz to {hi:g} Hz for the fit")
+    inside = (f >= lo) & (f <= hi)
+    if inside.sum() < 20 or f[inside][-1] / f[inside][0] < 30:
+        raise BenchError(f"{Path(path).name}: the sweep holds too few points from {lo:g} Hz to {hi:g} Hz for the fit")
     fi, s = f[inside], density[inside] ** 2
     terms = np.vstack([np.ones_like(fi), 1 / fi, 1 / fi ** 2]).T / s[:, None]
     (w, k, g), *_ = np.linalg.lstsq(terms, np.ones_like(fi), rcond=None)

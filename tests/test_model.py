@@ -359,6 +359,20 @@ def test_fit_density_known_answer(tmp_path):
     assert g == pytest.approx(3e-8, rel=0.01) and misfit < 0.01
 
 
+def test_fit_density_takes_g_above_a_low_corner(tmp_path):
+    """The 1/f^2 part flattening below 4 Hz (a conductance at the summing node, as at ss_hot): from the sweep's
+    bottom (10 Hz) the form misses it by more than the tolerance; from 30 Hz the fit gives W, K and G back
+    within a few percent."""
+    f = np.logspace(1, 9, 161)
+    s = 8e-16 + 1.6e-11 / f + 3e-8 / (f ** 2 + 4.0 ** 2)
+    write_density(tmp_path / "n.dat", f, s)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.fit_density(tmp_path / "n.dat", lo=10.0)
+    w, k, g, misfit = modelbench.fit_density(tmp_path / "n.dat")
+    assert w == pytest.approx(8e-16, rel=0.03) and k == pytest.approx(1.6e-11, rel=0.03)
+    assert g == pytest.approx(3e-8, rel=0.05) and misfit < modelbench.FIT_TOLERANCE
+
+
 @pytest.mark.parametrize("shape", ["bump", "steeper", "nan", "falling_f", "short"])
 def test_fit_density_refuses(tmp_path, shape):
     """A density that is not white + 1/f + 1/f^2 below 200 kHz (a resonance at 1 kHz; a 1/f^3 rise, which

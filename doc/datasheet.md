@@ -46,13 +46,13 @@ kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, n
 | pin | direction | level | what you connect |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 .. 1.32 V | one supply; nothing else powers the block |
-| inp, inn | input | 0.60 V common mode, 0.8 Vpp differential full scale | the previous stage, through its own source impedance (5 kohm a side was simulated) |
+| inp, inn | input | 0.60 V common mode (0.55 .. 0.65 V: The vcmi window), 0.8 Vpp differential full scale | the previous stage, through its own source impedance (5 kohm a side was simulated) |
 | outp, outn | output | vcmo common mode, 0.8 Vpp differential full scale | the next stage; **valid at the end of clock phase 2** (clk low): sample on the falling edge's half period, as the bench's 0.5 pF sampling stage does |
 | clk | input | 0 / vdd square wave, 50 % duty | 1 MHz in the wide range, 250 kHz in the narrow range; 2 ns edges through 200 ohm were simulated |
 | en | input | logic (0 / vdd) | 0: bias off, phases off, integrators reset, with or without clk; 1: run |
 | wide | input | logic (0 / vdd) | 1: wide range (bias x4), 0: narrow range |
 | iref | input | 1 uA into the pin | a reference current; the block scales it by 1 (narrow) or 4 (wide) |
-| vcmi | input | 0.60 V (window below) | the input common-mode reference: the OTA inputs and the sampling caps' far plates sit here |
+| vcmi | input | 0.60 V (window below) | the input common-mode reference: the sampling caps' switched plates sit here; the OTA inputs sit at the levels that "The vcmi window" gives |
 | vcmo | input | 0.60 V | the output common-mode reference of both OTAs |
 | rdy | output | logic (0 / vdd) | 1 when the output is valid: 32 clock cycles after the phases start, or after a range change |
 
@@ -66,6 +66,7 @@ kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, n
 | iref | 1 uA |
 | vcmo | 0.60 V |
 | vcmi | 0.60 V nominal; 0.55 .. 0.65 V with the output common-mode shift stated below |
+| input common mode | 0.60 V nominal; 0.55 .. 0.65 V (The vcmi window) |
 | signal | up to 0.8 Vpp differential at the input and the output (each side 0.4 .. 0.8 V) |
 | load | the simulated next stage: 0.5 pF a side sampled on phase 2 through a transmission gate, plus 0.1 pF of wire |
 
@@ -141,10 +142,11 @@ corners.
 ## Untrimmed offset
 
 With a DC input of 0 the differential output offset, over 10 fixed mismatch seeds at tt (scripts/mismatch.sh,
-doc/records/mismatch_wide.txt and mismatch_narrow.txt, OTA core extracted), is: mean +0.07 mV, sigma 1.17 mV, from -1.58 to +2.51 mV in the wide range; mean +0.06 mV, sigma
-1.18 mV, from -1.63 to +2.50 mV in the narrow range. There is no
-trim; the offset is that of the OTAs' input pairs and the switches, referred to the output by the filter's
-0 dB DC gain.
+OTA core extracted), is: mean -0.06 mV, sigma 1.04 mV, from -1.44 to +1.94 mV in the wide range
+(doc/records/mismatch_wide.txt, 86059ec); mean -0.12 mV, sigma 1.06 mV, from -1.57 to +1.91 mV in the narrow
+range (mismatch_narrow.txt, 614cfe8). There is no trim; the offset is that of the OTAs' input pairs and the
+switches, referred to the output by the filter's 0 dB DC gain. Under the same seeds the OTA's differential
+phase margin with DC feedback (as in the filter) is at least 63.6 deg wide and 77.4 deg narrow.
 
 ## Noise: how the figure is estimated
 
