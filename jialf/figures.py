@@ -1,8 +1,9 @@
 """The datasheet's plots, from the run folders of a `signoff run` (or `signoff sim`) of signoff/jialf.toml.
 
-    python3 -m jialf.figures [--run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]
+    python3 -m jialf.figures [--run TEXT] [--thd-run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]
 
---run names the run in every plot's title (say, "CI on a clean clone of abc1234"). SPEC_FOLDER is the runs' folder (build/signoff/jialf/spec after `signoff run signoff/jialf.toml`). Writes
+--run names the run in every plot's title (say, "CI on a clean clone of abc1234"), --thd-run the THD record's
+run in the spectrum's. SPEC_FOLDER is the runs' folder (build/signoff/jialf/spec after `signoff run signoff/jialf.toml`). Writes
 OUT_FOLDER/ota_loop_bode.png (ota_loop at tt, wide: each OTA's differential and common-mode loop gain),
 OUT_FOLDER/startup.png (startup at tt, both ranges: both OTAs' output common modes) and
 OUT_FOLDER/response.png (the model's gain against frequency from the committed parameter files, both ranges,
@@ -173,11 +174,16 @@ def spectrum(thd_folder, out, plt, run=""):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    run = ""
-    if argv[:1] == ["--run"] and len(argv) > 1:
-        run, argv = argv[1], argv[2:]
+    run, thd_run = "", ""
+    while argv[:1] in (["--run"], ["--thd-run"]) and len(argv) > 1:
+        if argv[0] == "--run":
+            run = argv[1]
+        else:
+            thd_run = argv[1]
+        argv = argv[2:]
     if len(argv) not in (2, 3):
-        print("usage: python3 -m jialf.figures [--run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]", file=sys.stderr)
+        print("usage: python3 -m jialf.figures [--run TEXT] [--thd-run TEXT] SPEC_FOLDER OUT_FOLDER [THD_FOLDER]",
+              file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
@@ -190,7 +196,7 @@ def main(argv=None):
     loop_rows(spec, out, plt, run)
     made = ["ota_loop_bode.png", "startup.png", "response.png", "loop_rows.png"]
     if len(argv) == 3:
-        spectrum(argv[2], out, plt, run)
+        spectrum(argv[2], out, plt, thd_run)
         made.append("spectrum.png")
     print("figures: wrote " + ", ".join(f"{out}/{m}" for m in made))
     return 0
