@@ -509,20 +509,26 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of commit fed4c4f (8 cores, empty HOME), the run whose
-figures the README's table gives, with the OTA core extracted:
+Recorded from ``bash .ci/run`` on a clean clone of b87b226 (8 cores, empty HOME), the run whose figures the
+README and datasheet give, with the OTA core extracted: exit 0, both SIGNOFF PASS, 145 pytest cases, 40 min 17 s wall clock and 266.1 CPU minutes, over
+the 30-minute budget (signoff/pending: ci-minutes). signoff/ota.toml took about 2 min (its pm_dm check, eight ota_loop runs
+side by side, 98 s), the jialf spec check 34.0 min and its faults check 4.3 min (the
+planted ota_cm fault's eight ota_loop runs). The spec check's runs x minutes are in the README. A run on a
+clean clone of b233624 (43 min 29 s) ended SIGNOFF FAIL: the model bench's noise fit refused
+the holding networks' density at ss_hot, both ranges (6-7 % off the form at 10 Hz); the fit now starts at 30 Hz
+(jialf/modelbench.py).
 
-* filter bench: 68 clock periods a run (25 settling, 40 sampled and fitted), the eight runs side by side
-  from the start, all done at 9.6 min of the spec check;
-* start-up with the logic (the own row startup_with_logic, one narrow run): first among the own rows,
-  from 20.5 to 22.8 min of the spec check, which ended at 1413 s (vocm_fs last, at 23.5 min);
-* whole CI: 24 min 50 s wall clock, ``make check`` 1488 s, faults check 44 s; 184.7 CPU minutes of the
-  processes it waited for, as ``.ci/run`` prints.
+Why it grew: a filter run took 12.3 min on average (13.3 the longest) against 9.6 at fed4c4f, and every whole-filter bench with it (vocm,
+the model's fc-tone run, start-up): the OTA core of this step extracts to 164 devices (about 120 before), its
+Rz (seven fingers, for the replica), the stage-2 cascodes (four) and the mirror units each a device. The
+loop benches grew too (three window points, the holding loop, the full-scale DC gain): ota_loop 1.0 min a run
+side by side. Trims taken: the loop sweeps at 20 points a decade, the model's loop deck at one point, the
+model job without the switch bench, vocm_full_scale at one corner in CI. Not taken: fewer filter samples (30
+fitted samples moved the gains by up to 0.020 dB against 40 on this run's waveforms, ss_cold wide) and fewer
+settling periods (20 moved the stopband gain by 0.08 dB against 25). The lever left is the one the fourth round
+names: wider fingers where matching allows, in the next step.
 
-On 9605997 the same files but for the own rows' order (start-up with the logic last, 25.9 to 28.4 min) gave
-the same results table in 29 min 49 s and 206.6 CPU minutes; how much of the difference is the order and how
-much the machine (its filter runs took 10.5 min) was not separated.
-Earlier: on 5c1de64 (extracted core, 108 periods a filter run, no model or logic) 20 min 29 s and 153.5 CPU
-minutes; on fcf6e88 32 min 45 s and 216 CPU minutes (R13 above); on 6c480dc 27 min 32 s and 196.2; on 6c4ffd2
-26 min 37 s and 192.5; on 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13); on 9605997 29 min 49 s and
-206.6.
+Earlier: fed4c4f 24 min 50 s and 184.7 CPU minutes; a96be89 28 min 54 s and 211; 9605997 29 min 49 s and
+206.6; 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13); 5c1de64 (extracted core,
+108 periods a filter run, no model or logic) 20 min 29 s and 153.5; fcf6e88 32 min 45 s and 216; 6c480dc
+27 min 32 s and 196.2; 6c4ffd2 26 min 37 s and 192.5.

@@ -52,7 +52,7 @@ def bode(spec, out, plt, run=""):
     axp.set_ylabel("phase (deg), 180 = negative feedback")
     axp.set_xlabel("frequency (Hz)")
     axp.set_xlim(100, 1e9)
-    axm.set_title(f"ota_loop, tt, wide, OTA core extracted: loop gains in the integrating phase{', ' + run if run else ''}",
+    axm.set_title(f"ota_loop, tt, wide, OTA core extracted: loop gains in the integrating phase{chr(10) + run if run else ''}",
                   fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "ota_loop_bode.png", dpi=90)
@@ -142,7 +142,7 @@ def response(spec, out, plt, run=""):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB), output sampled at the end of phase 2")
     ax.legend(fontsize=7, loc="lower left")
-    ax.set_title(f"Frequency response: fc = 50 kHz (wide, 1 MHz clock), 12.5 kHz (narrow, 250 kHz){', ' + run if run else ''}",
+    ax.set_title(f"Frequency response: fc = 50 kHz (wide, 1 MHz clock), 12.5 kHz (narrow, 250 kHz){chr(10) + run if run else ''}",
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "response.png", dpi=90)

@@ -13,30 +13,34 @@ simulation or the **extracted** OTA core in the schematic filter.
 
 ## Performance
 
-From `signoff run` of both configurations in CI, on a clean clone of commit fed4c4f (SIGNOFF PASS for both).
-**Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated with
-junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
-benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C).
+From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit b87b226, SIGNOFF PASS for
+both. **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated
+with junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
+benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V,
+85 C). "Window": the worst of the three points of the vcmi window (The vcmi window, below).
 
 | parameter | condition | wide (1 MHz clock) | narrow (250 kHz clock) | limit | from |
 |---|---|---|---|---|---|
 | corner frequency fc | | 50 kHz | 12.5 kHz | | fs/20 by design |
-| gain at fc/4 (passband) | tt | -0.009 dB | +0.001 dB | -0.3 .. +0.3 dB | extracted |
-| gain at fc | four corners, both ranges | -3.024 .. -3.001 dB | (both ranges) | -3.5 .. -2.5 dB | extracted |
-| gain at 4 fc (stopband) | four corners, both ranges | -23.28 .. -23.22 dB | (both ranges) | <= -20 dB | extracted |
-| supply current | tt | 114.6 uA | 29.5 uA | <= 150 / <= 50 uA | extracted |
-| output common mode | four corners, both ranges | 602.0 .. 604.5 mV | (both ranges) | 570 .. 630 mV | extracted |
-| output common mode, 10 mismatch samples | tt | 598.1 .. 606.9 mV | 598.0 .. 606.7 mV | 570 .. 630 mV | extracted |
-| output common mode, full-scale output | four corners, both ranges | 601.4 .. 606.3 mV | (both ranges) | 570 .. 630 mV | extracted |
-| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 19.0 us | 18.0 .. 18.0 us | <= 50 us | extracted, without the control logic |
-| start-up with the control logic (the kit's cells) in the deck | ss_cold (CI); four corners (record) | 16.0 us (record) | 22.0 us | <= 50 us | extracted; doc/records/ctrl.txt |
-| OTA DC gain | four corners, both ranges | 68.3 .. 78.8 dB | (both ranges) | >= 60 dB | extracted |
-| OTA phase margin, differential / common mode | four corners, both ranges | >= 58.1 / >= 59.9 deg | (both ranges) | >= 55 / >= 45 deg | extracted |
-| settling error, full-scale step | four corners, wide | <= 0.036 % | | <= 0.1 % | extracted |
-| in-band output noise, differential, 0 .. fc | tt | 112.7 uVrms (kT/C 80.8, OTAs 78.5) | | <= 120 uVrms | model (an estimate, below) |
-| model against transistors, gain at fc | four corners, both ranges | <= 0.0057 dB | (both ranges) | <= 0.3 dB | model and extracted |
-| THD at 0.4 Vpp, tone at fc/4 | tt | -74.5 dB | -71.8 dB | <= -60 dB (stretch) | extracted (`make thd`); the model reads -119 dB, its floor |
-| untrimmed output offset, differential | tt, 10 seeds | see below | | | extracted |
+| gain at fc/4 (passband) | tt | -0.010 dB | +0.002 dB | -0.3 .. +0.3 dB | extracted |
+| gain at fc | four corners | -3.023 .. -3.006 dB | -3.010 .. -3.008 dB | -3.5 .. -2.5 dB | extracted |
+| gain at 4 fc (stopband) | four corners | -23.27 .. -23.21 dB | -23.28 .. -23.26 dB | <= -20 dB | extracted |
+| supply current | tt | 112.5 uA | 29.2 uA | <= 150 / <= 50 uA (stretch 25) | extracted |
+| output common mode | four corners | 602.0 .. 604.3 mV | 602.9 .. 603.5 mV | 570 .. 630 mV | extracted |
+| output common mode, 10 mismatch samples | tt | 592.5 .. 611.4 mV | 592.7 .. 611.4 mV | 570 .. 630 mV | extracted |
+| output common mode, full-scale output | ss_hot (CI); four corners (doc/records/vocm_fs.txt) | 606.4 mV (603.5 .. 606.4) | 602.6 mV (601.5 .. 602.8) | 570 .. 630 mV | extracted |
+| start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 20.0 us | 18.0 us | <= 50 us | extracted, without the control logic |
+| start-up with the control logic (the kit's cells) in the deck | ss_cold | | 22.0 us | <= 50 us | extracted |
+| OTA DC gain, output at 0 | four corners, window | 65.6 .. 73.0 dB | 71.6 .. 77.3 dB | >= 60 dB | extracted |
+| OTA DC gain, output at +-0.4 V differential | four corners, window | 61.9 .. 72.2 dB | 69.4 .. 76.6 dB | >= 60 dB (own row) | extracted |
+| OTA phase margin, differential, integrating | four corners, window | 72.1 .. 73.4 deg | 82.7 .. 86.8 deg | >= 55 deg | extracted |
+| OTA phase margin, differential, holding | four corners, window | 67.3 .. 68.8 deg | 79.5 .. 84.5 deg | >= 55 deg (own row) | extracted |
+| OTA phase margin, common mode | four corners, window | 57.8 .. 63.0 deg | 66.5 .. 70.4 deg | >= 45 deg | extracted |
+| settling error, full-scale step | four corners | 0.0025 .. 0.037 % | | <= 0.1 % | extracted |
+| in-band output noise, differential, 0 .. fc | tt | 100.5 uVrms (kT/C 80.8; OTAs 59.6: white 57.9, 1/f 14.4, summing-node current 1.3) | | <= 120 uVrms | model (an estimate, below) |
+| model against transistors, gain at fc | four corners | <= 0.0067 dB | <= 0.0060 dB | <= 0.3 dB | model and extracted |
+| THD at 0.4 Vpp, tone at fc/4 | tt | -97.1 dB (transistors -99.6) | -97.3 dB (transistors -100.3) | <= -60 dB (stretch) | model; transistors: `make thd` (Distortion) |
+| untrimmed output offset, differential | tt, 10 seeds | sigma 1.04 mV | sigma 1.06 mV | | extracted (Untrimmed offset) |
 
 The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
 kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, no routing violation).
@@ -131,13 +135,13 @@ nodes read within 3.9 mV of these relations taken with the OTAs' own output comm
 | vcmi, vin_cm | output common mode, farther OTA, four corners, wide | the same, narrow |
 |---|---|---|
 | 0.65 V, 0.55 V | 615.3 .. 615.7 mV | 614.2 .. 615.6 mV |
-| 0.60 V, 0.60 V | 602.0 .. 604.5 mV (Performance table, vocm row, both ranges) | |
+| 0.60 V, 0.60 V | 602.0 .. 604.3 mV (Performance table, CI) | 602.9 .. 603.5 mV |
 | 0.55 V, 0.65 V | 587.7 .. 590.8 mV | 589.7 .. 591.9 mV |
 
 Under mismatch at 0.60 V (10 seeds, tt, the vocm_mismatch row in the Performance table) the farther OTA's output
-common mode spread from 6 mV below to 3 mV above its nominal value; added to the figures above that gives about
-618.7 and 581.7 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the window's
-corners.
+common mode spread from 11.1 mV below to 8.2 mV above its nominal value; added to the figures above that gives
+about 623.9 and 576.6 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the
+window's corners.
 
 ## Untrimmed offset
 
@@ -200,7 +204,9 @@ the layout picture (scripts/ota_core_layout.py --png).
   run): ![spectrum](img/spectrum.png)
 - The drawn OTA core (107 x 262 um): ![layout](img/ota_core_layout.png)
 
-PLOT_RUNS
+Run folders: loop rows, loop gains, start-up and the response's transistor points from the CI run on a clean
+clone of b87b226; the model lines from jialf/params/*.json (make params on 69ada40); the spectrum from
+`make thd RANGE=narrow` (doc/records/thd_narrow.txt, the transistor run on 39349b6).
 
 ## What was not run
 
