@@ -60,8 +60,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
        after the attempts recorded in doc/notes noise-ota-sizing (x3 alone: 131.2 uV).
      - The noise command bench (model, tt, wide; CI): 112.7 uV (kT/C 80.8, OTAs 78.5), OTA core extracted,
        noise branch 39b4fb5 (``signoff sim signoff/jialf.toml noise --corner tt --at narrow=0``). The model folds
-       the OTA's .noise white into 0..fs/2, including a low-frequency rise that the bench's 1 GH hold lets in
-       (pessimistic, stated in the datasheet).
+       the OTA's .noise white into 0..fs/2, including a low-frequency rise, then; with the method of M5 below,
+       100.45 uV in CI on b87b226.
    * - R5
      - A PMOS Rz has no gate drive at ss_cold (channel near 0.5 V): Rz much larger than 1/gm2, Cc cut off.
      - high
@@ -125,8 +125,8 @@ schematic simulations unless a row says otherwise; "CI" means ``signoff run sign
      - med.
      - The model takes each OTA's gain against output voltage (a DC transfer in its integrating network at
        the same corner) and the switches' charge against level (tg bench); at 0.4 Vpp both stay too small to
-       matter, so its thd_db is still a floor (-120 dB), as the finding said. The transistor figure is the
-       recorded run.
+       matter, so its thd_db stayed a floor (-120 dB). Then (T1 below) each sampling cap's charge against
+       level from benches/model/tg_sample.sp: -97.1 / -97.3 dB, within 3 dB of the transistor record.
      - thd command bench at tt, both ranges (CI, stretch: printed, gates nothing). ``make thd`` records the
        transistor run at 0.4 Vpp, tt, one tone at fc/4 (doc/records/thd_wide.txt, thd_narrow.txt). No
        planted gain-compression fault: fault runs skip stretch rows (R14), so the model fault aims at noise.
