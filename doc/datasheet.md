@@ -213,9 +213,9 @@ clone of b87b226; the model lines from jialf/params/*.json (make params on 69ada
 - The control logic on transistors is in one CI run, start-up at ss_cold narrow: in the filter bench it
   would make each run 2.3-2.4 times as long (ss_hot, doc/records/ctrl.txt), and in every start-up run it made
   CI pass its 30 minutes, so the filter, output common-mode, offset, start-up and model figures are of the
-  same blocks with the pins wired straight (the logic does nothing there after en rises). With the logic:
-  start-up at every corner and range (16.0 us wide, 22.0 us narrow), one ss_hot filter run in both ranges
-  (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
+  same blocks with the pins wired straight (the logic does nothing there after en rises). With the logic,
+  on the OTA before this step's changes (doc/records/ctrl.txt, not rerun): start-up at every corner and range
+  (16.0 us wide, 22.0 us narrow), one ss_hot filter run in both ranges (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
   test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
 - THD on transistors is the recorded run at tt (`make thd`), not a CI row; CI's THD row is the model's. The
