@@ -19,6 +19,7 @@ import sys
 import time
 from pathlib import Path
 
+WAIT_S = 60.0
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -52,15 +53,23 @@ def runs(folder):
     return found
 
 
-def report(folder, done, expect, start):
-    """Print the runs that ended since the last call; return how many have started."""
+def report(folder, done, expect, start, waiting=None):
+    """Print the runs that ended since the last call; return how many have started. A run's figures are those
+    of its log and of its post script's log (post.log); a run whose logs hold no figure yet is printed once its
+    post script has written post.log, or after WAIT_S (a deck with no post script that printed nothing)."""
+    waiting = {} if waiting is None else waiting
     started = runs(folder)
     busy = busy_folders()
     for run, log in started.items():
         if run in done or not log.exists() or os.path.realpath(run) in busy:
             continue
+        text = log.read_text(errors="replace")
+        if (run / "post.log").exists():
+            text += "\n" + (run / "post.log").read_text(errors="replace")
+        figures = ", ".join(f"{n}={v}" for n, v in FIGURE.findall(text))
+        if not figures and not (run / "post.log").exists() and time.monotonic() - waiting.setdefault(run, time.monotonic()) < WAIT_S:
+            continue
         done.add(run)
-        figures = ", ".join(f"{n}={v}" for n, v in FIGURE.findall(log.read_text(errors="replace")))
         left = f"{expect - len(done)} of {expect} left" if expect else f"{len(started) - len(done)} running"
         print(f"progress {(time.monotonic() - start) / 60:5.1f} min: {run.parent.name} {run.name} ended: "
               f"{figures or 'no figure in its log'} ({left})", flush=True)
@@ -73,9 +82,9 @@ def main():
     parser.add_argument("--expect", type=int)
     parser.add_argument("--every", type=float, default=10.0)
     args = parser.parse_args()
-    parent, start, done = os.getppid(), time.monotonic(), set()
+    parent, start, done, waiting = os.getppid(), time.monotonic(), set(), {}
     while os.getppid() == parent:
-        report(args.folder, done, args.expect, start)
+        report(args.folder, done, args.expect, start, waiting)
         time.sleep(args.every)
     return 0
 

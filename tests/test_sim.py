@@ -54,3 +54,24 @@ def test_progress_prints_ended_runs_only(tmp_path, capsys):
     (running / "run.log").write_text("gain_fc_db = -3.02\n")
     progress.report(tmp_path, done, 3, 0.0)
     assert "ss_cold_narrow_0.0 ended: gain_fc_db=-3.02 (1 of 3 left)" in capsys.readouterr().out
+
+
+def test_progress_waits_for_the_post_script(tmp_path, capsys, monkeypatch):
+    """A deck whose figures come from its post script: nothing is printed until post.log is there, then the
+    post script's figures; a run that prints nothing at all is printed after WAIT_S with no figure."""
+    import progress
+    run, silent = tmp_path / "spec/vocm/tt_narrow_0.0", tmp_path / "spec/vocm/ss_hot_narrow_0.0"
+    for folder in (run, silent):
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("* deck\n")
+        (folder / "run.log").write_text("ngspice says\n")
+    done, waiting = set(), {}
+    progress.report(tmp_path, done, 2, 0.0, waiting)
+    assert "ended" not in capsys.readouterr().out
+    (run / "post.log").write_text("vocm_mv = 603.59\n")
+    progress.report(tmp_path, done, 2, 0.0, waiting)
+    out = capsys.readouterr().out
+    assert "tt_narrow_0.0 ended: vocm_mv=603.59" in out and "ss_hot" not in out
+    monkeypatch.setattr(progress, "WAIT_S", 0.0)
+    progress.report(tmp_path, done, 2, 0.0, waiting)
+    assert "ss_hot_narrow_0.0 ended: no figure in its log" in capsys.readouterr().out
