@@ -365,7 +365,7 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
        leaves saturation (47.7 dB at ss_hot wide), so the window is vcmi 0.55-0.65 V with vin_cm 0.55-0.65 V
        (doc/notes/ota-window-gain.md); the datasheet states the relation and this window.
      - ota_loop (dc_gain, dc_gain_fs, pm_dm, pm_cm) and ota_hold (pm_dm_hold): the worst of both OTAs and
-       the three points, every corner, both ranges (CI, extracted; figures in R8 below). ``make vcmi``
+       the three points, every corner, both ranges (CI on b87b226, extracted: dc_gain >= 65.6, dc_gain_fs >= 61.9 dB, pm_dm >= 72.1, pm_cm >= 57.8, pm_dm_hold >= 67.3 deg; README). ``make vcmi``
        (doc/records/vcmi.txt): the whole filter at the diagonal corners, 20 periods, the output, x1 and x2
        common modes beside the charge balance's levels; post.vcmi_figures has a known-answer test, both
        orders and refusals of a run at the wrong level or with a column missing (tests/test_post.py).
