@@ -222,8 +222,6 @@ foreach wp $lg_points
       let g0{$k} = @eh{$k}p[gain]
       alter @eh{$k}p[gain] = 0.5
       alter @eh{$k}n[gain] = 0.5
-      alter @vz{$k}p[acmag] = 0.5
-      alter @vz{$k}n[acmag] = 0.5
     end
     foreach side 1 -1
       let vt = $side*0.4

@@ -80,6 +80,7 @@ PARAMS = Path(__file__).resolve().parent / "params"
 RANGES = {"wide": 1.0e6, "narrow": 0.25e6}     # clock frequency of each range; fc = fs/20
 VCM = 0.6                                       # vcmi, the level of every top-plate switch
 FULL_SCALE = 0.4                                # differential peak of the full-scale output (0.8 Vpp)
+SAMPLING_CAPS = ("c1", "c3", "c12", "c4")         # the kinds of sampling cap (tg_sample)
 NOISE_KEYS = ("qc1", "qc3", "qc12", "qc4", "n1i", "n1h", "n2i", "n2h", "u1", "u2", "qg1", "qg2")
 KTC_KEYS, WHITE_KEYS, FLICKER_KEYS, GATE_KEYS = NOISE_KEYS[:4], NOISE_KEYS[4:8], NOISE_KEYS[8:10], NOISE_KEYS[10:]
 FLICKER_LOW_HZ = 10.0                           # the low cut of the 1/f part: the bottom of the .noise sweep
@@ -141,7 +142,7 @@ def check_params(params, where="parameters"):
     if not min(levels) <= VCM <= max(levels):
         raise ParamError(f"{where}: tg_charge levels do not span vcmi ({VCM} V)")
     sample = params.get("tg_sample")
-    for kind in ("c1", "c3", "c12", "c4"):
+    for kind in SAMPLING_CAPS:
         table = sample.get(kind) if isinstance(sample, dict) else None
         k3 = _number(table, "k3_per_v2", f"{where}: tg_sample: {kind}")
         if abs(k3) > 1.0:
@@ -181,7 +182,7 @@ def ideal_params(range_name, gain=1e12):
         "ota2": {"eps_poly": [1.0 / gain], "ugf_hz": 1e15, "pm_deg": 90.0, "noise_integ_vrms": 1e-12,
                  "noise_hold_vrms": 1e-12, "flicker_v2": 0.0, "gate_noise_a2_hz": 0.0, "cg_f": 0.0},
         "tg_charge": {"levels_v": [0.35, 0.6, 0.85], "q_c": [0.0, 0.0, 0.0]},
-        "tg_sample": {kind: {"k3_per_v2": 0.0} for kind in ("c1", "c3", "c12", "c4")},
+        "tg_sample": {kind: {"k3_per_v2": 0.0} for kind in SAMPLING_CAPS},
     }, "ideal parameters")
 
 
@@ -259,7 +260,7 @@ class Model:
         self.ota2 = Integrator(self.cb, cp2, self.c12 + self.c4, params["ota2"], t_int, params["slew_v_per_s"], tg_poly)
         self.ota1.n_switches = self.ota2.n_switches = 2      # input caps' top-plate switches at each summing node
         # each sampling cap's charge for a differential level v: C v (1 + k3 v^2/4) (tg_sample; k2 cancels)
-        self.k3 = {kind: params["tg_sample"][kind]["k3_per_v2"] / 4 for kind in ("c1", "c3", "c12", "c4")}
+        self.k3 = {kind: params["tg_sample"][kind]["k3_per_v2"] / 4 for kind in SAMPLING_CAPS}
         self.kt = K_BOLTZMANN * (params["temp_c"] + 273.15)
 
     # One clock period: state (V1 held, V2 held, V4 held on C4). noise (NOISE_KEYS, zero for a clean run):

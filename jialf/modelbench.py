@@ -343,7 +343,7 @@ def block_parameters(run, switches=True):
         "tg_sample": ({"levels_v": SAMPLE_LEVELS, **fit_tg_sample(run.dir / "tg_sample.dat", 1 / fs, unit, counts)}
                       if switches else
                       {"levels_v": [], "not_measured": "tg_sample is not run by the model job; the cubic is 0",
-                       **{kind: {"k3_per_v2": 0.0} for kind in ("c1", "c3", "c12", "c4")}}),
+                       **{kind: {"k3_per_v2": 0.0} for kind in jmodel.SAMPLING_CAPS}}),
     }
 
 

@@ -8,7 +8,8 @@
 #   pm_dm_dcfb_mismatch  the same with DC feedback at the holds (deck written below from ota_loop)
 # Exits 1 when a sample gave no value or a row was missed (the record is written either way), except a miss of
 # pm_dm_mismatch: without DC feedback a sample's offset can rail an OTA, a state the filter never has, and the
-# record lists that miss plainly (with the sample's DC gain) while pm_dm_dcfb_mismatch judges the OTA in use.
+# record lists that miss plainly (the dc_gain range that signoff printed shows the railed sample) while
+# pm_dm_dcfb_mismatch judges the OTA in use.
 # Usage: [RANGES=0|1|"0 1"] scripts/mismatch.sh   (after make netlist and the GDS: make corners does both)
 set -uo pipefail
 cd "$(dirname "$0")/.."

@@ -63,11 +63,10 @@ def report(folder, done, expect, start, waiting=None):
     for run, log in started.items():
         if run in done or not log.exists() or os.path.realpath(run) in busy:
             continue
-        text = log.read_text(errors="replace")
-        if (run / "post.log").exists():
-            text += "\n" + (run / "post.log").read_text(errors="replace")
+        post = run / "post.log"
+        text = log.read_text(errors="replace") + ("\n" + post.read_text(errors="replace") if post.exists() else "")
         figures = ", ".join(f"{n}={v}" for n, v in FIGURE.findall(text))
-        if not figures and not (run / "post.log").exists() and time.monotonic() - waiting.setdefault(run, time.monotonic()) < WAIT_S:
+        if not figures and not post.exists() and time.monotonic() - waiting.setdefault(run, time.monotonic()) < WAIT_S:
             continue
         done.add(run)
         left = f"{expect - len(done)} of {expect} left" if expect else f"{len(started) - len(done)} running"
