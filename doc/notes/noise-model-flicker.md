@@ -17,3 +17,8 @@
   capacitance (1.01 and 1.00 pF, now in the model's Cp); G enters as charge a period. Same run at 61b4332:
   noise_uvrms 100.45 (kT/C 80.83; OTAs 59.64: white 57.86, 1/f 14.40 from 10 Hz, summing-node current 1.31).
   Input 1/f density 5.27e-12 V^2/f in both OTAs.
+- Failed later: CI on a clean clone of b233624 ended SIGNOFF FAIL: the model bench refused the holding
+  networks' densities at ss_hot, both ranges (6.0 and 7.0 % off W + K/f + G/f^2 at 10 Hz, against 5 %).
+  Cause: at 85 C the 1/f^2 part flattens below about 20 Hz (a conductance at the summing node that the form
+  leaves out). Fix (b87b226): the fit spans 30 Hz to 200 kHz (worst point of every CI density 2.2 %); noise at
+  tt wide 100.454 against 100.451 uVrms; a test of a density that flattens below 4 Hz. CI on b87b226 passed.
