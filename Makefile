@@ -138,13 +138,17 @@ thd: netlist build/gds/ota_core.gds requirements
 thd-model: netlist build/gds/ota_core.gds requirements
 	scripts/model_record.sh thd-model $(RANGE)
 
-# CI: the GDS is drawn from the script, then every configuration in signoff/ is run whole (the drawn core
-# first: DRC, LVS, extraction, pm_dm), the own kit-rules script on the GDS, and pytest.
+# CI: the GDS is drawn from the script, the own kit-rules script runs on it, then every configuration in
+# signoff/ is run whole, side by side: the drawn core (DRC, LVS, extraction, pm_dm; its log is printed when
+# the filter's run ends) beside the filter, whose runs keep the cores busy; then pytest. Both must pass.
 check: netlist build/gds/ota_core.gds
 	@echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending
 	$(PYTHON) scripts/kit_rules.py build/gds/ota_core.gds ota_core
-	signoff run signoff/ota.toml
-	signoff run $(CONFIG)
+	@echo "---- signoff run signoff/ota.toml, beside signoff run $(CONFIG) (its log follows the filter's)"
+	signoff run signoff/ota.toml > build/signoff_ota.log 2>&1 & o=$$!; \
+	signoff run $(CONFIG); j=$$?; wait $$o; s=$$?; \
+	echo "---- signoff run signoff/ota.toml (exit $$s)"; cat build/signoff_ota.log; \
+	[ $$j -eq 0 ] && [ $$s -eq 0 ]
 	$(PYTHON) -m pytest -q tests
 
 # ---- The control logic (ctrl): its benches outside signoff, each in about a second and a minute

@@ -1,15 +1,17 @@
 * Jialf filter bench: the whole filter on transistors, three tones at fc/4, fc and 4 fc (0.1 V
 * differential each) through 5 kohm a side, the two-phase clock from a real clock edge, the next stage
-* as load. 25 clock periods to settle, 40 measured; the post script (python3 -m jialf.post filter)
-* samples the output at the end of each phase 2 and prints the gain at the three tones.
+* as load. 10 clock periods to settle, 40 measured; the post script (python3 -m jialf.post filter)
+* samples the output at the end of each phase 2 and prints the gain at the three tones (fitted with the
+* biquad's natural mode beside them). The supply current is averaged over the last 30 periods, after the
+* start-up (16-20 us in wide).
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
 * without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
 .include $ROOT/benches/fixture.spi
 xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(xdut.rst) v(vdd) i(vdd)
-.csparam t0 = {tstart + 26*tclk} t1 = {tstart + 66*tclk}
-.csparam tstep = {tclk/200} tstop = {tstart + 68*tclk} tmax = {tstepmax}
+.csparam t0 = {tstart + 21*tclk} t1 = {tstart + 51*tclk}
+.csparam tstep = {tclk/200} tstop = {tstart + 52*tclk} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames

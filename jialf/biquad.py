@@ -69,6 +69,14 @@ def closed_form(f_over_fs, counts):
     return a * b * z / (z**2 - (2 - d - b * c) * z + (1 - d))
 
 
+def poles(counts):
+    """The natural modes of the sampled output: the roots of the closed form's denominator, z^2 - (2 - d - b*c)*z
+    + (1 - d), one of the conjugate pair (positive imaginary part)."""
+    a, b, c, d = coefficients(counts)
+    roots = np.roots([1.0, -(2 - d - b * c), 1 - d])
+    return [z for z in roots if z.imag > 0] or list(roots)
+
+
 def simulate(vin, path=CORE):
     """Ideal charge simulation of the netlist: vin[n] (differential) sampled in phase 1 of period n;
     returns (V1, V2), OTA1's and OTA2's differential outputs at the end of phase 2 of each period."""

@@ -55,30 +55,41 @@ def strobe_samples(t, waves, strobe, level, settle, count, before=5e-9):
     return [sample(t, w, at) for w in waves]
 
 
-def tone_phasors(x, freqs):
+def tone_phasors(x, freqs, modes=()):
     """Complex amplitudes of the tones at `freqs` (cycles per sample) in the sequence x, fitted together with
     a constant by least squares (a cosine of amplitude A at a given frequency gives |A|). Unlike the DFT it
-    needs no whole number of periods of each tone; the record must be long enough to tell them apart."""
+    needs no whole number of periods of each tone; the record must be long enough to tell them apart.
+    `modes`: the poles z of the sampled system's natural response (complex ones once, either of a conjugate
+    pair). Each adds the decaying terms Re(z^n) and Im(z^n) to the fit, so what is left of the start transient
+    is fitted beside the tones rather than read as part of them."""
     x = np.asarray(x, float)
     freqs = [float(f) for f in freqs]
     if not freqs or any(not 0 < f < 0.5 for f in freqs) or len(set(freqs)) != len(freqs):
         raise MeasureError(f"tones {freqs} must be distinct and between 0 and half the sample rate")
+    modes = [complex(z) for z in modes]
+    if any(not 0 < abs(z) < 1 for z in modes):
+        raise MeasureError(f"natural modes {modes} must decay (0 < |z| < 1)")
     n = np.arange(x.size)
     cols = [np.ones(x.size)]
     for f in freqs:
         cols += [np.cos(2 * np.pi * f * n), np.sin(2 * np.pi * f * n)]
+    for z in modes:
+        zn = z ** n
+        cols += [zn.real, zn.imag] if z.imag else [zn.real]
     a = np.array(cols).T
     if x.size < 2 * a.shape[1] or np.linalg.cond(a) > 1e3:
-        raise MeasureError(f"{x.size} samples can't tell the tones {freqs} apart")
+        raise MeasureError(f"{x.size} samples can't tell the tones {freqs} (and modes {modes}) apart")
     c = np.linalg.lstsq(a, x, rcond=None)[0]
     return [complex(c[1 + 2 * i], -c[2 + 2 * i]) for i in range(len(freqs))]
 
 
-def tone_gains(t, vin, vout, strobe, level, settle, count, freqs, before=5e-9):
+def tone_gains(t, vin, vout, strobe, level, settle, count, freqs, before=5e-9, modes=()):
     """Gains in dB at `freqs` (cycles per sample) from vin to vout, both sampled `before` the falling edges
     of `strobe` (the end of the output-valid phase), skipping `settle` periods and keeping `count`; each
-    tone's amplitude by tone_phasors."""
-    xs, ys = (tone_phasors(v, freqs) for v in strobe_samples(t, (vin, vout), strobe, level, settle, count, before))
+    tone's amplitude by tone_phasors, the output's with the filter's natural `modes` fitted beside the tones
+    (the input, a bench source, has none)."""
+    xin, yout = strobe_samples(t, (vin, vout), strobe, level, settle, count, before)
+    xs, ys = tone_phasors(xin, freqs), tone_phasors(yout, freqs, modes)
     gains = []
     for f, x, y in zip(freqs, xs, ys):
         if abs(x) < 1e-6:

@@ -24,7 +24,8 @@ run). Then:
     model  the model's gain at fc, and a transistor run of the whole filter with the fc tone alone
            (benches/model/fc_tone.sp, the fixture of benches/filter.sp): agree_db = |model - transistors|;
            without tg_sample (the switches' cubic, distortion alone, is 0 in its parameters)
-    noise  noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts, the OTA part
+    noise  (also without tg_sample: the noise is that of the period equations about zero, where the cubic is 0)
+           noise_uvrms (0..fc, sampled once a period, differential) with its kT/C and OTA parts, the OTA part
            split into white (sampled, folded), 1/f (slow, through the period equations) and the summing
            nodes' current noise
     thd    thd_db of the model at 0.4 Vpp differential, fc/4 (its params.json is the committed parameter
@@ -48,8 +49,9 @@ from jialf import biquad, model as jmodel
 from jialf.measure import MeasureError, tone_gains
 from jialf.waves import WaveError, read_table
 
-FC_SETTLE, FC_COUNT = 25, 10          # fc_tone.sp: 25 periods to settle, 10 sampled, the fc tone (1/20 of the clock)
-#                                       fitted by least squares over half its period (CI time, R13; doc/notes/filter-bench-tone-fit.md)
+FC_SETTLE, FC_COUNT = 10, 20          # fc_tone.sp: 10 periods to settle, 20 sampled (one period of the fc tone, 1/20 of
+#                                       the clock), fitted by least squares with the biquad's natural mode beside it,
+#                                       as the filter bench (doc/notes/filter-bench-tone-fit.md)
 DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (full scale is +-0.4 V)
 # The integrating phase is the half period less the non-overlap: the clock generator's upper bound by design
 # (25 ns at ss_cold; its bench clkgen_timing runs a minute, so it is not rerun here). Settling at the loop
@@ -295,7 +297,7 @@ def block_parameters(run, switches=True):
     """Run every block bench and fit the model's parameters. switches=False leaves out tg_sample (57 s at tt
     wide) and sets the switches' sampling cubic to 0: it acts on distortion alone (at the model job's fc tone,
     0.1 V differential, it moves the gain by about 1e-4 dB), so the model job, run at every corner in CI,
-    does without it."""
+    does without it, and so does the noise job (the noise is taken about zero, where the cubic adds nothing)."""
     loop = run.simulate("ota_ugf", "benches/model/ota_ugf.sp")
     run.simulate("ota_dc", "benches/model/ota_dc.sp")
     noise = run.simulate("ota_noise", "benches/model/ota_noise.sp")
@@ -376,7 +378,7 @@ def transistor_gain_fc(run):
     run.simulate("fc_tone", "benches/model/fc_tone.sp", minutes=40)
     data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "p2", "vdd"))
     (gain,) = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
-                         FC_SETTLE, FC_COUNT, (1 / 20,))
+                         FC_SETTLE, FC_COUNT, (1 / 20,), modes=biquad.poles(biquad.read_core()[0]))
     return gain
 
 
@@ -388,7 +390,7 @@ def main(argv=None):
     job = argv[0]
     try:
         run = Run()
-        params = write_params(run, block_parameters(run, switches=job != "model"), job)
+        params = write_params(run, block_parameters(run, switches=job == "thd"), job)
         the_model = jmodel.Model(params)
         out = {}
         if job == "model":

@@ -22,14 +22,14 @@ from jialf import biquad
 from jialf.measure import MeasureError, falling_edges, farther, gain_db, sample, strobe_samples, thd_db, tone_gains
 from jialf.waves import WaveError, read_table
 
-# The filter bench: 25 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
+# The filter bench: 10 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
 # 4/80 and 16/80 cycles per sample because fc = fs/20 in both ranges, and their amplitudes are fitted
-# together by least squares (half a period of fc/4 is enough: no whole number of periods is needed).
-# 25 settling periods, not 45, and 40 samples, not 80 (CI time with the extracted core and the larger model
-# bench, R13): on one tt wide run of the extracted core 25 periods moved the three gains by at most 0.01 dB;
-# on four runs of 80 samples (tt and ss_hot, both ranges) the fit of the first 40 gave the DFT's figures of
-# all 80 within 0.005 dB at fc/4, 0.003 dB at fc and 0.009 dB at 4 fc (doc/notes/filter-bench-tone-fit.md).
-SETTLE, COUNT, TONES = 25, 40, (1 / 80, 4 / 80, 16 / 80)
+# together by least squares (half a period of fc/4 is enough: no whole number of periods is needed), with the
+# biquad's natural mode (its poles from the unit counts of spice/core.sp, jialf.biquad.poles) fitted beside
+# them, so that what is left of the start transient is not read as tone. On 68-period runs at every corner in
+# both ranges the fit after 10 periods gave the figures of the fit after 25 (doc/notes/filter-bench-tone-fit.md).
+SETTLE, COUNT, TONES = 10, 40, (1 / 80, 4 / 80, 16 / 80)
+MODES = tuple(biquad.poles(biquad.read_core()[0]))
 # The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples (a DFT: the harmonics need the whole
 # period), from two windows of the same run: after THD_SETTLE periods (the figure) and after THD_SETTLE_SHORT
 # (its check: the start transient, which falls by 1/e in about 4.5 periods, is at about -48 dB after 25 periods
@@ -47,7 +47,8 @@ STARTUP_WINDOW = 0.030
 def filter_figures(folder):
     data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "p2", "vdd"))
     level = 0.5 * float(data["vdd"][-1])
-    lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, TONES)
+    lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, TONES,
+                            modes=MODES)
     return {"gain_lo_db": lo, "gain_fc_db": fc, "gain_hi_db": hi}
 
 

@@ -20,7 +20,7 @@ def gains_by_charge(path):
     return out
 
 
-def test_closed_form_meets_the_plan():
+def test_closed_form_meets_the_specification():
     counts = biquad.read_core()[0]
     lo, fc, hi = (20 * np.log10(abs(biquad.closed_form(f, counts))) for f in (1 / 80, 1 / 20, 1 / 5))
     assert lo == pytest.approx(0.0, abs=0.05)
@@ -60,3 +60,15 @@ def test_a_netlist_without_the_core_is_refused(tmp_path):
     bad.write_text("* nothing here\n.param n1=7\n")
     with pytest.raises(biquad.NetlistError):
         biquad.read_core(bad)
+
+
+def test_poles_are_the_natural_modes_of_the_charge_simulation():
+    """The impulse response of the netlist's ideal charge simulation obeys the recurrence whose roots are
+    biquad.poles: v[n] = (z + z*) v[n-1] - |z|^2 v[n-2]."""
+    (z,) = biquad.poles(biquad.read_core()[0])
+    x = np.zeros(40)
+    x[0] = 0.1
+    _, v2 = biquad.simulate(x)
+    predicted = 2 * z.real * v2[3:-1] - abs(z) ** 2 * v2[2:-2]
+    assert np.max(np.abs(v2[4:] - predicted)) < 1e-6 * np.max(np.abs(v2))
+    assert 0 < abs(z) < 1 and z.imag > 0

@@ -138,3 +138,40 @@ def test_tone_fit_refuses_a_missing_input_tone():
     t, vin, vout, p2 = synthetic_run(1e-6)
     with pytest.raises(MeasureError):
         tone_gains(t, 0 * vin, vout, p2, 0.6, 45, 40, TONES)
+
+
+# ---- the natural mode fitted beside the tones (the filter bench after 10 settling periods)
+POLE = 0.78671875 + 0.17627707848281818j       # jialf.biquad.poles of the drawn core's unit counts
+
+
+def with_start_transient(tclk, amplitude=0.3, pole=POLE):
+    """synthetic_run with a start transient on the output: amplitude * Re(z^n e^(j 0.7)) from period 0, the
+    natural response of a sampled system whose pole is z."""
+    t, vin, vout, p2 = synthetic_run(tclk)
+    n_at = np.floor(t / tclk)
+    return t, vin, vout + amplitude * np.real(pole ** n_at * np.exp(0.7j)), p2
+
+
+@pytest.mark.parametrize("tclk", [1e-6, 4e-6])
+def test_mode_fit_reads_the_tones_through_a_start_transient(tclk):
+    t, vin, vout, p2 = with_start_transient(tclk)
+    got = tone_gains(t, vin, vout, p2, 0.6, 10, 40, TONES, modes=(POLE,))
+    assert got == pytest.approx([0.0, -3.0, -23.0], abs=0.002)
+
+
+def test_the_transient_is_read_as_tone_without_the_mode():
+    t, vin, vout, p2 = with_start_transient(1e-6)
+    plain = tone_gains(t, vin, vout, p2, 0.6, 10, 40, TONES)
+    assert max(abs(g - w) for g, w in zip(plain, (0.0, -3.0, -23.0))) > 0.05
+
+
+def test_mode_fit_needs_the_right_pole():
+    t, vin, vout, p2 = with_start_transient(1e-6)
+    for wrong in (POLE ** 2, np.conj(POLE) * 1j, abs(POLE) ** 0.5 * POLE / abs(POLE)):
+        got = tone_gains(t, vin, vout, p2, 0.6, 10, 40, TONES, modes=(wrong,))
+        assert max(abs(g - w) for g, w in zip(got, (0.0, -3.0, -23.0))) > 0.01
+
+
+def test_mode_fit_refuses_a_mode_that_does_not_decay():
+    with pytest.raises(MeasureError):
+        tone_phasors(np.ones(40), TONES, modes=(1.0 + 0.1j,))

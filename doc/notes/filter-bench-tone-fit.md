@@ -11,3 +11,21 @@
   Cycles were cut, never a tolerance.
 - The model bench's fc-tone run went the same way: 10 samples fitted (37 periods a run, not 47); on the four
   runs at hand the fit of 10 gave the 20-sample DFT's gain at fc within 0.012 dB (the agreement row allows 0.3).
+
+# filter bench: the start transient read as tone; the natural mode fitted beside the tones (10 settling periods)
+
+- Failed: CI over 30 minutes with the drawn OTA core (164 extracted devices); the filter bench's 68 periods a
+  run were its largest share, and 25 settling periods left a start transient that the fit read as tone: on
+  68-period runs at every corner in both ranges (signoff sim filter, extracted core, the design of 0f915e1) the
+  fit after 25 periods differed from the fit after 25 with the transient modelled by up to 0.065 dB (stopband,
+  ss_cold wide), 0.013 dB at fc.
+- Cause: the biquad's poles fall by 1/e in about 4.5 periods; its natural response, Re(d z^n), is a term of the
+  sampled output like the tones, and a fit without it takes part of it as tone.
+- Fix: jialf.measure.tone_phasors fits the natural mode beside the tones and the constant (its pole from the
+  unit counts of spice/core.sp, jialf.biquad.poles; tests hold it to the charge simulation's impulse response).
+  On the same eight runs the fit after 10 periods gave the fit after 25 within 0.0016 dB at fc/4, 0.0009 at
+  fc and 0.0011 at 4 fc (after 6 periods: 0.0041 dB); a 2 % error in the pole moves the fc figure by 0.003 dB
+  (tt wide). The filter bench now runs 10 + 40 + 2 = 52 periods, not 68, and averages the supply current over
+  its last 30 periods. The model's fc-tone run: 10 periods and 20 samples (one period of the fc tone), 32
+  periods, not 37; on a 45-period run (tt wide) it read -3.0147 dB against -3.0151 with the old fit of 10
+  samples after 25 periods and -3.0147 with 20 after 24; 10 samples after 10 periods wandered by 0.004 dB.
