@@ -19,9 +19,10 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
      for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
      ends in one ML1 finger on the left and one ML2 finger on the right, with separate end dummies.
   D  input pair M1/M2, four 12u x 4u fingers each in one row ABBA ABBA, a dummy at each end.
-  E  PMOS in one NWell ringed by its ntap: M3 | MF1/MF2 + MC1/MC2 array x1 x2 x2 x1 x1 x2 (drains,
-     two fingers each; MF1/MF2 the middle pair, a dummy at each end) | M4; the array repeated in three
-     rows (MC1/MC2 15 fingers, MF1/MF2 3), an ntap row above each.
+  E  PMOS in one NWell ringed by its ntap: M3 | MC1/MC2, five 6u x 4u fingers each (the DDA diode MA's
+     finger) in one row A B B A A B B A A B | M4, and above it MF1/MF2, three 2u x 4u fingers each (MPB's
+     finger) in one row A B B A A B; drains x1 x2 x1 ... on the even strips, a dummy at each end of both
+     rows, an ntap row above each.
 A substrate tie (ptap row) lies between every two NMOS rows and under row A, so that every N+ area
 outside the well is within 10 um of one (LU.b asks 20 um). Dummies have gate, drain and source on the
 supply of their row, so LVS drops them. Every port is a labelled Metal2 or Metal3 shape in the top
@@ -367,51 +368,50 @@ for sx in (-1, 1):
     dummy.gate_down(0, taps[-1] + TAP / 2, bus=False)
 ptap_row(-EDGE, EDGE, tap_d), taps.append(tap_d)
 
-# ======== Row E: PMOS in one NWell with an ntap ring; the load array in three equal rows =====
-# Each array row is the same 14 fingers of 2u x 4u (a dummy at each end; MC1/MC2 five fingers each, MF1/MF2
-# one each, 2u as the DDA's diode MA): three rows make MC1/MC2 15 and MF1/MF2 3 fingers. An ntap row above
-# each array row takes its sources (vdd); Metal3 tracks tie the rows' cma (x = -X_CMA) and pb (x = 0) buses.
+# ======== Row E: PMOS in one NWell with an ntap ring; the loads in two rows =====================
+# Row E0: MC1/MC2, ten 6u x 4u fingers (the DDA diode MA's finger) in one PCell, drains on the even strips 0..10
+# x1 x2 x1 x2 x1 x2 (the end strips serve one finger each): fingers A B B A A B B A A B (A = MC1), five each,
+# the mirror maps A onto B. Row E1: MF1/MF2, six 2u x 4u fingers (MPB's finger), drains x1 x2 x1 x2:
+# A B B A A B, three each. A separate dummy finger at each end of both rows (0.7 um off: pSD spacing); an ntap
+# row above each row takes its sources (vdd); M3/M4 lie beside row E0.
 Y_NW = tap_d + TAP + 1.5
 RING_X = 47.0
-X_CMA = 20.0
 ring_bottom = Y_NW + 0.5
-YE0 = ring_bottom + TAP + 0.25 + 1.15 + 2 * PITCH
+YE0 = ring_bottom + TAP + 0.25 + 1.15 + PITCH
 Y_XG = YE0 - 1.0
-drains = {2: "x1", 8: "x1", 10: "x1", 4: "x2", 6: "x2", 12: "x2"}   # x1 x2 x2 x1 x1 x2
-y0, below, cma_ys, pb_ys = YE0, ring_bottom, [], []
-for k in range(3):
-    y_cma, y_pb = y0 - 1.0 - (k == 0) * PITCH, y0 - 1.0 - (1 + (k == 0)) * PITCH
-    array = Mos("pmos", 2.0, 4.0, 14, -30.81, y0)
+LOADS = [(6.0, ["x1", "x2"] * 3, "cma"), (2.0, ["x1", "x2"] * 2, "pb")]   # finger width, drains, gate
+y0, below = YE0, ring_bottom
+for k, (ws, drains, gate) in enumerate(LOADS):
+    ng = 2 * (len(drains) - 1)
+    array = Mos("pmos", ws, 4.0, ng, -(ng * 4.38 + 0.3) / 2, y0)
     ys = {"x1": array.top + 0.6, "x2": array.top + 0.6 + PITCH}
     if k == 0:
         Y_OUT_E = array.top + 0.6 + 2 * PITCH
     ntap_y = array.top + 0.6 + (2 if k == 0 else 1) * PITCH + W / 2 + 0.45
-    for i in range(15):
-        if i in drains:
-            array.up(i, ys[drains[i]])
+    y_gate = y0 - 1.0 - (k == 0) * PITCH                          # row E0: below M3/M4's gate bus
+    for i in range(ng + 1):
+        if i % 2 == 0:
+            array.up(i, ys[drains[i // 2]])
         else:
             array.up(i, ntap_y + TAP / 2, bus=False)
-    for j in range(14):
-        if j in (0, 13):
-            array.gate_down(j, below + TAP / 2, bus=False)
-        else:
-            array.gate_down(j, y_pb if j in (6, 7) else y_cma)      # MF1 = finger 7, MF2 = finger 6
-    hbus(y_pb, array.gate(6), array.gate(7)), via(2, 0.0, y_pb)
-    hbus(y_cma, array.gate(1), array.gate(12)), via(2, -X_CMA, y_cma)
+    for j in range(ng):
+        array.gate_down(j, y_gate)
+    hbus(y_gate, array.gate(0), array.gate(ng - 1))
+    label("Metal2", gate, array.gate(0), y_gate)
+    for sx in (-1, 1):
+        dummy = Mos("pmos", ws, 4.0, 1, array.width / 2 + 0.7, y0, mirror=sx < 0)
+        dummy.up(0, ntap_y + TAP / 2, bus=False), dummy.up(1, ntap_y + TAP / 2, bus=False)
+        dummy.gate_down(0, below + TAP / 2, bus=False)
     hbus(ys["x1"], -X_X1, X_X1), hbus(ys["x2"], -X_X1, X_X1)
     via(2, -X_X1, ys["x1"]), via(2, X_X1, ys["x2"])
-    if k < 2:                           # the ntap row between two array rows (the ring's sides hold its ends)
+    if k < len(LOADS) - 1:              # the ntap row between two rows (the ring's sides hold its ends)
         ntap(-RING_X + TAP + 0.3, ntap_y, RING_X - TAP - 0.3, ntap_y + TAP)
         rect("Metal1", -RING_X + 0.1, ntap_y + 0.1, RING_X - 0.1, ntap_y + TAP - 0.1)
-    cma_ys.append(y_cma), pb_ys.append(y_pb)
     if k == 0:
-        label("Metal2", "pb", 0.0, y_pb)
-        label("Metal2", "cma", array.gate(1), y_cma)
         row0_ntap = ntap_y
     below = ntap_y
-    y0 = ntap_y + TAP + 0.25 + 1.15 + PITCH
+    y0 = ntap_y + TAP + 0.25 + 1.15
 ring_top, Y_X2_TOP = ntap_y, ys["x2"]
-vtrack(-X_CMA, cma_ys[0], cma_ys[-1]), vtrack(0.0, pb_ys[0], pb_ys[-1])
 for sx in (-1, 1):                      # M3 (left, mirrored) and M4: 13 fingers 1u x 0.5u, beside array row 0
     m = Mos("pmos", 1.0, 0.5, 13, 32.31, YE0, mirror=sx < 0)
     for i in range(14):

@@ -21,8 +21,10 @@ C {opin.sym} -700 -470 0 0 {name=p8 lab=pb}
 C {opin.sym} -700 -440 0 0 {name=p9 lab=vcn}
 T {MA/MB: DDA diode loads (low gain, far pole),
 2 x 3/16 ib each at balance; MA collects the
-sense devices MD1/MD3, MB the vcmo devices.} 60 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -480 0 0 {name=MA l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+sense devices MD1/MD3, MB the vcmo devices.
+One 6u finger each: ota_core's MC1/MC2 copy MA
+5:1 in five such fingers (same finger, same density).} 60 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -480 0 0 {name=MA l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -510 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -480 0 1 {name=l2 lab=vdd}
 N 0 -450 0 -420 {lab=cma}
@@ -34,7 +36,7 @@ N 0 -420 400 -420 {lab=cma}
 N 400 -420 480 -420 {lab=cma}
 N -400 -180 -400 -420 {lab=cma}
 N 400 -180 400 -420 {lab=cma}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=MB l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -300 0 0 {name=MB l=4u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 -300 0 1 {name=l4 lab=vdd}
 N 0 -270 0 -240 {lab=cmb}

@@ -36,11 +36,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 0 {name=M4 l=0.5u w=13u ng=13 m=1 mode
 C {lab_pin.sym} 700 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -300 0 1 {name=l4 lab=vdd}
 T {MF1/MF2: fixed loads, 3/8 ib each (the DDA sets the
-other 5/6 of a side through MC), L=4u: PMOS gm/gds ~ 300.
+other 5/6 of a side through MC), L=4u: PMOS gm/gds ~ 300;
+three 2u fingers, the finger of MPB they copy.
 MC1/MC2: CM-controlled loads, 5:1 copies of the DDA
-diode MA (15/8 ib each at balance), same density,
-2u fingers as MA (6u fingers moved the DDA's balance:
-output CM 632 mV): MF three, MC fifteen.} -500 -450 0 0 0.2 0.2 {}
+diode MA (15/8 ib each at balance): five 6u fingers,
+MA's one 6u finger (a ratio holds only between equal
+fingers: 6u on MC alone moved the DDA's balance,
+output CM 632 mV).} -500 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -300 0 0 {name=MF1 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -440 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -480 -300 0 0 {name=l6 lab=pb}
@@ -49,11 +51,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=MF2 l=4u w=6u ng=3 m=1 model=s
 C {lab_pin.sym} 440 -330 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 480 -300 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 440 -300 0 0 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=MC1 l=4u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=MC1 l=4u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -340 -300 0 0 {name=l12 lab=cma}
 C {lab_pin.sym} -300 -300 0 1 {name=l13 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MC2 l=4u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MC2 l=4u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 340 -300 0 1 {name=l15 lab=cma}
 C {lab_pin.sym} 300 -300 0 0 {name=l16 lab=vdd}
