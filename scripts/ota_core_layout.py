@@ -13,7 +13,7 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
      top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
-  C  MLC1/MLC2, two-finger units (13u x 1u) A B A B, a dummy at each end.
+  C  MLC1/MLC2, two 26u x 1u fingers each, one a PCell, A B A B, a dummy at each end.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
      ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
      for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
@@ -250,37 +250,38 @@ taps.append(mrz_tap)
 hbus(Y_VRZ, -x_vrz, x_vrz)
 label("Metal2", "vrz", 0.0, Y_VRZ)
 
-# ======== Row C: MLC1/MLC2 units (lp outp lp / ln outn ln), gate vcn ========================
+# ======== Row C: MLC1/MLC2, one 26u x 1u finger a PCell (strips lp outp / ln outn), gate vcn =========
 Y_TAP_AC = Y_CD + MHD + 1.6
 ptap_row(-EDGE, EDGE, Y_TAP_AC), taps.append(Y_TAP_AC)
 YC0 = Y_TAP_AC + TAP + 0.25 + 1.15
 Y_VCN = YC0 - 1.0
-WC, LC, NC = 13.0, 1.0, 4                   # MLC finger width and length; two-finger units, two a device
-UNIT, DUMMY = 2 * (LC + 0.38) + 0.3, LC + 0.38 + 0.3
-x = -(NC * UNIT + 2 * DUMMY + (NC + 1) * 0.6) / 2
-dummies_c = [Mos("nmos", WC, LC, 1, x, YC0)]
-x += DUMMY + 0.6
-c_units = []
-for k in range(NC):
-    c_units.append(Mos("nmos", WC, LC, 2, x, YC0))
-    x += UNIT + 0.6
-dummies_c.append(Mos("nmos", WC, LC, 1, x, YC0))
+WC, LC = 26.0, 1.0                          # MLC finger width and length; two fingers a device
+ONE, GAP_C = LC + 0.38 + 0.3, 0.6           # a one-finger PCell's width; the space between two
+# slots from the left: dummy, A, B | A, B, dummy (A = MLC1): the left three drawn, the right three their
+# mirror images (the mirror maps MLC1 onto MLC2); strip 0 is the source (lp, ln), strip 1 the drain
+x_slots = [-(6 * ONE + 5 * GAP_C) / 2 + j * (ONE + GAP_C) for j in range(3)]
+dummies_c, c_fingers = [], []               # c_fingers: (finger, is MLC1)
+for j, what in enumerate(["dummy", "A", "B"]):
+    for mirror in (False, True):
+        finger = Mos("nmos", WC, LC, 1, x_slots[j], YC0, mirror=mirror)
+        if what == "dummy":
+            dummies_c.append(finger)
+        else:
+            c_fingers.append((finger, (what == "A") != mirror))
 (Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + WC, 4, 1)
-for k, unit in enumerate(c_units):
-    side = k % 2 == 0          # A B A B: A = MLC1 (lp, outp), B = MLC2 (ln, outn)
-    unit.up(0, Y_LP_C if side else Y_LN_C)
-    unit.up(2, Y_LP_C if side else Y_LN_C)
-    unit.up(1, Y_OUTP_C if side else Y_OUTN_C)
-    unit.gate_down(0, Y_VCN), unit.gate_down(1, Y_VCN)
+for finger, one in c_fingers:
+    finger.up(0, Y_LP_C if one else Y_LN_C)
+    finger.up(1, Y_OUTP_C if one else Y_OUTN_C)
+    finger.gate_down(0, Y_VCN)
 for d in dummies_c:
     d.up(0, tap_c + TAP / 2, bus=False), d.up(1, tap_c + TAP / 2, bus=False)
     d.gate_down(0, Y_TAP_AC + TAP / 2, bus=False)
-hbus(Y_VCN, c_units[0].gate(0), c_units[-1].gate(1))
-label("Metal2", "vcn", c_units[0].gate(0), Y_VCN)
-hbus(Y_LP_C, c_units[0].strip(0), c_units[-2].strip(2)), via(2, -X_LP, Y_LP_C)
-hbus(Y_LN_C, c_units[1].strip(0), c_units[-1].strip(2)), via(2, X_LP, Y_LN_C)
-hbus(Y_OUTP_C, -X_OUT, c_units[-2].strip(1)), via(2, -X_OUT, Y_OUTP_C)
-hbus(Y_OUTN_C, c_units[1].strip(1), X_OUT), via(2, X_OUT, Y_OUTN_C)
+gates_c = sorted(finger.gate(0) for finger, _ in c_fingers)
+hbus(Y_VCN, gates_c[0], gates_c[-1])
+label("Metal2", "vcn", gates_c[0], Y_VCN)
+for one, y, track in ((True, Y_LP_C, -X_LP), (False, Y_LN_C, X_LP), (True, Y_OUTP_C, -X_OUT), (False, Y_OUTN_C, X_OUT)):
+    xs = [finger.strip(0 if y in (Y_LP_C, Y_LN_C) else 1) for finger, side in c_fingers if side == one] + [track]
+    hbus(y, min(xs), max(xs)), via(2, track, y)
 ptap_row(-EDGE, EDGE, tap_c), taps.append(tap_c)
 
 # ======== Rows F: the NMOS mirror family (MB0 4, MT 18, ML1 13, ML2 13 fingers of 4u x 8u, gate ib) ===

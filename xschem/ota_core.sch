@@ -140,16 +140,17 @@ N 700 40 780 40 {lab=outn}
 N 700 40 700 70 {lab=outn}
 T {MLC1/MLC2: NMOS cascodes on the stage-2 loads
 (NMOS gm/gds only ~ 60 at L=8u held stage 2 near
-32 dB); W=52u L=1u (four 13u fingers): low Vdsat.
+32 dB); W=52u L=1u (two 26u fingers: no ratio
+to hold, so the fewest fingers): low Vdsat.
 vcn from ota_cm puts the load drains lp/ln at 0.12-0.24 V:
 at full scale (output 0.4 V) ML keeps >= 20 mV and MLC
 >= 32 mV over Vdsat, every corner, both ranges
 (doc/notes/ota-full-scale-gain.md).
 ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -510 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 100 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} -700 100 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=1u w=52u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 100 0 1 {name=l30 lab=vcn}
 C {lab_pin.sym} 700 100 0 0 {name=l31 lab=vss}
 N -700 130 -700 170 {lab=lp}
