@@ -13,11 +13,12 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
      top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
-  C  MLC1/MLC2, two 26u x 1u fingers each, one a PCell, A B A B, a dummy at each end.
+  C  MLC1/MLC2, two 26u x 1u fingers each, one a PCell, A B A B, a dummy at each end, a tie column beside.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
-     ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
-     for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
-     ends in one ML1 finger on the left and one ML2 finger on the right, with separate end dummies.
+     ML1/ML2 13 each, in five rows of five two-finger units around a shared drain (sources vss), mirrored
+     unit for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the middle
+     row holds three units and ends in one ML1 finger on the left and one ML2 finger on the right, with
+     separate end dummies. The rows pair up about the middle one, so that every device is centred in y.
   D  input pair M1/M2, four 12u x 4u fingers each in one row ABBA ABBA, a dummy at each end.
   E  PMOS in one NWell ringed by its ntap: M3 | MC1/MC2, five 6u x 4u fingers each (the DDA diode MA's
      finger) in one row A B B A A B B A A B | M4, and above it MF1/MF2, three 2u x 4u fingers each (MPB's
@@ -38,7 +39,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "TopMetal1": (126, 0),
-          "Metal4": (50, 0), "Metal5": (67, 0), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
+          "Metal4": (50, 0), "Metal5": (67, 0), "pSD": (14, 0), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 W = 0.3      # width of every Metal1 riser and Metal2/Metal3 track
 PITCH = 0.8  # bus pitch
 TAP = 1.0    # height of a ptap row and width of the ntap ring
@@ -283,19 +284,26 @@ for one, y, track in ((True, Y_LP_C, -X_LP), (False, Y_LN_C, X_LP), (True, Y_OUT
     xs = [finger.strip(0 if y in (Y_LP_C, Y_LN_C) else 1) for finger, side in c_fingers if side == one] + [track]
     hbus(y, min(xs), max(xs)), via(2, track, y)
 ptap_row(-EDGE, EDGE, tap_c), taps.append(tap_c)
+X_TIE_C = -x_slots[0] + 1.0                 # a tie column each side of the row: the 26u fingers' middles lie
+for sx in (-1, 1):                          # 14 um from the tie rows above and below
+    x1, x2 = sorted((sx * X_TIE_C, sx * (X_TIE_C + TAP)))
+    place(pcell("ptap1", w=f"{TAP:g}u", l=f"{tap_c - Y_TAP_AC - TAP - 0.6:.3f}u"), x1, Y_TAP_AC + TAP + 0.3)
+    rect("Activ", x1, Y_TAP_AC, x2, tap_c + TAP)                  # its diffusion joins the rows' (no contacts
+    rect("pSD", x1 - 0.03, Y_TAP_AC - 0.03, x2 + 0.03, tap_c + TAP + 0.03)   # in the joins: no pSD notch)
+    rect("Metal1", x1 + 0.1, Y_TAP_AC + 0.1, x2 - 0.1, tap_c + TAP - 0.1)
 
 # ======== Rows F: the NMOS mirror family (MB0 4, MT 18, ML1 13, ML2 13 fingers of 4u x 8u, gate ib) ===
-# Each unit is two fingers around one drain; sources are vss. Units mirror onto units of the same device
-# (MT, MB0) or of its partner (ML1 <-> ML2); the row "ends" adds one ML1 finger on its left drain end and one
-# ML2 finger on its right (13 is odd) and separate end dummies; the other rows have a dummy finger at each end.
+# Each unit is two fingers around one drain; sources are vss. Five rows of five units (the middle row three,
+# with one ML1 finger on its left drain end and one ML2 finger on its right, 13 being odd, and separate end
+# dummies); the other rows have a dummy finger at each end. Units mirror onto units of the same device (MT,
+# MB0) or of its partner (ML1 <-> ML2); rows 1 and 5, 2 and 4 mirror each other's ML1/ML2 too, so every
+# device has its centroid at the array's centre in y, and MT, MB0 and ML1 against ML2 also in x.
 VERT = {"lp": [-X_LP], "ln": [X_LP], "ib": [X_IB], "tail": [-X_TAIL, X_TAIL]}
-FAMILY = [(["ln", "lp", "ln", "lp"], False),      # from the bottom: ML2 ML1 ML2 ML1
-          (["lp", "ln", "lp", "ln"], False),      # ML1 ML2 ML1 ML2
-          (["lp", "ib", "ln"], False),            # ML1 MB0 ML2
-          (["tail", "ib", "tail"], False),        # MT MB0 MT
-          (["tail"] * 4, False),                  # MT x4
-          (["tail"] * 2, False),                  # MT x2
-          (["ln", "tail", "lp"], True)]           # (ML1) ML2 MT ML1 (ML2)
+FAMILY = [(["lp", "ln", "tail", "lp", "ln"], False),      # from the bottom: ML1 ML2 MT ML1 ML2
+          (["lp", "tail", "ib", "tail", "ln"], False),    # ML1 MT MB0 MT ML2
+          (["tail"] * 3, True),                           # (ML1) MT MT MT (ML2)
+          (["ln", "tail", "ib", "tail", "lp"], False),    # ML2 MT MB0 MT ML1
+          (["ln", "lp", "tail", "ln", "lp"], False)]      # ML2 ML1 MT ML2 ML1
 y0 = Y_NEXT
 bus_ys = {}                                       # net -> ys of its buses, for the vertical tracks
 gate_ys = []
