@@ -92,7 +92,8 @@ faults 4.3 min. Runs x CPU-minutes of that spec check (each run's deck to its lo
 
 A whole-filter run takes 12.3 min on average against 9.6 at fed4c4f: this step's OTA core extracts to 164
 devices (about 120 before). No filter cycles were cut (doc/design_review.rst, P2, R8); the lever left is
-wider fingers where matching allows.
+wider fingers where matching allows. Taken since: the core extracts to 134 devices, its figures unchanged
+(doc/notes/ota-layout-finger-count.md); CI is not yet timed on it.
 
 ## Signing off
 

@@ -202,7 +202,7 @@ the layout picture (scripts/ota_core_layout.py --png).
 - Start-up from a supply ramp (startup, tt, both ranges): ![startup](img/startup.png)
 - Output spectrum, 0.4 Vpp at fc/4, narrow, tt, 80 samples after 60 periods (the THD record's transistor
   run): ![spectrum](img/spectrum.png)
-- The drawn OTA core (107 x 262 um): ![layout](img/ota_core_layout.png)
+- The drawn OTA core (107 x 259 um): ![layout](img/ota_core_layout.png)
 
 Run folders: loop rows, loop gains, start-up and the response's transistor points from the CI run on a clean
 clone of b87b226; the model lines from jialf/params/*.json (make params on 69ada40); the spectrum from
