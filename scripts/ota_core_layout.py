@@ -13,15 +13,17 @@ which is common centroid (ABBA ABBA). Rows, bottom to top:
   A  Miller caps CC1/CC2 as four MIM halves 25u x 12.5u, A B / B A (A = CC1: top left, bottom right),
      top plate (the PCell's first pin) to the Rz side; MRZ1/MRZ2 (seven 5u x 2u fingers) beside them; the
      crossings of z1, z2, outp, outn and vrz below them.
-  C  MLC1/MLC2, two-finger units (13u x 1u) A B A B, a dummy at each end.
+  C  MLC1/MLC2, two 26u x 1u fingers each, one a PCell, A B A B, a dummy at each end, a tie column beside.
   F  the NMOS mirror family, gate ib, L=8u, every unit one 4u finger as in the schematic: MB0 4, MT 18,
-     ML1/ML2 13 each, in seven rows of two-finger units around a shared drain (sources vss), mirrored unit
-     for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the top row
-     ends in one ML1 finger on the left and one ML2 finger on the right, with separate end dummies.
+     ML1/ML2 13 each, in five rows of five two-finger units around a shared drain (sources vss), mirrored
+     unit for unit (MT, MB0 onto themselves, ML1 onto ML2), a dummy at each end; 13 being odd, the middle
+     row holds three units and ends in one ML1 finger on the left and one ML2 finger on the right, with
+     separate end dummies. The rows pair up about the middle one, so that every device is centred in y.
   D  input pair M1/M2, four 12u x 4u fingers each in one row ABBA ABBA, a dummy at each end.
-  E  PMOS in one NWell ringed by its ntap: M3 | MF1/MF2 + MC1/MC2 array x1 x2 x2 x1 x1 x2 (drains,
-     two fingers each; MF1/MF2 the middle pair, a dummy at each end) | M4; the array repeated in three
-     rows (MC1/MC2 15 fingers, MF1/MF2 3), an ntap row above each.
+  E  PMOS in one NWell ringed by its ntap: M3 | MC1/MC2, five 6u x 4u fingers each (the DDA diode MA's
+     finger) in one row A B B A A B B A A B | M4, and above it MF1/MF2, three 2u x 4u fingers each (MPB's
+     finger) in one row A B B A A B; drains x1 x2 x1 ... on the even strips, a dummy at each end of both
+     rows, an ntap row above each.
 A substrate tie (ptap row) lies between every two NMOS rows and under row A, so that every N+ area
 outside the well is within 10 um of one (LU.b asks 20 um). Dummies have gate, drain and source on the
 supply of their row, so LVS drops them. Every port is a labelled Metal2 or Metal3 shape in the top
@@ -37,7 +39,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "TopMetal1": (126, 0),
-          "Metal4": (50, 0), "Metal5": (67, 0), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
+          "Metal4": (50, 0), "Metal5": (67, 0), "pSD": (14, 0), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 W = 0.3      # width of every Metal1 riser and Metal2/Metal3 track
 PITCH = 0.8  # bus pitch
 TAP = 1.0    # height of a ptap row and width of the ntap ring
@@ -249,51 +251,59 @@ taps.append(mrz_tap)
 hbus(Y_VRZ, -x_vrz, x_vrz)
 label("Metal2", "vrz", 0.0, Y_VRZ)
 
-# ======== Row C: MLC1/MLC2 units (lp outp lp / ln outn ln), gate vcn ========================
+# ======== Row C: MLC1/MLC2, one 26u x 1u finger a PCell (strips lp outp / ln outn), gate vcn =========
 Y_TAP_AC = Y_CD + MHD + 1.6
 ptap_row(-EDGE, EDGE, Y_TAP_AC), taps.append(Y_TAP_AC)
 YC0 = Y_TAP_AC + TAP + 0.25 + 1.15
 Y_VCN = YC0 - 1.0
-WC, LC, NC = 13.0, 1.0, 4                   # MLC finger width and length; two-finger units, two a device
-UNIT, DUMMY = 2 * (LC + 0.38) + 0.3, LC + 0.38 + 0.3
-x = -(NC * UNIT + 2 * DUMMY + (NC + 1) * 0.6) / 2
-dummies_c = [Mos("nmos", WC, LC, 1, x, YC0)]
-x += DUMMY + 0.6
-c_units = []
-for k in range(NC):
-    c_units.append(Mos("nmos", WC, LC, 2, x, YC0))
-    x += UNIT + 0.6
-dummies_c.append(Mos("nmos", WC, LC, 1, x, YC0))
+WC, LC = 26.0, 1.0                          # MLC finger width and length; two fingers a device
+ONE, GAP_C = LC + 0.38 + 0.3, 0.6           # a one-finger PCell's width; the space between two
+# slots from the left: dummy, A, B | A, B, dummy (A = MLC1): the left three drawn, the right three their
+# mirror images (the mirror maps MLC1 onto MLC2); strip 0 is the source (lp, ln), strip 1 the drain
+x_slots = [-(6 * ONE + 5 * GAP_C) / 2 + j * (ONE + GAP_C) for j in range(3)]
+dummies_c, c_fingers = [], []               # c_fingers: (finger, is MLC1)
+for j, what in enumerate(["dummy", "A", "B"]):
+    for mirror in (False, True):
+        finger = Mos("nmos", WC, LC, 1, x_slots[j], YC0, mirror=mirror)
+        if what == "dummy":
+            dummies_c.append(finger)
+        else:
+            c_fingers.append((finger, (what == "A") != mirror))
 (Y_LP_C, Y_LN_C, Y_OUTP_C, Y_OUTN_C), tap_c, Y_NEXT, _ = channel(YC0 + WC, 4, 1)
-for k, unit in enumerate(c_units):
-    side = k % 2 == 0          # A B A B: A = MLC1 (lp, outp), B = MLC2 (ln, outn)
-    unit.up(0, Y_LP_C if side else Y_LN_C)
-    unit.up(2, Y_LP_C if side else Y_LN_C)
-    unit.up(1, Y_OUTP_C if side else Y_OUTN_C)
-    unit.gate_down(0, Y_VCN), unit.gate_down(1, Y_VCN)
+for finger, one in c_fingers:
+    finger.up(0, Y_LP_C if one else Y_LN_C)
+    finger.up(1, Y_OUTP_C if one else Y_OUTN_C)
+    finger.gate_down(0, Y_VCN)
 for d in dummies_c:
     d.up(0, tap_c + TAP / 2, bus=False), d.up(1, tap_c + TAP / 2, bus=False)
     d.gate_down(0, Y_TAP_AC + TAP / 2, bus=False)
-hbus(Y_VCN, c_units[0].gate(0), c_units[-1].gate(1))
-label("Metal2", "vcn", c_units[0].gate(0), Y_VCN)
-hbus(Y_LP_C, c_units[0].strip(0), c_units[-2].strip(2)), via(2, -X_LP, Y_LP_C)
-hbus(Y_LN_C, c_units[1].strip(0), c_units[-1].strip(2)), via(2, X_LP, Y_LN_C)
-hbus(Y_OUTP_C, -X_OUT, c_units[-2].strip(1)), via(2, -X_OUT, Y_OUTP_C)
-hbus(Y_OUTN_C, c_units[1].strip(1), X_OUT), via(2, X_OUT, Y_OUTN_C)
+gates_c = sorted(finger.gate(0) for finger, _ in c_fingers)
+hbus(Y_VCN, gates_c[0], gates_c[-1])
+label("Metal2", "vcn", gates_c[0], Y_VCN)
+for one, y, track in ((True, Y_LP_C, -X_LP), (False, Y_LN_C, X_LP), (True, Y_OUTP_C, -X_OUT), (False, Y_OUTN_C, X_OUT)):
+    xs = [finger.strip(0 if y in (Y_LP_C, Y_LN_C) else 1) for finger, side in c_fingers if side == one] + [track]
+    hbus(y, min(xs), max(xs)), via(2, track, y)
 ptap_row(-EDGE, EDGE, tap_c), taps.append(tap_c)
+X_TIE_C = -x_slots[0] + 1.0                 # a tie column each side of the row: the 26u fingers' middles lie
+for sx in (-1, 1):                          # 14 um from the tie rows above and below
+    x1, x2 = sorted((sx * X_TIE_C, sx * (X_TIE_C + TAP)))
+    place(pcell("ptap1", w=f"{TAP:g}u", l=f"{tap_c - Y_TAP_AC - TAP - 0.6:.3f}u"), x1, Y_TAP_AC + TAP + 0.3)
+    rect("Activ", x1, Y_TAP_AC, x2, tap_c + TAP)                  # its diffusion joins the rows' (no contacts
+    rect("pSD", x1 - 0.03, Y_TAP_AC - 0.03, x2 + 0.03, tap_c + TAP + 0.03)   # in the joins: no pSD notch)
+    rect("Metal1", x1 + 0.1, Y_TAP_AC + 0.1, x2 - 0.1, tap_c + TAP - 0.1)
 
 # ======== Rows F: the NMOS mirror family (MB0 4, MT 18, ML1 13, ML2 13 fingers of 4u x 8u, gate ib) ===
-# Each unit is two fingers around one drain; sources are vss. Units mirror onto units of the same device
-# (MT, MB0) or of its partner (ML1 <-> ML2); the row "ends" adds one ML1 finger on its left drain end and one
-# ML2 finger on its right (13 is odd) and separate end dummies; the other rows have a dummy finger at each end.
+# Each unit is two fingers around one drain; sources are vss. Five rows of five units (the middle row three,
+# with one ML1 finger on its left drain end and one ML2 finger on its right, 13 being odd, and separate end
+# dummies); the other rows have a dummy finger at each end. Units mirror onto units of the same device (MT,
+# MB0) or of its partner (ML1 <-> ML2); rows 1 and 5, 2 and 4 mirror each other's ML1/ML2 too, so every
+# device has its centroid at the array's centre in y, and MT, MB0 and ML1 against ML2 also in x.
 VERT = {"lp": [-X_LP], "ln": [X_LP], "ib": [X_IB], "tail": [-X_TAIL, X_TAIL]}
-FAMILY = [(["ln", "lp", "ln", "lp"], False),      # from the bottom: ML2 ML1 ML2 ML1
-          (["lp", "ln", "lp", "ln"], False),      # ML1 ML2 ML1 ML2
-          (["lp", "ib", "ln"], False),            # ML1 MB0 ML2
-          (["tail", "ib", "tail"], False),        # MT MB0 MT
-          (["tail"] * 4, False),                  # MT x4
-          (["tail"] * 2, False),                  # MT x2
-          (["ln", "tail", "lp"], True)]           # (ML1) ML2 MT ML1 (ML2)
+FAMILY = [(["lp", "ln", "tail", "lp", "ln"], False),      # from the bottom: ML1 ML2 MT ML1 ML2
+          (["lp", "tail", "ib", "tail", "ln"], False),    # ML1 MT MB0 MT ML2
+          (["tail"] * 3, True),                           # (ML1) MT MT MT (ML2)
+          (["ln", "tail", "ib", "tail", "lp"], False),    # ML2 MT MB0 MT ML1
+          (["ln", "lp", "tail", "ln", "lp"], False)]      # ML2 ML1 MT ML2 ML1
 y0 = Y_NEXT
 bus_ys = {}                                       # net -> ys of its buses, for the vertical tracks
 gate_ys = []
@@ -367,51 +377,50 @@ for sx in (-1, 1):
     dummy.gate_down(0, taps[-1] + TAP / 2, bus=False)
 ptap_row(-EDGE, EDGE, tap_d), taps.append(tap_d)
 
-# ======== Row E: PMOS in one NWell with an ntap ring; the load array in three equal rows =====
-# Each array row is the same 14 fingers of 2u x 4u (a dummy at each end; MC1/MC2 five fingers each, MF1/MF2
-# one each, 2u as the DDA's diode MA): three rows make MC1/MC2 15 and MF1/MF2 3 fingers. An ntap row above
-# each array row takes its sources (vdd); Metal3 tracks tie the rows' cma (x = -X_CMA) and pb (x = 0) buses.
+# ======== Row E: PMOS in one NWell with an ntap ring; the loads in two rows =====================
+# Row E0: MC1/MC2, ten 6u x 4u fingers (the DDA diode MA's finger) in one PCell, drains on the even strips 0..10
+# x1 x2 x1 x2 x1 x2 (the end strips serve one finger each): fingers A B B A A B B A A B (A = MC1), five each,
+# the mirror maps A onto B. Row E1: MF1/MF2, six 2u x 4u fingers (MPB's finger), drains x1 x2 x1 x2:
+# A B B A A B, three each. A separate dummy finger at each end of both rows (0.7 um off: pSD spacing); an ntap
+# row above each row takes its sources (vdd); M3/M4 lie beside row E0.
 Y_NW = tap_d + TAP + 1.5
 RING_X = 47.0
-X_CMA = 20.0
 ring_bottom = Y_NW + 0.5
-YE0 = ring_bottom + TAP + 0.25 + 1.15 + 2 * PITCH
+YE0 = ring_bottom + TAP + 0.25 + 1.15 + PITCH
 Y_XG = YE0 - 1.0
-drains = {2: "x1", 8: "x1", 10: "x1", 4: "x2", 6: "x2", 12: "x2"}   # x1 x2 x2 x1 x1 x2
-y0, below, cma_ys, pb_ys = YE0, ring_bottom, [], []
-for k in range(3):
-    y_cma, y_pb = y0 - 1.0 - (k == 0) * PITCH, y0 - 1.0 - (1 + (k == 0)) * PITCH
-    array = Mos("pmos", 2.0, 4.0, 14, -30.81, y0)
+LOADS = [(6.0, ["x1", "x2"] * 3, "cma"), (2.0, ["x1", "x2"] * 2, "pb")]   # finger width, drains, gate
+y0, below = YE0, ring_bottom
+for k, (ws, drains, gate) in enumerate(LOADS):
+    ng = 2 * (len(drains) - 1)
+    array = Mos("pmos", ws, 4.0, ng, -(ng * 4.38 + 0.3) / 2, y0)
     ys = {"x1": array.top + 0.6, "x2": array.top + 0.6 + PITCH}
     if k == 0:
         Y_OUT_E = array.top + 0.6 + 2 * PITCH
     ntap_y = array.top + 0.6 + (2 if k == 0 else 1) * PITCH + W / 2 + 0.45
-    for i in range(15):
-        if i in drains:
-            array.up(i, ys[drains[i]])
+    y_gate = y0 - 1.0 - (k == 0) * PITCH                          # row E0: below M3/M4's gate bus
+    for i in range(ng + 1):
+        if i % 2 == 0:
+            array.up(i, ys[drains[i // 2]])
         else:
             array.up(i, ntap_y + TAP / 2, bus=False)
-    for j in range(14):
-        if j in (0, 13):
-            array.gate_down(j, below + TAP / 2, bus=False)
-        else:
-            array.gate_down(j, y_pb if j in (6, 7) else y_cma)      # MF1 = finger 7, MF2 = finger 6
-    hbus(y_pb, array.gate(6), array.gate(7)), via(2, 0.0, y_pb)
-    hbus(y_cma, array.gate(1), array.gate(12)), via(2, -X_CMA, y_cma)
+    for j in range(ng):
+        array.gate_down(j, y_gate)
+    hbus(y_gate, array.gate(0), array.gate(ng - 1))
+    label("Metal2", gate, array.gate(0), y_gate)
+    for sx in (-1, 1):
+        dummy = Mos("pmos", ws, 4.0, 1, array.width / 2 + 0.7, y0, mirror=sx < 0)
+        dummy.up(0, ntap_y + TAP / 2, bus=False), dummy.up(1, ntap_y + TAP / 2, bus=False)
+        dummy.gate_down(0, below + TAP / 2, bus=False)
     hbus(ys["x1"], -X_X1, X_X1), hbus(ys["x2"], -X_X1, X_X1)
     via(2, -X_X1, ys["x1"]), via(2, X_X1, ys["x2"])
-    if k < 2:                           # the ntap row between two array rows (the ring's sides hold its ends)
+    if k < len(LOADS) - 1:              # the ntap row between two rows (the ring's sides hold its ends)
         ntap(-RING_X + TAP + 0.3, ntap_y, RING_X - TAP - 0.3, ntap_y + TAP)
         rect("Metal1", -RING_X + 0.1, ntap_y + 0.1, RING_X - 0.1, ntap_y + TAP - 0.1)
-    cma_ys.append(y_cma), pb_ys.append(y_pb)
     if k == 0:
-        label("Metal2", "pb", 0.0, y_pb)
-        label("Metal2", "cma", array.gate(1), y_cma)
         row0_ntap = ntap_y
     below = ntap_y
-    y0 = ntap_y + TAP + 0.25 + 1.15 + PITCH
+    y0 = ntap_y + TAP + 0.25 + 1.15
 ring_top, Y_X2_TOP = ntap_y, ys["x2"]
-vtrack(-X_CMA, cma_ys[0], cma_ys[-1]), vtrack(0.0, pb_ys[0], pb_ys[-1])
 for sx in (-1, 1):                      # M3 (left, mirrored) and M4: 13 fingers 1u x 0.5u, beside array row 0
     m = Mos("pmos", 1.0, 0.5, 13, 32.31, YE0, mirror=sx < 0)
     for i in range(14):

@@ -36,11 +36,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 680 -300 0 0 {name=M4 l=0.5u w=13u ng=13 m=1 mode
 C {lab_pin.sym} 700 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 700 -300 0 1 {name=l4 lab=vdd}
 T {MF1/MF2: fixed loads, 3/8 ib each (the DDA sets the
-other 5/6 of a side through MC), L=4u: PMOS gm/gds ~ 300.
+other 5/6 of a side through MC), L=4u: PMOS gm/gds ~ 300;
+three 2u fingers, the finger of MPB they copy.
 MC1/MC2: CM-controlled loads, 5:1 copies of the DDA
-diode MA (15/8 ib each at balance), same density,
-2u fingers as MA (6u fingers moved the DDA's balance:
-output CM 632 mV): MF three, MC fifteen.} -500 -450 0 0 0.2 0.2 {}
+diode MA (15/8 ib each at balance): five 6u fingers,
+MA's one 6u finger (a ratio holds only between equal
+fingers: 6u on MC alone moved the DDA's balance,
+output CM 632 mV).} -500 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 -300 0 0 {name=MF1 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -440 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} -480 -300 0 0 {name=l6 lab=pb}
@@ -49,11 +51,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=MF2 l=4u w=6u ng=3 m=1 model=s
 C {lab_pin.sym} 440 -330 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 480 -300 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 440 -300 0 0 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=MC1 l=4u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 -300 0 0 {name=MC1 l=4u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -300 -330 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} -340 -300 0 0 {name=l12 lab=cma}
 C {lab_pin.sym} -300 -300 0 1 {name=l13 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MC2 l=4u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 1 {name=MC2 l=4u w=30u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 340 -300 0 1 {name=l15 lab=cma}
 C {lab_pin.sym} 300 -300 0 0 {name=l16 lab=vdd}
@@ -138,16 +140,17 @@ N 700 40 780 40 {lab=outn}
 N 700 40 700 70 {lab=outn}
 T {MLC1/MLC2: NMOS cascodes on the stage-2 loads
 (NMOS gm/gds only ~ 60 at L=8u held stage 2 near
-32 dB); W=52u L=1u (four 13u fingers): low Vdsat.
+32 dB); W=52u L=1u (two 26u fingers: no ratio
+to hold, so the fewest fingers): low Vdsat.
 vcn from ota_cm puts the load drains lp/ln at 0.12-0.24 V:
 at full scale (output 0.4 V) ML keeps >= 20 mV and MLC
 >= 32 mV over Vdsat, every corner, both ranges
 (doc/notes/ota-full-scale-gain.md).
 ML1/ML2: 13 units (13/4 ib), L=8u, one 4u finger each.} -510 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 100 0 0 {name=MLC1 l=1u w=52u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -740 100 0 0 {name=l28 lab=vcn}
 C {lab_pin.sym} -700 100 0 1 {name=l29 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=1u w=52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 1 {name=MLC2 l=1u w=52u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 100 0 1 {name=l30 lab=vcn}
 C {lab_pin.sym} 700 100 0 0 {name=l31 lab=vss}
 N -700 130 -700 170 {lab=lp}
