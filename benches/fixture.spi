@@ -67,5 +67,10 @@ xwon outn 0 cparasitic C=100f
 * the same in both). With trapezoidal integration the narrow run stopped at a clk edge ("timestep too small"
 * at the clock input inverter); with 200 ns steps (tclk/20 in narrow) gear once landed the enable latch in
 * its other state at a clk edge, and rst bled the integrators (doc/notes filter-solver-tolerance).
+* rshunt: 1 Tohm from every node to ground (1 pA at 1 V, below the switches' own leakage at -20 C). While the
+* supply ramps with every switch off, the nodes between the sampling caps and their open switches float, and the
+* kit's OSDI PSP devices add no gmin there: with the drawn core of 134 devices a vocm run at ss_cold wide stopped
+* at 0.89 us of the ramp ("timestep too small", no node out of range); gmin=1e-11 did not help, rshunt did
+* (doc/notes/filter-ramp-floating-nodes.md).
 .param tstepmax = 50n
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
