@@ -1,6 +1,6 @@
 * Jialf filter bench: the whole filter on transistors, three tones at fc/4, fc and 4 fc (0.1 V
 * differential each) through 5 kohm a side, the two-phase clock from a real clock edge, the next stage
-* as load. 10 clock periods to settle, 40 measured; the post script (python3 -m jialf.post filter)
+* as load. 8 clock periods to settle, 40 measured; the post script (python3 -m jialf.post filter)
 * samples the output at the end of each phase 2 and prints the gain at the three tones (fitted with the
 * biquad's natural mode beside them). The supply current is averaged over the last 30 periods, after the
 * start-up (16-20 us in wide).
@@ -10,8 +10,8 @@
 .include $ROOT/benches/fixture.spi
 xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(xdut.rst) v(vdd) i(vdd)
-.csparam t0 = {tstart + 21*tclk} t1 = {tstart + 51*tclk}
-.csparam tstep = {tclk/200} tstop = {tstart + 52*tclk} tmax = {tstepmax}
+.csparam t0 = {tstart + 19*tclk} t1 = {tstart + 49*tclk}
+.csparam tstep = {tclk/200} tstop = {tstart + 50*tclk} tmax = {tstepmax}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -49,7 +49,7 @@ from jialf import biquad, model as jmodel
 from jialf.measure import MeasureError, tone_gains
 from jialf.waves import WaveError, read_table
 
-FC_SETTLE, FC_COUNT = 10, 20          # fc_tone.sp: 10 periods to settle, 20 sampled (one period of the fc tone, 1/20 of
+FC_SETTLE, FC_COUNT = 8, 20           # fc_tone.sp: 8 periods to settle, 20 sampled (one period of the fc tone, 1/20 of
 #                                       the clock), fitted by least squares with the biquad's natural mode beside it,
 #                                       as the filter bench (doc/notes/filter-bench-tone-fit.md)
 DC_WINDOW = 0.45                      # the DC fit spans +-0.45 V differential (full scale is +-0.4 V)

@@ -22,13 +22,13 @@ from jialf import biquad
 from jialf.measure import MeasureError, falling_edges, farther, gain_db, sample, strobe_samples, thd_db, tone_gains
 from jialf.waves import WaveError, read_table
 
-# The filter bench: 10 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
+# The filter bench: 8 periods to settle, then 40 sampled periods; the tones fc/4, fc and 4 fc are 1/80,
 # 4/80 and 16/80 cycles per sample because fc = fs/20 in both ranges, and their amplitudes are fitted
 # together by least squares (half a period of fc/4 is enough: no whole number of periods is needed), with the
 # biquad's natural mode (its poles from the unit counts of spice/core.sp, jialf.biquad.poles) fitted beside
 # them, so that what is left of the start transient is not read as tone. On 68-period runs at every corner in
-# both ranges the fit after 10 periods gave the figures of the fit after 25 (doc/notes/filter-bench-tone-fit.md).
-SETTLE, COUNT, TONES = 10, 40, (1 / 80, 4 / 80, 16 / 80)
+# both ranges the fit after 8 periods gave the figures of the fit after 25 (doc/notes/filter-bench-tone-fit.md).
+SETTLE, COUNT, TONES = 8, 40, (1 / 80, 4 / 80, 16 / 80)
 MODES = tuple(biquad.poles(biquad.read_core()[0]))
 # The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples (a DFT: the harmonics need the whole
 # period), from two windows of the same run: after THD_SETTLE periods (the figure) and after THD_SETTLE_SHORT

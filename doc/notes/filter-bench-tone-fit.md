@@ -23,9 +23,9 @@
   sampled output like the tones, and a fit without it takes part of it as tone.
 - Fix: jialf.measure.tone_phasors fits the natural mode beside the tones and the constant (its pole from the
   unit counts of spice/core.sp, jialf.biquad.poles; tests hold it to the charge simulation's impulse response).
-  On the same eight runs the fit after 10 periods gave the fit after 25 within 0.0016 dB at fc/4, 0.0009 at
-  fc and 0.0011 at 4 fc (after 6 periods: 0.0041 dB); a 2 % error in the pole moves the fc figure by 0.003 dB
-  (tt wide). The filter bench now runs 10 + 40 + 2 = 52 periods, not 68, and averages the supply current over
-  its last 30 periods. The model's fc-tone run: 10 periods and 20 samples (one period of the fc tone), 32
-  periods, not 37; on a 45-period run (tt wide) it read -3.0147 dB against -3.0151 with the old fit of 10
-  samples after 25 periods and -3.0147 with 20 after 24; 10 samples after 10 periods wandered by 0.004 dB.
+  On the same eight runs the fit after 8 periods gave the fit after 25 within 0.0008 dB at fc/4, 0.0005 at fc
+  and 0.0009 at 4 fc (after 10: 0.0016, 0.0009, 0.0011; after 6: up to 0.0041 dB); a 2 % error in the pole moves
+  the fc figure by 0.003 dB (tt wide). The filter bench now runs 8 + 40 + 2 = 50 periods, not 68, and averages
+  the supply current over its last 30 periods. The model's fc-tone run: 8 periods and 20 samples (one period of
+  the fc tone), 30 periods, not 37; on a 45-period run (tt wide) it read -3.0143 dB against -3.0147 with 20
+  samples after 24 and -3.0151 with the old fit of 10 samples after 25; 10 samples wandered by 0.004 dB.
