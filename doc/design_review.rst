@@ -502,31 +502,36 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
      - The loop sweeps take 20 points a decade from 100 Hz (the margins moved by at most 0.01 deg against 40
        from 0.1 Hz, tt wide); the model's settling pole from a one-point loop deck (5 s against 35 s a run);
        the own row vocm_full_scale in CI at ss_hot only (its worst corner: 606.4 mV wide; 601.5 .. 606.4 mV over every corner, both ranges, 79a7df8), every corner in ``make fullscale``
-       (doc/records/vocm_fs.txt). No filter cycles were cut: 20 settling periods moved the stopband gain by
-       up to 0.08 dB against 25 (ss_cold wide).
+       (doc/records/vocm_fs.txt). Then: the filter and fc-tone benches fit the biquad's natural mode beside
+       the tones, so 8 settling periods give the figures of 25 within 0.0009 dB (50 periods a filter run, not
+       68; fc tone 30, not 37; doc/notes/filter-bench-tone-fit.md); the OTA core drawn with wider fingers where
+       no ratio rests on them, 134 extracted devices, not 164 (doc/notes/ota-layout-finger-count.md); the noise
+       job without the switch bench; signoff/ota.toml beside the filter's configuration in make check.
      - CI timed on a clean clone (R8 below), with its runs x minutes table in the README.
 
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of b87b226 (8 cores, empty HOME), the run whose figures the
-README and datasheet give, with the OTA core extracted: exit 0, both SIGNOFF PASS, 145 pytest cases, 40 min 17 s wall clock and 266.1 CPU minutes, over
-the 30-minute budget (signoff/pending: ci-minutes). signoff/ota.toml took about 2 min (its pm_dm check, eight ota_loop runs
-side by side, 98 s), the jialf spec check 34.0 min and its faults check 4.3 min (the
-planted ota_cm fault's eight ota_loop runs). The spec check's runs x minutes are in the README. A run on a
-clean clone of b233624 (43 min 29 s) ended SIGNOFF FAIL: the model bench's noise fit refused
-the holding networks' density at ss_hot, both ranges (6-7 % off the form at 10 Hz); the fit now starts at 30 Hz
-(jialf/modelbench.py).
+Recorded from ``bash .ci/run`` on a clean clone of d0a4397 (8 cores, empty HOME), the run whose figures the
+README and datasheet give, with the OTA core of 134 devices extracted: exit 0, both SIGNOFF PASS, 152 pytest
+cases, 57 min 55 s wall clock and 387.8 CPU minutes in jialf's spec check (49.5 min; faults 7.5 min;
+signoff/ota.toml beside it, 4.6 min of pm_dm side by side with the filter runs). Over the 30-minute budget
+(signoff/pending: ci-minutes). The machine ran slowly in this session: the benches that no change touched or
+made cheaper (settle, clkgen_timing, noise, flow, ctrl) took 11.4 CPU minutes against 7.7 at b87b226, and eight
+filter runs of the b87b226 design (68 periods, 164-device core), run side by side here for the fit's check,
+took 26 to 30 minutes each against 12.3 on average at b87b226; in this CI a filter run (52 periods, 134
+devices) took 15.8 to 17.8. signoff/ota.toml's pm_dm alone: 115 s here, 98 s at b87b226 with the larger core.
+The landing CI of the b87b226 design, on the same kind of machine after that session, passed in 31.4 min
+(1882 s) against 40 min 17 s in the session.
 
-Why it grew: a filter run took 12.3 min on average (13.3 the longest) against 9.6 at fed4c4f, and every whole-filter bench with it (vocm,
-the model's fc-tone run, start-up): the OTA core of this step extracts to 164 devices (about 120 before), its
-Rz (seven fingers, for the replica), the stage-2 cascodes (four) and the mirror units each a device. The
-loop benches grew too (three window points, the holding loop, the full-scale DC gain): ota_loop 1.0 min a run
-side by side. Trims taken: the loop sweeps at 20 points a decade, the model's loop deck at one point, the
-model job without the switch bench, vocm_full_scale at one corner in CI. Not taken: fewer filter samples (30
-fitted samples moved the gains by up to 0.020 dB against 40 on this run's waveforms, ss_cold wide) and fewer
-settling periods (20 moved the stopband gain by 0.08 dB against 25). The lever left is the one the fourth round
-names: wider fingers where matching allows, in the next step.
+Cuts, each with a run that shows the figure does not move: the natural mode fitted beside the tones (eight
+68-period filter runs of the b87b226 design, every corner in both ranges: the fit after 8 periods within 0.0009
+dB of the fit after 25; the old fit, without the mode, read up to 0.065 dB of start transient as tone); the
+fc-tone run the same way (one 45-period run, tt wide: 0.0004 dB); the OTA core's fingers (loop figures within
+0.5 deg and 0.2 dB at every corner; vocm at tt wide 603.60 mV against 603.59). Not cut: the vocm bench (its
+narrow runs still move by up to 0.13 mV from 8 to 10 periods and its wide ones by 0.8 mV from 11 to 12, this
+CI's waveforms). After d0a4397 one commit takes 8 settling periods for 10 (filter 50 periods, fc tone 30);
+checked by one filter run (tt narrow) and one model run (tt wide), below.
 
 Earlier: fed4c4f 24 min 50 s and 184.7 CPU minutes; a96be89 28 min 54 s and 211; 9605997 29 min 49 s and
 206.6; 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13); 5c1de64 (extracted core,

@@ -20,35 +20,36 @@ control logic is SystemVerilog mapped to the kit's cells. The datasheet is doc/d
 
 ## Results
 
-From `bash .ci/run` on a clean clone of b87b226 with an empty HOME: exit 0, **ota SIGNOFF PASS, jialf
-SIGNOFF PASS** (24 of 24 items, 4 of 4 faults caught), 145 pytest cases. Every row simulates the OTA core
+From `bash .ci/run` on a clean clone of d0a4397 with an empty HOME: exit 0, **ota SIGNOFF PASS, jialf
+SIGNOFF PASS** (24 of 24 items, 4 of 4 faults caught), 152 pytest cases. Every row simulates the OTA core
 from its C-only extraction; ota_cm, bias, clkgen and tg are schematics; noise, THD and the agreement are the
 Python model, fitted by block benches at the same corner. "Window": the worst of the nominal point and the two
 diagonal corners of the vcmi window (0.55-0.65 V, datasheet).
 
 | figure | limit | wide | narrow | over |
 |---|---|---|---|---|
-| gain at fc/4, tt | -0.3 .. +0.3 dB | -0.010 dB | +0.002 dB | tt |
-| gain at fc | -3.5 .. -2.5 dB | -3.023 .. -3.006 dB | -3.010 .. -3.008 dB | four corners |
-| gain at 4 fc | <= -20 dB | -23.27 .. -23.21 dB | -23.28 .. -23.26 dB | four corners |
-| supply current | <= 150 / <= 50 uA (stretch 25) | 112.5 uA | 29.2 uA (stretch missed) | tt |
-| output common mode | 570 .. 630 mV | 602.0 .. 604.3 mV | 602.9 .. 603.5 mV | four corners; 10 seeds at tt: 592.5 .. 611.4 mV |
-| output common mode, full-scale output (own row) | 570 .. 630 mV | 606.4 mV | 602.6 mV | ss_hot; every corner in doc/records/vocm_fs.txt |
+| gain at fc/4, tt | -0.3 .. +0.3 dB | -0.008 dB | -0.006 dB | tt |
+| gain at fc | -3.5 .. -2.5 dB | -3.027 .. -3.015 dB | -3.015 .. -3.013 dB | four corners |
+| gain at 4 fc | <= -20 dB | -23.28 .. -23.27 dB | -23.27 .. -23.26 dB | four corners |
+| supply current | <= 150 / <= 50 uA (stretch 25) | 112.8 uA | 29.3 uA (stretch missed) | tt |
+| output common mode | 570 .. 630 mV | 602.1 .. 604.4 mV | 602.9 .. 603.6 mV | four corners; 10 seeds at tt: 603.3 .. 610.8 mV |
+| output common mode, full-scale output (own row) | 570 .. 630 mV | 607.4 mV | 602.7 mV | ss_hot; every corner in doc/records/vocm_fs.txt (79a7df8) |
 | start-up from a supply ramp | <= 50 us | 16.0 .. 20.0 us | 18.0 us | four corners; with the logic's cells 22.0 us (ss_cold narrow) |
-| OTA DC gain, output at 0 / at +-0.4 V (own row) | >= 60 dB | 65.6 / 61.9 dB | 71.6 / 69.4 dB | worst: four corners, window |
-| OTA phase margin: integrating / holding (own row) / CM | >= 55 / 55 / 45 deg | 72.1 / 67.3 / 57.8 deg | 82.7 / 79.5 / 66.5 deg | worst: four corners, window |
+| OTA DC gain, output at 0 / at +-0.4 V (own row) | >= 60 dB | 65.6 / 61.8 dB | 71.7 / 69.4 dB | worst: four corners, window |
+| OTA phase margin: integrating / holding (own row) / CM | >= 55 / 55 / 45 deg | 72.1 / 67.3 / 57.3 deg | 82.6 / 79.5 / 66.1 deg | worst: four corners, window |
 | settling error, full-scale step | <= 0.1 % | <= 0.037 % | | four corners |
-| in-band noise, 0 .. fc (model) | <= 120 uVrms | 100.5 uVrms (kT/C 80.8; OTAs 59.6: white 57.9, 1/f 14.4, summing-node current 1.3) | | tt |
-| model against transistors, gain at fc | <= 0.3 dB | <= 0.0067 dB | <= 0.0060 dB | four corners |
-| THD, 0.4 Vpp at fc/4 (model; stretch) | <= -60 dB | -97.1 dB (transistors -99.6) | -97.3 dB (-100.3) | tt; transistors in doc/records/thd_*.txt |
+| in-band noise, 0 .. fc (model) | <= 120 uVrms | 100.3 uVrms (kT/C 80.8; OTAs 59.4: white 57.6, 1/f 14.2, summing-node current 1.3) | | tt |
+| model against transistors, gain at fc | <= 0.3 dB | <= 0.0052 dB | <= 0.0025 dB | four corners |
+| THD, 0.4 Vpp at fc/4 (model; stretch) | <= -60 dB | -97.1 dB (transistors -99.6) | -97.3 dB (-100.3) | tt; transistors in doc/records/thd_*.txt (39349b6) |
 | control logic: Icarus failures, unknowns; flow slack slow / fast | 0, 0; >= 0 ns | 0, 0; 0.61 / 0.10 ns | | no routing violation |
-| drawn OTA core, signoff/ota.toml | DRC, LVS, pm_dm | pass, 107 x 262 um | | four corners, both ranges |
+| drawn OTA core, signoff/ota.toml | DRC, LVS, pm_dm | pass, 107 x 259 um, 134 devices | | four corners, both ranges |
 
-Planted faults, each caught (CI): dda_load_gate_on_cmb (ota_cm) by pm_cm (-11.0 .. -0.6 deg); vrz_feed_legs_on_we
-(bias) by noise (174.3 uVrms); en_sync_sync_clear and wide_sync_no_clear (rtl/ctrl.sv) by ctrl_bench and
+Planted faults, each caught (CI): dda_load_gate_on_cmb (ota_cm) by pm_cm (-11.3 .. -1.1 deg); vrz_feed_legs_on_we
+(bias) by noise (172.9 uVrms); en_sync_sync_clear and wide_sync_no_clear (rtl/ctrl.sv) by ctrl_bench and
 ctrl_reset; in signoff/ota.toml cc_bypasses_rz (schematic) and pair_drain_via_mirrored (layout script) by lvs.
-The plots (doc/img/) are in the datasheet, each naming its run. The commits after b87b226 change documents,
-plots, the plot script and make's progress lines (scripts/progress.py, with its test: pytest 146).
+The gains are fitted with the biquad's natural mode beside the tones (doc/notes/filter-bench-tone-fit.md);
+the one commit after d0a4397 that changes a bench takes 8 settling periods for 10 (checked by one filter run
+and one model run at tt, below). The plots (doc/img/) are in the datasheet, each naming its run.
 
 ## Set-up
 
@@ -73,27 +74,30 @@ Other targets (each says what it runs and about how long; records go to doc/reco
 
 ## Open
 
-signoff/pending (CI prints it): CI time, below; the narrow current against its 25 uA stretch row (29.15 uA;
+signoff/pending (CI prints it): CI time, below; the narrow current against its 25 uA stretch row (29.3 uA;
 the binding 50 uA holds); a 'tool:' row on `signoff sim`. Not built yet: the layouts of the capacitor array,
 ota_cm, clkgen and bias, and the macro with its LEF. The model's THD is 3.0 dB from the narrow transistor
-record, at the edge of its aim. The control-logic and range-change records predate this step's OTA.
+record, at the edge of its aim. The records in doc/records (mismatch, crossings, vcmi, full scale, THD,
+control logic, range change) and the model's committed parameters predate the 134-device OTA core.
 
 ## CI
 
 `bash .ci/run` installs what it uses (make if missing, requirements.txt), checks the tools and runs `make
-check`; it passes with an empty HOME. On a clean clone of b87b226, 8 cores: exit 0 in 40 min 17 s, **over the
-30-minute budget** (signoff/pending: ci-minutes): ota.toml about 2 min, jialf's spec check 34.0 min, its
-faults 4.3 min. Runs x CPU-minutes of that spec check (each run's deck to its log's end; one thread a run):
+check`: the GDS and kit rules, then `signoff run` of signoff/ota.toml beside signoff/jialf.toml, then pytest; it
+passes with an empty HOME. On a clean clone of d0a4397, 8 cores, in this session: exit 0 in 57 min 55 s,
+**over the 30-minute budget** (signoff/pending: ci-minutes); jialf's spec check 49.5 min, its faults 7.5 min.
+This machine ran slowly in that session: the benches that no change touched took about 1.5 times their minutes
+of the b87b226 run (doc/design_review.rst, R8). Runs x CPU-minutes of the spec check (each run's deck to its
+log's end; one thread a run):
 
 | bench | filter | model | vocm | startup | ota_loop | thd | vocm_fs | ota_hold | startup_ctrl | 5 others | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | runs | 8 | 8 | 28 | 8 | 8 | 2 | 2 | 8 | 1 | 8 | 81 |
-| CPU-min | 98.1 | 63.7 | 53.2 | 19.0 | 7.6 | 5.1 | 4.6 | 3.6 | 3.5 | 7.7 | 265.9 |
+| CPU-min | 136.7 | 93.2 | 81.3 | 28.9 | 12.7 | 8.6 | 6.0 | 4.8 | 4.2 | 11.4 | 387.8 |
 
-A whole-filter run takes 12.3 min on average against 9.6 at fed4c4f: this step's OTA core extracts to 164
-devices (about 120 before). No filter cycles were cut (doc/design_review.rst, P2, R8); the lever left is
-wider fingers where matching allows. Taken since: the core extracts to 134 devices, its figures unchanged
-(doc/notes/ota-layout-finger-count.md); CI is not yet timed on it.
+Against the b87b226 design a filter run had 52 periods in that run, not 68, and has 50 since (the fc-tone run 32,
+then 30, not 37: the natural mode is fitted beside the tones), and a whole-filter deck 549 devices, not 609 (the
+OTA core extracts to 134 devices, not 164: doc/notes/ota-layout-finger-count.md).
 
 ## Signing off
 

@@ -13,7 +13,7 @@ simulation or the **extracted** OTA core in the schematic filter.
 
 ## Performance
 
-From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit b87b226, SIGNOFF PASS for
+From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit d0a4397, SIGNOFF PASS for
 both. **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated
 with junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
 benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V,
@@ -22,28 +22,34 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 | parameter | condition | wide (1 MHz clock) | narrow (250 kHz clock) | limit | from |
 |---|---|---|---|---|---|
 | corner frequency fc | | 50 kHz | 12.5 kHz | | fs/20 by design |
-| gain at fc/4 (passband) | tt | -0.010 dB | +0.002 dB | -0.3 .. +0.3 dB | extracted |
-| gain at fc | four corners | -3.023 .. -3.006 dB | -3.010 .. -3.008 dB | -3.5 .. -2.5 dB | extracted |
-| gain at 4 fc (stopband) | four corners | -23.27 .. -23.21 dB | -23.28 .. -23.26 dB | <= -20 dB | extracted |
-| supply current | tt | 112.5 uA | 29.2 uA | <= 150 / <= 50 uA (stretch 25) | extracted |
-| output common mode | four corners | 602.0 .. 604.3 mV | 602.9 .. 603.5 mV | 570 .. 630 mV | extracted |
-| output common mode, 10 mismatch samples | tt | 592.5 .. 611.4 mV | 592.7 .. 611.4 mV | 570 .. 630 mV | extracted |
-| output common mode, full-scale output | ss_hot (CI); four corners (doc/records/vocm_fs.txt) | 606.4 mV (603.5 .. 606.4) | 602.6 mV (601.5 .. 602.8) | 570 .. 630 mV | extracted |
+| gain at fc/4 (passband) | tt | -0.008 dB | -0.006 dB | -0.3 .. +0.3 dB | extracted |
+| gain at fc | four corners | -3.027 .. -3.015 dB | -3.015 .. -3.013 dB | -3.5 .. -2.5 dB | extracted |
+| gain at 4 fc (stopband) | four corners | -23.28 .. -23.27 dB | -23.27 .. -23.26 dB | <= -20 dB | extracted |
+| supply current | tt | 112.8 uA | 29.3 uA | <= 150 / <= 50 uA (stretch 25) | extracted |
+| output common mode | four corners | 602.1 .. 604.4 mV | 602.9 .. 603.6 mV | 570 .. 630 mV | extracted |
+| output common mode, 10 mismatch samples | tt | 603.3 .. 610.4 mV | 603.7 .. 610.8 mV | 570 .. 630 mV | extracted |
+| output common mode, full-scale output | ss_hot (CI); four corners (doc/records/vocm_fs.txt) | 607.4 mV (603.5 .. 606.4 on 79a7df8) | 602.7 mV (601.5 .. 602.8 on 79a7df8) | 570 .. 630 mV | extracted |
 | start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 20.0 us | 18.0 us | <= 50 us | extracted, without the control logic |
 | start-up with the control logic (the kit's cells) in the deck | ss_cold | | 22.0 us | <= 50 us | extracted |
-| OTA DC gain, output at 0 | four corners, window | 65.6 .. 73.0 dB | 71.6 .. 77.3 dB | >= 60 dB | extracted |
-| OTA DC gain, output at +-0.4 V differential | four corners, window | 61.9 .. 72.2 dB | 69.4 .. 76.6 dB | >= 60 dB (own row) | extracted |
-| OTA phase margin, differential, integrating | four corners, window | 72.1 .. 73.4 deg | 82.7 .. 86.8 deg | >= 55 deg | extracted |
-| OTA phase margin, differential, holding | four corners, window | 67.3 .. 68.8 deg | 79.5 .. 84.5 deg | >= 55 deg (own row) | extracted |
-| OTA phase margin, common mode | four corners, window | 57.8 .. 63.0 deg | 66.5 .. 70.4 deg | >= 45 deg | extracted |
-| settling error, full-scale step | four corners | 0.0025 .. 0.037 % | | <= 0.1 % | extracted |
-| in-band output noise, differential, 0 .. fc | tt | 100.5 uVrms (kT/C 80.8; OTAs 59.6: white 57.9, 1/f 14.4, summing-node current 1.3) | | <= 120 uVrms | model (an estimate, below) |
-| model against transistors, gain at fc | four corners | <= 0.0067 dB | <= 0.0060 dB | <= 0.3 dB | model and extracted |
+| OTA DC gain, output at 0 | four corners, window | 65.6 .. 73.0 dB | 71.7 .. 77.4 dB | >= 60 dB | extracted |
+| OTA DC gain, output at +-0.4 V differential | four corners, window | 61.8 .. 72.2 dB | 69.4 .. 76.7 dB | >= 60 dB (own row) | extracted |
+| OTA phase margin, differential, integrating | four corners, window | 72.1 .. 73.4 deg | 82.6 .. 86.9 deg | >= 55 deg | extracted |
+| OTA phase margin, differential, holding | four corners, window | 67.3 .. 68.9 deg | 79.5 .. 84.6 deg | >= 55 deg (own row) | extracted |
+| OTA phase margin, common mode | four corners, window | 57.3 .. 62.7 deg | 66.1 .. 70.1 deg | >= 45 deg | extracted |
+| settling error, full-scale step | four corners | 0.0024 .. 0.037 % | | <= 0.1 % | extracted |
+| in-band output noise, differential, 0 .. fc | tt | 100.3 uVrms (kT/C 80.8; OTAs 59.4: white 57.6, 1/f 14.2, summing-node current 1.3) | | <= 120 uVrms | model (an estimate, below) |
+| model against transistors, gain at fc | four corners | <= 0.0052 dB | <= 0.0025 dB | <= 0.3 dB | model and extracted |
 | THD at 0.4 Vpp, tone at fc/4 | tt | -97.1 dB (transistors -99.6) | -97.3 dB (transistors -100.3) | <= -60 dB (stretch) | model; transistors: `make thd` (Distortion) |
 | untrimmed output offset, differential | tt, 10 seeds | sigma 1.04 mV | sigma 1.06 mV | | extracted (Untrimmed offset) |
 
 The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
 kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, no routing violation).
+
+The filter's gains are fitted to 40 samples at the end of phase 2 after the start, with the biquad's natural
+mode fitted beside the three tones (doc/notes/filter-bench-tone-fit.md). The rows from records (untrimmed
+offset, THD on transistors, full scale at every corner) and the plots name their commits: they were made on the
+OTA core of 164 extracted devices, before the finger change that left 134 (doc/notes/ota-layout-finger-count.md:
+loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
 
 ## Pins
 
@@ -205,7 +211,7 @@ the layout picture (scripts/ota_core_layout.py --png).
 - The drawn OTA core (107 x 259 um): ![layout](img/ota_core_layout.png)
 
 Run folders: loop rows, loop gains, start-up and the response's transistor points from the CI run on a clean
-clone of b87b226; the model lines from jialf/params/*.json (make params on 69ada40); the spectrum from
+clone of b87b226 (the 164-device core); the model lines from jialf/params/*.json (make params on 69ada40); the spectrum from
 `make thd RANGE=narrow` (doc/records/thd_narrow.txt, the transistor run on 39349b6).
 
 ## What was not run
