@@ -531,7 +531,9 @@ fc-tone run the same way (one 45-period run, tt wide: 0.0004 dB); the OTA core's
 0.5 deg and 0.2 dB at every corner; vocm at tt wide 603.60 mV against 603.59). Not cut: the vocm bench (its
 narrow runs still move by up to 0.13 mV from 8 to 10 periods and its wide ones by 0.8 mV from 11 to 12, this
 CI's waveforms). After d0a4397 one commit takes 8 settling periods for 10 (filter 50 periods, fc tone 30);
-checked by one filter run (tt narrow) and one model run (tt wide), below.
+checked at 9e54e91: filter tt narrow -0.0066 / -3.0132 / -23.259 dB (this CI, 10 periods: -0.0064 / -3.0132 /
+-23.259), model tt wide agree 0.0023 dB (transistors -3.0143 dB), and ``make typ`` in both ranges on clean
+clones (README).
 
 Earlier: fed4c4f 24 min 50 s and 184.7 CPU minutes; a96be89 28 min 54 s and 211; 9605997 29 min 49 s and
 206.6; 6923e13, with the logic in all eight start-up runs, 37 min 8 s and 226 (R13); 5c1de64 (extracted core,

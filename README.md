@@ -47,9 +47,8 @@ diagonal corners of the vcmi window (0.55-0.65 V, datasheet).
 Planted faults, each caught (CI): dda_load_gate_on_cmb (ota_cm) by pm_cm (-11.3 .. -1.1 deg); vrz_feed_legs_on_we
 (bias) by noise (172.9 uVrms); en_sync_sync_clear and wide_sync_no_clear (rtl/ctrl.sv) by ctrl_bench and
 ctrl_reset; in signoff/ota.toml cc_bypasses_rz (schematic) and pair_drain_via_mirrored (layout script) by lvs.
-The gains are fitted with the biquad's natural mode beside the tones (doc/notes/filter-bench-tone-fit.md);
-the one commit after d0a4397 that changes a bench takes 8 settling periods for 10 (checked by one filter run
-and one model run at tt, below). The plots (doc/img/) are in the datasheet, each naming its run.
+The gains are fitted with the biquad's natural mode beside the tones; the one commit after d0a4397 that changes
+a bench takes 8 settling periods for 10 (doc/design_review.rst, R8). Plots: in the datasheet, each naming its run.
 
 ## Set-up
 
@@ -64,9 +63,10 @@ make check            # the tests, as CI runs them (bash .ci/run): netlists, GDS
                       # `signoff run` of signoff/ota.toml and signoff/jialf.toml, pytest
 ```
 
-On clean clones of d92438a with an empty HOME: `make typ` took 11 min 14 s wide and 11 min 53 s narrow, side
-by side (figures as in the table; doc/img/filter_tt_*.png); draw the GDS of two clones one at a time, since
-the kit's PCell library can fail to load when two draws overlap. `make check` is the CI run below.
+On clean clones of 9e54e91 with an empty HOME: `make typ` took 17 min 12 s wide and 17 min 41 s narrow, side
+by side on this session's slow machine (gains -0.0078 / -3.0149 / -23.266 dB wide, -0.0066 / -3.0132 / -23.259
+narrow; doc/img/filter_tt_*.png); draw the GDS of two clones one at a time, since the kit's PCell library can
+fail to load when two draws overlap. `make check` is the CI run below.
 
 Other targets (each says what it runs and about how long; records go to doc/records/, naming their commit):
 `make corners RANGE=...`, `crossings`, `vcmi`, `fullscale`, `thd RANGE=...`, `params`, `range-change`,
