@@ -20,11 +20,10 @@ control logic is SystemVerilog mapped to the kit's cells. The datasheet is doc/d
 
 ## Results
 
-From `bash .ci/run` on a clean clone of d0a4397 with an empty HOME: exit 0, **ota SIGNOFF PASS, jialf
-SIGNOFF PASS** (24 of 24 items, 4 of 4 faults caught), 152 pytest cases. Every row simulates the OTA core
-from its C-only extraction; ota_cm, bias, clkgen and tg are schematics; noise, THD and the agreement are the
-Python model, fitted by block benches at the same corner. "Window": the worst of the nominal point and the two
-diagonal corners of the vcmi window (0.55-0.65 V, datasheet).
+From `bash .ci/run` on a clean clone of d0a4397, empty HOME: **ota and jialf SIGNOFF PASS** (24 of 24 items,
+4 of 4 faults), 152 pytest cases. Rows simulate the OTA core extracted (C only), the other blocks as schematics;
+noise, THD and the agreement are the Python model, fitted by block benches at the same corner. "Window": the
+worst of the nominal point and the two diagonal corners of the vcmi window (0.55-0.65 V, datasheet).
 
 | figure | limit | wide | narrow | over |
 |---|---|---|---|---|
@@ -53,21 +52,19 @@ a bench takes 8 settling periods for 10 (doc/design_review.rst, R8). Plots: in t
 ## Set-up
 
 You need `signoff` (the sign-off command; its last line is the verdict), ngspice, xschem, Icarus Verilog,
-Yosys, OpenROAD with its flow scripts ($FLOW_HOME), KLayout's Python ($PYTHON_EXE) and the SG13G2 kit under
-PDK_ROOT; the Python packages are in requirements.txt. Two commands do all the set-up on a fresh machine:
+Yosys, OpenROAD ($FLOW_HOME), KLayout's Python ($PYTHON_EXE) and the SG13G2 kit under PDK_ROOT; the Python
+packages are in requirements.txt. Two commands do all the set-up on a fresh machine:
 
 ```
 make typ RANGE=wide   # the main job (or RANGE=narrow): installs requirements.txt, then the filter and vocm
                       # at typical side by side, each run's figures as it ends; build/typ_RANGE.png
 make check            # the tests, as CI runs them (bash .ci/run): netlists, GDS, kit rules,
-                      # `signoff run` of signoff/ota.toml and signoff/jialf.toml, pytest
+                      # `signoff run` of signoff/ota.toml beside signoff/jialf.toml, pytest
 ```
 
-On clean clones of 9e54e91 with an empty HOME: `make typ` took 17 min 12 s wide and 17 min 41 s narrow, side
-by side on this session's slow machine (gains -0.0078 / -3.0149 / -23.266 dB wide, -0.0066 / -3.0132 / -23.259
-narrow; doc/img/filter_tt_*.png); draw the GDS of two clones one at a time, since the kit's PCell library can
-fail to load when two draws overlap. `make check` is the CI run below.
-
+On clean clones of 9e54e91 with an empty HOME, side by side: `make typ` 17 min 12 s wide, 17 min 41 s narrow
+(gains -0.0078 / -3.0149 / -23.266 dB and -0.0066 / -3.0132 / -23.259 dB; doc/img/filter_tt_*.png). Draw
+the GDS of two clones one at a time: the kit's PCell library can fail to load when two draws overlap.
 Other targets (each says what it runs and about how long; records go to doc/records/, naming their commit):
 `make corners RANGE=...`, `crossings`, `vcmi`, `fullscale`, `thd RANGE=...`, `params`, `range-change`,
 `layout`, `ctrl`, `flow`, `test`. The model alone: `python3 -m jialf.model --range wide --tone 10e3`.
@@ -76,28 +73,20 @@ Other targets (each says what it runs and about how long; records go to doc/reco
 
 signoff/pending (CI prints it): CI time, below; the narrow current against its 25 uA stretch row (29.3 uA;
 the binding 50 uA holds); a 'tool:' row on `signoff sim`. Not built yet: the layouts of the capacitor array,
-ota_cm, clkgen and bias, and the macro with its LEF. The model's THD is 3.0 dB from the narrow transistor
-record, at the edge of its aim. The records in doc/records (mismatch, crossings, vcmi, full scale, THD,
-control logic, range change) and the model's committed parameters predate the 134-device OTA core.
+ota_cm, clkgen and bias, and the macro with its LEF. The records in doc/records and the model's committed
+parameters predate the 134-device OTA core.
 
 ## CI
 
-`bash .ci/run` installs what it uses (make if missing, requirements.txt), checks the tools and runs `make
-check`: the GDS and kit rules, then `signoff run` of signoff/ota.toml beside signoff/jialf.toml, then pytest; it
-passes with an empty HOME. On a clean clone of d0a4397, 8 cores, in this session: exit 0 in 57 min 55 s,
-**over the 30-minute budget** (signoff/pending: ci-minutes); jialf's spec check 49.5 min, its faults 7.5 min.
-This machine ran slowly in that session: the benches that no change touched took about 1.5 times their minutes
-of the b87b226 run (doc/design_review.rst, R8). Runs x CPU-minutes of the spec check (each run's deck to its
-log's end; one thread a run):
+`bash .ci/run` installs what it uses (make, requirements.txt), checks the tools and runs `make check`; it
+passes with an empty HOME. Clean clone of d0a4397, 8 cores: exit 0 in 57 min 55 s on this session's slow
+machine, **over the 30-minute budget** (signoff/pending: ci-minutes; why, in doc/design_review.rst R8). A
+filter run has 50 periods (52 in this run, 68 at b87b226) and 549 devices (609). Runs x CPU-minutes of jialf's spec check:
 
 | bench | filter | model | vocm | startup | ota_loop | thd | vocm_fs | ota_hold | startup_ctrl | 5 others | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | runs | 8 | 8 | 28 | 8 | 8 | 2 | 2 | 8 | 1 | 8 | 81 |
 | CPU-min | 136.7 | 93.2 | 81.3 | 28.9 | 12.7 | 8.6 | 6.0 | 4.8 | 4.2 | 11.4 | 387.8 |
-
-Against the b87b226 design a filter run had 52 periods in that run, not 68, and has 50 since (the fc-tone run 32,
-then 30, not 37: the natural mode is fitted beside the tones), and a whole-filter deck 549 devices, not 609 (the
-OTA core extracts to 134 devices, not 164: doc/notes/ota-layout-finger-count.md).
 
 ## Signing off
 
