@@ -516,13 +516,13 @@ Recorded from ``bash .ci/run`` on a clean clone of d0a4397 (8 cores, empty HOME)
 README and datasheet give, with the OTA core of 134 devices extracted: exit 0, both SIGNOFF PASS, 152 pytest
 cases, 57 min 55 s wall clock and 387.8 CPU minutes in jialf's spec check (49.5 min; faults 7.5 min;
 signoff/ota.toml beside it, 4.6 min of pm_dm side by side with the filter runs). Over the 30-minute budget
-(signoff/pending: ci-minutes). The machine ran slowly in this session: the benches that no change touched or
+(signoff/pending: ci-minutes). The machine ran slowly for this run: the benches that no change touched or
 made cheaper (settle, clkgen_timing, noise, flow, ctrl) took 11.4 CPU minutes against 7.7 at b87b226, and eight
 filter runs of the b87b226 design (68 periods, 164-device core), run side by side here for the fit's check,
 took 26 to 30 minutes each against 12.3 on average at b87b226; in this CI a filter run (52 periods, 134
 devices) took 15.8 to 17.8. signoff/ota.toml's pm_dm alone: 115 s here, 98 s at b87b226 with the larger core.
-The landing CI of the b87b226 design, on the same kind of machine after that session, passed in 31.4 min
-(1882 s) against 40 min 17 s in the session.
+The CI that landed the b87b226 design, on the same kind of machine, passed in 31.4 min (1882 s) against the
+40 min 17 s timed for it before.
 
 Cuts, each with a run that shows the figure does not move: the natural mode fitted beside the tones (eight
 68-period filter runs of the b87b226 design, every corner in both ranges: the fit after 8 periods within 0.0009

@@ -79,8 +79,8 @@ parameters predate the 134-device OTA core.
 ## CI
 
 `bash .ci/run` installs what it uses (make, requirements.txt), checks the tools and runs `make check`; it
-passes with an empty HOME. Clean clone of d0a4397, 8 cores: exit 0 in 57 min 55 s on this session's slow
-machine, **over the 30-minute budget** (signoff/pending: ci-minutes; why, in doc/design_review.rst R8). A
+passes with an empty HOME. Clean clone of d0a4397, 8 cores: exit 0 in 57 min 55 s on a machine that ran
+slowly, **over the 30-minute budget** (signoff/pending: ci-minutes; why, in doc/design_review.rst R8). A
 filter run has 50 periods (52 in this run, 68 at b87b226) and 549 devices (609). Runs x CPU-minutes of jialf's spec check:
 
 | bench | filter | model | vocm | startup | ota_loop | thd | vocm_fs | ota_hold | startup_ctrl | 5 others | total |
