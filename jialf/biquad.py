@@ -69,10 +69,11 @@ def closed_form(f_over_fs, counts):
     return a * b * z / (z**2 - (2 - d - b * c) * z + (1 - d))
 
 
-def poles(counts):
+def poles(counts=None):
     """The natural modes of the sampled output: the roots of the closed form's denominator, z^2 - (2 - d - b*c)*z
-    + (1 - d), one of the conjugate pair (positive imaginary part)."""
-    a, b, c, d = coefficients(counts)
+    + (1 - d), one of the conjugate pair (positive imaginary part). counts: the core's unit counts (read from
+    spice/core.sp when not given)."""
+    a, b, c, d = coefficients(read_core()[0] if counts is None else counts)
     roots = np.roots([1.0, -(2 - d - b * c), 1 - d])
     return [z for z in roots if z.imag > 0] or list(roots)
 

@@ -378,7 +378,7 @@ def transistor_gain_fc(run):
     run.simulate("fc_tone", "benches/model/fc_tone.sp", minutes=40)
     data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "p2", "vdd"))
     (gain,) = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
-                         FC_SETTLE, FC_COUNT, (1 / 20,), modes=biquad.poles(biquad.read_core()[0]))
+                         FC_SETTLE, FC_COUNT, (1 / 20,), modes=biquad.poles())
     return gain
 
 

@@ -29,7 +29,6 @@ from jialf.waves import WaveError, read_table
 # them, so that what is left of the start transient is not read as tone. On 68-period runs at every corner in
 # both ranges the fit after 8 periods gave the figures of the fit after 25 (doc/notes/filter-bench-tone-fit.md).
 SETTLE, COUNT, TONES = 8, 40, (1 / 80, 4 / 80, 16 / 80)
-MODES = tuple(biquad.poles(biquad.read_core()[0]))
 # The THD bench (benches/model/thd_tran.sp): one tone, bin 1 of 80 samples (a DFT: the harmonics need the whole
 # period), from two windows of the same run: after THD_SETTLE periods (the figure) and after THD_SETTLE_SHORT
 # (its check: the start transient, which falls by 1/e in about 4.5 periods, is at about -48 dB after 25 periods
@@ -48,7 +47,7 @@ def filter_figures(folder):
     data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "p2", "vdd"))
     level = 0.5 * float(data["vdd"][-1])
     lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, TONES,
-                            modes=MODES)
+                            modes=biquad.poles())
     return {"gain_lo_db": lo, "gain_fc_db": fc, "gain_hi_db": hi}
 
 
