@@ -50,13 +50,26 @@ vn3 sn2 sn3 sin(0 {-tone_hi} {fs/5})
 vn0 sn3 0 pwl(0 {vinit*vincm-dcin/2} {tramp} {vincm-dcin/2})
 rsp srcp inp 5k
 rsn srcn inn 5k
-* next stage: 0.5 pF cap_cmim a side, sampled through a tg on phase 2 (output valid), reset to vcmo on
-* phase 1, plus 0.1 pF of wire on each output
-xnsp outp nsp xdut.p2 xdut.p2b vddb 0 tg
-xnrp vcmo nsp xdut.p1 xdut.p1b vddb 0 tg
+* next stage, as the datasheet directs: 0.5 pF cap_cmim a side through a tg that is closed from tnext after
+* the clk fall (phase 1 has ended by then at every corner: the own row phase1_end_after_clk_fall) to the clk
+* rise, reset to vcmo while clk is high, plus 0.1 pF of wire on each output. Its switches are driven from clk
+* through kit cells: a NOR of clk and of a copy of the clock tnext later (the user's timing: the bench clock,
+* through 200 ohm) closes the tg one gate delay after tnext and opens it at the clk rise; two inverters give
+* the reset tg its gates from clk. A stage closed at the clk fall lands its charge on OTA2's output while C3
+* still samples it, and the gain at fc falls below -3.5 dB (benches/filter_clkfall.sp,
+* doc/records/filter_clkfall.txt).
+.param tnext = 40n
+xclkd clkds 0 clock td={tstart+tnext} per={tclk}
+rclkd clkds clkd 200
+xnsc nsc clk clkd vddb 0 sg13g2_nor2_1
+xnscb nscb nsc vddb 0 sg13g2_inv_1
+xnrcb nrcb clk vddb 0 sg13g2_inv_1
+xnrc nrc nrcb vddb 0 sg13g2_inv_1
+xnsp outp nsp nsc nscb vddb 0 tg
+xnrp vcmo nsp nrc nrcb vddb 0 tg
 xcnp nsp 0 cap_cmim w=18.26u l=18.26u
-xnsn outn nsn xdut.p2 xdut.p2b vddb 0 tg
-xnrn vcmo nsn xdut.p1 xdut.p1b vddb 0 tg
+xnsn outn nsn nsc nscb vddb 0 tg
+xnrn vcmo nsn nrc nrcb vddb 0 tg
 xcnn nsn 0 cap_cmim w=18.26u l=18.26u
 xwop outp 0 cparasitic C=100f
 xwon outn 0 cparasitic C=100f

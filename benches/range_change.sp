@@ -9,8 +9,9 @@
 *            55 us (the low half of the first narrow period); end 268 us. stay = 1: narrow, the 250 kHz
 *            clock from 32 us, en 1 us before it.
 * Input: one tone at 3.125 kHz (fc/4 narrow, fc/16 wide), 0.3 V differential amplitude (0.6 Vpp), through
-* 5 kohm a side; clock, en and wide through 200 ohm with 2 ns edges; the next stage on the outputs, rdy
-* loaded as a pin (as benches/fixture.spi). The deck writes range_change.dat (vout, p2, rdy, vdd) and prints
+* 5 kohm a side; clock, en and wide through 200 ohm with 2 ns edges; the next stage on the outputs, switched
+* from the filter's phases (closed on p2, reset on p1; benches/fixture.spi switches it from clk), rdy loaded as
+* a pin (as benches/fixture.spi). The deck writes range_change.dat (vout, p2, rdy, vdd) and prints
 * t_end_us (where the run ended: short when it stopped); the
 * comparison of the two runs is scripts/range_change.sh's (python3 -m jialf.range_change).
 .param order = {w2n}

@@ -8,7 +8,8 @@
 * one-phase charge at full scale. The phase simply continues; settle_err_pct is the error at the end of the
 * phase (880 ns) against the value after a 20x longer phase.
 * Real tg switches driven by bench pulses (2 ns edges, 200 ohm), the bias cell as in ota_loop. Caps: unit
-* cap_cmim (cu_w x cu_l), counts from spice/core.sp.
+* cap_cmim (cu_w x cu_l), counts from spice/core.sp. No next stage: it is off OTA2's output through phase 1
+* (the datasheet connects it from 40 ns after the clk fall, when phase 1 has ended; benches/fixture.spi).
 
 .param nar = {narrow}
 .param vcm = 0.6

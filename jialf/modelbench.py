@@ -47,6 +47,7 @@ from scipy import integrate
 
 from jialf import biquad, model as jmodel
 from jialf.measure import MeasureError, tone_gains
+from jialf.post import clk_rises
 from jialf.waves import WaveError, read_table
 
 FC_SETTLE, FC_COUNT = 8, 20           # fc_tone.sp: 8 periods to settle, 20 sampled (one period of the fc tone, 1/20 of
@@ -376,8 +377,8 @@ def write_params(run, params, job):
 
 def transistor_gain_fc(run):
     run.simulate("fc_tone", "benches/model/fc_tone.sp", minutes=40)
-    data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "p2", "vdd"))
-    (gain,) = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], 0.5 * float(data["vdd"][-1]),
+    data = read_table(run.dir / "fc_tone.dat", wanted=("vin", "vout", "clk", "vdd"))
+    (gain,) = tone_gains(data["time"], data["vin"], data["vout"], clk_rises(data), 0.5 * float(data["vdd"][-1]),
                          FC_SETTLE, FC_COUNT, (1 / 20,), modes=biquad.poles())
     return gain
 

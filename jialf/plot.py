@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from jialf.measure import falling_edges, sample, tone_phasors
-from jialf.post import COUNT, SETTLE, TONES
+from jialf.post import COUNT, SETTLE, TONES, clk_rises
 from jialf.waves import read_table
 
 
@@ -30,15 +30,15 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     table = newest_table(argv[0])
-    data = read_table(table, wanted=("vin", "vout", "p2", "vdd"))
+    data = read_table(table, wanted=("vin", "vout", "clk", "vdd"))
     t = data["time"]
-    edges = falling_edges(t, data["p2"], 0.5 * float(data["vdd"][-1]))[SETTLE:SETTLE + COUNT] - 5e-9
+    edges = falling_edges(t, clk_rises(data), 0.5 * float(data["vdd"][-1]))[SETTLE:SETTLE + COUNT] - 5e-9
     ys, xs = sample(t, data["vout"], edges), sample(t, data["vin"], edges)
     tclk = float(np.median(np.diff(edges)))
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
     top.plot(1e6 * t, 1e3 * data["vin"], lw=0.6, label="input (source, differential)")
     top.plot(1e6 * t, 1e3 * data["vout"], lw=0.6, label="output (differential)")
-    top.plot(1e6 * edges, 1e3 * ys, ".", ms=3, label="output at the end of phase 2")
+    top.plot(1e6 * edges, 1e3 * ys, ".", ms=3, label="output 5 ns before each clk rise")
     top.set_xlabel("time (us)")
     top.set_ylabel("mV")
     top.legend(fontsize=7, loc="upper right")

@@ -1,6 +1,7 @@
 """Post scripts of the benches: read the table a deck wrote in its run folder and print figures.
 
-    python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc)
+    python3 -m jialf.post filter [FOLDER]   gain_lo_db gain_fc_db gain_hi_db (tones at fc/4, fc, 4 fc), the
+                                            output sampled 5 ns before each clk rise
     python3 -m jialf.post vocm [FOLDER]     vocm_mv: the OTA output common mode farther from 600 mV
     python3 -m jialf.post startup [FOLDER]  t_start_us: when both output common modes settle
     python3 -m jialf.post vcmi [FOLDER]     vocm_hi_mv vocm_lo_mv: vocm at the input window's diagonal corners,
@@ -43,10 +44,16 @@ LEVEL_TOLERANCE = 0.005
 STARTUP_WINDOW = 0.030
 
 
+def clk_rises(data):
+    """A strobe whose falling edges are the rises of the table's clk (vdd - clk): the output is sampled before
+    each, where the next stage takes it (it opens at the clk rise, at the end of phase 2)."""
+    return data["vdd"] - data["clk"]
+
+
 def filter_figures(folder):
-    data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "p2", "vdd"))
+    data = read_table(Path(folder) / "filter.dat", wanted=("vin", "vout", "clk", "vdd"))
     level = 0.5 * float(data["vdd"][-1])
-    lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], data["p2"], level, SETTLE, COUNT, TONES,
+    lo, fc, hi = tone_gains(data["time"], data["vin"], data["vout"], clk_rises(data), level, SETTLE, COUNT, TONES,
                             modes=biquad.poles())
     return {"gain_lo_db": lo, "gain_fc_db": fc, "gain_hi_db": hi}
 

@@ -18,8 +18,10 @@ def write_table(folder, name, columns):
 
 
 def test_filter_known_answer(tmp_path, capsys):
+    """The filter bench's table: clk low while the output is held (p2 of the synthetic run), high while it is garbage;
+    sampling before the clk rise gives the gains, before the clk fall (a swapped edge) the garbage."""
     t, vin, vout, p2 = synthetic_run(1e-6)
-    write_table(tmp_path, "filter.dat", {"time": t, "vin": vin, "vout": vout, "p2": p2, "vdd": np.full_like(t, 1.2)})
+    write_table(tmp_path, "filter.dat", {"time": t, "vin": vin, "vout": vout, "clk": 1.2 - p2, "vdd": np.full_like(t, 1.2)})
     assert post.main(["filter", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_fc_db"]) == pytest.approx(-3.0, abs=0.02)

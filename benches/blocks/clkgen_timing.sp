@@ -6,6 +6,9 @@
 *     was high and falls at the clk edge that starts the first phase (a whole p2): no earlier than the
 *     non-overlap (+ 5 ns) before p2 rises, no later than 10 ns after; steady figures over
 *     5.25 T .. 8.25 T; idd over the three whole periods 5 T .. 8 T (u's own supply only).
+*     clkf_p1f_ns, clkf_p1df_ns: from the clk fall (at u's clk pin) to the fall of p1 and of p1d, the end of
+*     phase 1; the datasheet's time after the clk fall before which the next stage must not connect rests on
+*     clkf_p1df_ns at the slowest corner.
 *  w: clk stops high at 3 T; en falls at 4 T (clk stopped high), rises at 4.5 T (clk still high),
 *     clk falls at 5 T and stops low; en falls at 6 T (clk stopped low). enoff_ok = 1 if, 50 ns
 *     after each en fall, every phase is below 10 % of vdd, complements above 90 %, rst high,
@@ -18,8 +21,10 @@ vddl vddl 0 {vsup}
 vcm vcm 0 0.6
 vper nper 0 {per}
 rper nper 0 1meg
-* clock and enable of u
-vck1 ck1s 0 pulse(0 {vsup} 0 2n 2n {per/2-2n} {per})
+* clock and enable of u; u's clock is the bench clock of benches/clock.spi (2 ns edges with a breakpoint every
+* 0.2 ns: with one 2 ns pulse the run stopped at tt 27 C at the clk rise at 4 T, doc/notes/clkgen-bench-clock-edge.md)
+.include $ROOT/benches/clock.spi
+xck1 ck1s 0 clock td=0 per={per}
 rck1 ck1s uclk 200
 ven1 en1s 0 pwl(0 0 {2.25*per} 0 {2.25*per+2n} {vsup})
 ren1 en1s uen 200
@@ -127,7 +132,7 @@ xwlrst_5 vcm vcm wrst wrstb vddl 0 tg
 .option method=gear reltol=1e-4 trtol=1
 .tran 1n {8.5*per}
 .control
-save v(nper) v(vdd1) i(vdd1) v(uen) v(wen) v(up1) v(up1b) v(up1d) v(up1db) v(up2) v(up2b) v(up2d) v(up2db) v(urst) v(urstb) v(wp1) v(wp1b) v(wp1d) v(wp1db) v(wp2) v(wp2b) v(wp2d) v(wp2db) v(wrst) v(wrstb)
+save v(nper) v(vdd1) i(vdd1) v(uclk) v(uen) v(wen) v(up1) v(up1b) v(up1d) v(up1db) v(up2) v(up2b) v(up2d) v(up2db) v(urst) v(urstb) v(wp1) v(wp1b) v(wp1d) v(wp1db) v(wp2) v(wp2b) v(wp2d) v(wp2db) v(wrst) v(wrstb)
 run
 let per = v(nper)[0]
 let vs = v(vdd1)[0]
@@ -152,6 +157,14 @@ meas tran lag1r trig v(up1) val=$&vh rise=1 td=$&t5 targ v(up1d) val=$&vh rise=1
 meas tran lag1f trig v(up1) val=$&vh fall=1 td=$&t5 targ v(up1d) val=$&vh fall=1 td=$&t5
 meas tran lag2r trig v(up2) val=$&vh rise=1 td=$&t5 targ v(up2d) val=$&vh rise=1 td=$&t5
 meas tran lag2f trig v(up2) val=$&vh fall=1 td=$&t5 targ v(up2d) val=$&vh fall=1 td=$&t5
+* the end of phase 1 after the clk fall (the next stage connects after it: datasheet, outp/outn)
+meas tran tckf when v(uclk)=$&vh fall=1 td=$&t5
+meas tran tckf_p1f when v(up1)=$&vh fall=1 td=$&tckf
+meas tran tckf_p1df when v(up1d)=$&vh fall=1 td=$&tckf
+let clkf_p1f_ns = (tckf_p1f - tckf)*1e9
+let clkf_p1df_ns = (tckf_p1df - tckf)*1e9
+echo "clkf_p1f_ns = $&clkf_p1f_ns"
+echo "clkf_p1df_ns = $&clkf_p1df_ns"
 let dlag_ns = lag1r*1e9
 if lag1f*1e9 < dlag_ns
   let dlag_ns = lag1f*1e9

@@ -3,7 +3,8 @@
 * runs until rdy is up (34 periods after en); then the clock stops, high (clkhi = 1, in the middle of a high
 * half at 41.5 us) or low (clkhi = 0, in the middle of a low half at 42 us), and en falls at 43 us with no
 * clk edge after it. Sources as in benches/fixture.spi (200 ohm, 2 ns edges), inputs at 0.6 V through
-* 5 kohm, the next stage's sampling caps on the outputs, rdy loaded as a pin.
+* 5 kohm, the next stage's sampling caps on the outputs (switched from the filter's phases: closed on p2, reset
+* on p1), rdy loaded as a pin.
 * Prints, from en's fall (vdd/2) to each node crossing 10 % / 90 % of vdd: bias_en_off_ns, ph_en_off_ns,
 * rdy_off_ns, rst_on_ns (rst above 90 %), phases_off_ns (the phase that was on, p1d or p2d, below 10 %);
 * the states 1 us after en fell (phase_max_v: the highest of p1 p1d p2 p2d; rst_v; rdy_v); rdy_before_v

@@ -8,7 +8,7 @@
 * without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)
 xdut vdd 0 inp inn outp outn clk en wide iref vcmi vcmo jialf_blocks
 .param tone_lo = 0 tone_hi = 0
-.save v(outp) v(outn) v(srcp) v(srcn) v(xdut.p2) v(vdd)
+.save v(outp) v(outn) v(srcp) v(srcn) v(clk) v(vdd)
 .csparam tstep = {tclk/200} tstop = {tstart + 30*tclk} tmax = {tstepmax}
 .control
 set wr_singlescale
@@ -16,8 +16,8 @@ set wr_vecnames
 tran $&tstep $&tstop 0 $&tmax
 let vin = v(srcp) - v(srcn)
 let vout = v(outp) - v(outn)
-let p2 = v(xdut.p2)
+let clk = v(clk)
 let vdd = v(vdd)
-wrdata fc_tone.dat vin vout p2 vdd
+wrdata fc_tone.dat vin vout clk vdd
 .endc
 .end
