@@ -1,9 +1,12 @@
 * jialf: the top cell of the Jialf filter, hand-written.
 * Ports: vdd vss (one supply, 1.08-1.32 V); inp inn (0.6 V CM, 0.8 Vpp differential full scale, from the
-* previous stage through its source impedance); outp outn (OTA2's outputs, valid on phase 2: sample them
-* at the end of p2); clk (0/vdd square wave, 1 MHz wide or 250 kHz narrow); en (0: phases off, reset on,
-* bias off, with or without clk); wide (1: wide range, bias x4); iref (1 uA into the IP); vcmi vcmo (0.60 V
-* references); rdy (1: the output is valid, 32 clk periods after the phases start or after a range change).
+* previous stage through its source impedance); outp outn (OTA2's outputs, valid at the end of clock phase 2
+* (clk low): connect the next stage no earlier than 40 ns after the clk fall, when phase 1 has ended at every
+* corner, and sample by the clk rise; a stage that connects at the clk fall lands its charge while phase 1
+* still samples the output, and the gain at fc falls below -3.5 dB); clk (0/vdd square wave, 1 MHz wide or
+* 250 kHz narrow); en (0: phases off, reset on, bias off, with or without clk); wide (1: wide range, bias
+* x4); iref (1 uA into the IP); vcmi vcmo (0.60 V references); rdy (1: the output is valid, 32 clk periods
+* after the phases start or after a range change).
 * The control logic ctrl (rtl/ctrl.sv as the kit's standard cells, build/netlist/ctrl.spice) sits between
 * the pins en, wide, clk and the blocks: the bias follows en at once and takes a rising wide at once; the
 * clock generator's enable ph_en rises 2 clk periods after en, through a synchroniser.

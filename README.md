@@ -5,7 +5,9 @@ receiver: a Fleischer-Laker biquad (second-order Butterworth, 0 dB passband) wit
 each with a triode nulling resistor that tracks 1/gm2 and a differential-difference common-mode loop. You
 clock it at 1 MHz for fc = 50 kHz (wide range) or at 250 kHz for fc = 12.5 kHz (narrow). It is a hard IP
 block: the OTA core is drawn and extracted, the other blocks are transistor schematics of the kit, and the
-control logic is SystemVerilog mapped to the kit's cells. The datasheet is doc/datasheet.md.
+control logic is SystemVerilog mapped to the kit's cells. The datasheet is doc/datasheet.md. Take the output at
+the end of clock phase 2 (clk low): connect your next stage no earlier than 40 ns after the clk fall, when phase
+1 has ended at every corner, and sample by the clk rise (a stage that connects at the clk fall fails the gain at fc).
 
 ```
  clk, en, wide ─► ctrl ─► ph_en ─► clkgen ─► p1 p1d p2 p2d (+ complements), rst ──────────────┐

@@ -45,8 +45,8 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
 kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, no routing violation).
 
-The filter's gains are fitted to 40 samples at the end of phase 2 after the start, with the biquad's natural
-mode fitted beside the three tones (doc/notes/filter-bench-tone-fit.md). The rows from records (untrimmed
+The filter's gains are fitted to 40 samples of the output, each taken 5 ns before a clk rise (the end of phase 2,
+where the next stage takes it) after 8 settling periods, with the biquad's natural mode fitted beside the three tones (doc/notes/filter-bench-tone-fit.md). The rows from records (untrimmed
 offset, THD on transistors, full scale at every corner) and the plots name their commits: they were made on the
 OTA core of 164 extracted devices, before the finger change that left 134 (doc/notes/ota-layout-finger-count.md:
 loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
@@ -57,7 +57,7 @@ loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 .. 1.32 V | one supply; nothing else powers the block |
 | inp, inn | input | 0.60 V common mode (0.55 .. 0.65 V: The vcmi window), 0.8 Vpp differential full scale | the previous stage, through its own source impedance (5 kohm a side was simulated) |
-| outp, outn | output | vcmo common mode, 0.8 Vpp differential full scale | the next stage; **valid at the end of clock phase 2** (clk low): sample on the falling edge's half period, as the bench's 0.5 pF sampling stage does |
+| outp, outn | output | vcmo common mode, 0.8 Vpp differential full scale | the next stage; **valid at the end of clock phase 2 (clk low)**. Connect the next stage no earlier than 40 ns after the clk fall, when the filter's phase 1 has ended at every corner, and sample by the clk rise. A stage that connects at the clk fall fails: its charge kick lands while phase 1 still samples the output, and the gain at fc falls below -3.5 dB. |
 | clk | input | 0 / vdd square wave, 50 % duty | 1 MHz in the wide range, 250 kHz in the narrow range; 2 ns edges through 200 ohm were simulated |
 | en | input | logic (0 / vdd) | 0: bias off, phases off, integrators reset, with or without clk; 1: run |
 | wide | input | logic (0 / vdd) | 1: wide range (bias x4), 0: narrow range |
@@ -78,7 +78,7 @@ loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
 | vcmi | 0.60 V nominal; 0.55 .. 0.65 V with the output common-mode shift stated below |
 | input common mode | 0.60 V nominal; 0.55 .. 0.65 V (The vcmi window) |
 | signal | up to 0.8 Vpp differential at the input and the output (each side 0.4 .. 0.8 V) |
-| load | the simulated next stage: 0.5 pF a side sampled on phase 2 through a transmission gate, plus 0.1 pF of wire |
+| load | 0.5 pF a side through a transmission gate switched from clk, closed from 40 ns after the clk fall to the clk rise, reset to vcmo while clk is high, plus 0.1 pF of wire |
 
 Corners simulated: tt (1.2 V, 27 C); ss at 1.08 V, -20 C and 85 C; ff at 1.32 V, 85 C (passives at their
 worst case with ss, best case with ff). No trim: offsets are untrimmed.
