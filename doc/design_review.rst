@@ -509,9 +509,9 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
        job without the switch bench; signoff/ota.toml beside the filter's configuration in make check.
      - CI timed on a clean clone (R8 below), with its runs x minutes table in the README.
    * - U1
-     - Next stage closed at the clk fall, as the pin table said: gain at fc -3.59 dB wide, -3.86 narrow (tt).
+     - Next stage closed at the clk fall, as the pin table said: gain at fc -3.59 dB wide, -3.86 narrow, tt.
      - high
-     - Connect from 40 ns after the clk fall; the fixture's stage is switched so.
+     - Connect 40 ns after the clk fall; the bench fixture does so.
      - phase1_end_after_clk_fall, filter rows (CI); doc/records/filter_clkfall.txt.
 
 R8 figures
