@@ -60,7 +60,7 @@ requirements:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 typ: netlist build/gds/ota_core.gds requirements
-	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (68 clock periods, one core)"
+	@echo "make typ RANGE=$(RANGE): at tt, side by side: the filter (50 clock periods, one core)"
 	@echo "  and vocm with its 10 mismatch samples (11 short runs on the other cores): about $(TYP_MIN) min; then the PNG"
 	@rm -f build/typ_$(RANGE).txt
 	$(PYTHON) scripts/sim.py --narrow $(NARROW) --corner tt --log build/typ_$(RANGE).txt filter vocm
