@@ -517,8 +517,13 @@ signoff/pending (idd-narrow-stretch); M8 (the loop benches on a drawn capacitor 
 R8 figures
 ----------
 
-Recorded from ``bash .ci/run`` on a clean clone of d0a4397 (8 cores, empty HOME), the run whose figures the
-README and datasheet give, with the OTA core of 134 devices extracted: exit 0, both SIGNOFF PASS, 152 pytest
+Recorded from ``bash .ci/run`` on a clean clone of 128349c (8 cores, empty HOME), the run whose figures the
+README and datasheet give: exit 0, both SIGNOFF PASS (25 of 25 items, 4 of 4 faults), 152 pytest cases,
+38 min 58 s wall clock and 264.7 CPU minutes in jialf's spec check (34.1 min; faults 4.4 min), over the
+30-minute budget (signoff/pending: ci-minutes). The own row phase1_end_after_clk_fall (U1) runs clkgen_timing
+at each corner: 10.6 CPU minutes with the lag row's run.
+
+Before, on a clean clone of d0a4397 with the OTA core of 134 devices extracted: exit 0, both SIGNOFF PASS, 152 pytest
 cases, 57 min 55 s wall clock and 387.8 CPU minutes in jialf's spec check (49.5 min; faults 7.5 min;
 signoff/ota.toml beside it, 4.6 min of pm_dm side by side with the filter runs). Over the 30-minute budget
 (signoff/pending: ci-minutes). The machine ran slowly for this run: the benches that no change touched or

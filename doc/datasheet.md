@@ -13,8 +13,8 @@ simulation or the **extracted** OTA core in the schematic filter.
 
 ## Performance
 
-From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit d0a4397, SIGNOFF PASS for
-both. **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated
+From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit 128349c, SIGNOFF PASS for
+both, with the next stage connected as the Pins section directs. **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated
 with junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
 benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V,
 85 C). "Window": the worst of the three points of the vcmi window (The vcmi window, below).
@@ -22,13 +22,13 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 | parameter | condition | wide (1 MHz clock) | narrow (250 kHz clock) | limit | from |
 |---|---|---|---|---|---|
 | corner frequency fc | | 50 kHz | 12.5 kHz | | fs/20 by design |
-| gain at fc/4 (passband) | tt | -0.008 dB | -0.006 dB | -0.3 .. +0.3 dB | extracted |
-| gain at fc | four corners | -3.027 .. -3.015 dB | -3.015 .. -3.013 dB | -3.5 .. -2.5 dB | extracted |
-| gain at 4 fc (stopband) | four corners | -23.28 .. -23.27 dB | -23.27 .. -23.26 dB | <= -20 dB | extracted |
+| gain at fc/4 (passband) | tt | -0.007 dB | -0.010 dB | -0.3 .. +0.3 dB | extracted |
+| gain at fc | four corners | -3.036 .. -3.024 dB | -3.037 .. -3.023 dB | -3.5 .. -2.5 dB | extracted |
+| gain at 4 fc (stopband) | four corners | -23.27 .. -23.26 dB | -23.26 .. -23.26 dB | <= -20 dB | extracted |
 | supply current | tt | 112.8 uA | 29.3 uA | <= 150 / <= 50 uA (stretch 25) | extracted |
-| output common mode | four corners | 602.1 .. 604.4 mV | 602.9 .. 603.6 mV | 570 .. 630 mV | extracted |
-| output common mode, 10 mismatch samples | tt | 603.3 .. 610.4 mV | 603.7 .. 610.8 mV | 570 .. 630 mV | extracted |
-| output common mode, full-scale output | ss_hot (CI); four corners (doc/records/vocm_fs.txt) | 607.4 mV (603.5 .. 606.4 on 79a7df8) | 602.7 mV (601.5 .. 602.8 on 79a7df8) | 570 .. 630 mV | extracted |
+| output common mode | four corners | 602.0 .. 604.0 mV | 602.8 .. 603.5 mV | 570 .. 630 mV | extracted |
+| output common mode, 10 mismatch samples | tt | 601.1 .. 610.8 mV | 600.8 .. 609.9 mV | 570 .. 630 mV | extracted |
+| output common mode, full-scale output | ss_hot (CI); four corners (doc/records/vocm_fs.txt) | 607.3 mV (603.5 .. 606.4 on 79a7df8) | 602.5 mV (601.5 .. 602.8 on 79a7df8) | 570 .. 630 mV | extracted |
 | start-up (supply ramp to both output common modes within 600 +- 30 mV) | four corners | 16.0 .. 20.0 us | 18.0 us | <= 50 us | extracted, without the control logic |
 | start-up with the control logic (the kit's cells) in the deck | ss_cold | | 22.0 us | <= 50 us | extracted |
 | OTA DC gain, output at 0 | four corners, window | 65.6 .. 73.0 dB | 71.7 .. 77.4 dB | >= 60 dB | extracted |
@@ -38,18 +38,21 @@ benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V
 | OTA phase margin, common mode | four corners, window | 57.3 .. 62.7 deg | 66.1 .. 70.1 deg | >= 45 deg | extracted |
 | settling error, full-scale step | four corners | 0.0024 .. 0.037 % | | <= 0.1 % | extracted |
 | in-band output noise, differential, 0 .. fc | tt | 100.3 uVrms (kT/C 80.8; OTAs 59.4: white 57.6, 1/f 14.2, summing-node current 1.3) | | <= 120 uVrms | model (an estimate, below) |
-| model against transistors, gain at fc | four corners | <= 0.0052 dB | <= 0.0025 dB | <= 0.3 dB | model and extracted |
+| model against transistors, gain at fc | four corners | <= 0.014 dB | <= 0.025 dB | <= 0.3 dB | model and extracted |
 | THD at 0.4 Vpp, tone at fc/4 | tt | -97.1 dB (transistors -99.6) | -97.3 dB (transistors -100.3) | <= -60 dB (stretch) | model; transistors: `make thd` (Distortion) |
+| end of phase 1 after the clk fall (p1 / p1d at vdd/2), where the next stage may connect | four corners | p1 10.7 .. 16.1 ns, p1d 16.8 .. 25.4 ns (ss_hot) | | p1d <= 40 ns (own row) | schematic clock generator |
 | untrimmed output offset, differential | tt, 10 seeds | sigma 1.04 mV | sigma 1.06 mV | | extracted (Untrimmed offset) |
 
 The control logic passes its self-checking Icarus bench and reset test (0 failures, 0 unknown outputs) and the
 kit's stock OpenROAD flow (slack 0.61 ns slow, 0.10 ns fast with a 5 % derate, no routing violation).
 
-The filter's gains are fitted to 40 samples of the output, each taken 5 ns before a clk rise (the end of phase 2,
-where the next stage takes it) after 8 settling periods, with the biquad's natural mode fitted beside the three tones (doc/notes/filter-bench-tone-fit.md). The rows from records (untrimmed
-offset, THD on transistors, full scale at every corner) and the plots name their commits: they were made on the
-OTA core of 164 extracted devices, before the finger change that left 134 (doc/notes/ota-layout-finger-count.md:
-loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
+The filter's gains are fitted to 40 samples of the output, each taken 5 ns before a clk rise (the end of phase
+2, where the next stage takes it) after 8 settling periods, with the biquad's natural mode fitted beside the three
+tones (doc/notes/filter-bench-tone-fit.md). The rows from records (untrimmed offset, THD on transistors, full
+scale at every corner) and the plots name their commits: they were made on the OTA core of 164 extracted
+devices, before the finger change that left 134 (doc/notes/ota-layout-finger-count.md: loop figures within
+0.5 deg and 0.2 dB), with the next stage switched from the filter's phases (closed on p2, some 25 to 38 ns after
+the clk fall); they were not rerun at 128349c.
 
 ## Pins
 
@@ -65,6 +68,10 @@ loop figures within 0.5 deg and 0.2 dB); they were not rerun at d0a4397.
 | vcmi | input | 0.60 V (window below) | the input common-mode reference: the sampling caps' switched plates sit here; the OTA inputs sit at the levels that "The vcmi window" gives |
 | vcmo | input | 0.60 V | the output common-mode reference of both OTAs |
 | rdy | output | logic (0 / vdd) | 1 when the output is valid: 32 clock cycles after the phases start, or after a range change |
+
+The filter's rows are simulated with the next stage connected so (Operating conditions, load). A stage closed at
+the clk fall instead (`make stage-clkfall`, doc/records/filter_clkfall.txt at 55afb31, tt, OTA core extracted)
+gives -3.594 dB at fc wide and -3.856 dB narrow, and +0.454 / +0.467 dB at fc/4.
 
 ## Operating conditions
 
@@ -141,12 +148,12 @@ nodes read within 3.9 mV of these relations taken with the OTAs' own output comm
 | vcmi, vin_cm | output common mode, farther OTA, four corners, wide | the same, narrow |
 |---|---|---|
 | 0.65 V, 0.55 V | 615.3 .. 615.7 mV | 614.2 .. 615.6 mV |
-| 0.60 V, 0.60 V | 602.0 .. 604.3 mV (Performance table, CI) | 602.9 .. 603.5 mV |
+| 0.60 V, 0.60 V | 602.0 .. 604.0 mV (Performance table, CI) | 602.8 .. 603.5 mV |
 | 0.55 V, 0.65 V | 587.7 .. 590.8 mV | 589.7 .. 591.9 mV |
 
-Under mismatch at 0.60 V (10 seeds, tt, the vocm_mismatch row in the Performance table) the farther OTA's output
-common mode spread from 11.1 mV below to 8.2 mV above its nominal value; added to the figures above that gives
-about 623.9 and 576.6 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the
+Under mismatch at 0.60 V (10 seeds, tt, the vocm_mismatch row in the Performance table) each OTA's output
+common mode spread at most 4.4 mV below and 7.2 mV above its nominal value (both ranges); added to the figures
+above that gives about 622.9 and 583.3 mV, inside the 570 .. 630 mV limit. This is an estimate: no mismatch run was made at the
 window's corners.
 
 ## Untrimmed offset
@@ -224,5 +231,7 @@ clone of b87b226 (the 164-device core); the model lines from jialf/params/*.json
   (16.0 us wide, 22.0 us narrow), one ss_hot filter run in both ranges (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
   test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
+- The records in doc/records (but filter_clkfall.txt) were not rerun with the next stage switched from clk; the
+  range-change and ctrl_stop decks still switch theirs from the filter's phases (closed on p2, reset on p1).
 - THD on transistors is the recorded run at tt (`make thd`), not a CI row; CI's THD row is the model's. The
   records were not rerun at every corner.
