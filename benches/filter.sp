@@ -2,8 +2,8 @@
 * differential each) through 5 kohm a side, the two-phase clock from a real clock edge, the next stage
 * as load. 8 clock periods to settle, 40 measured; the post script (python3 -m jialf.post filter)
 * samples the output 5 ns before each clk rise (the end of phase 2, where the next stage takes it) and prints
-* the gain at the three tones (fitted with the biquad's natural mode beside them). The supply current is averaged over the last 30 periods, after the
-* start-up (16-20 us in wide).
+* the gain at the three tones (fitted with the biquad's natural mode beside them). The supply current is
+* averaged over the last 30 periods, after the start-up (16-20 us in wide).
 .param tclk = {1u + 3u*narrow}
 .param ten = 3u tstart = {ten + tclk/4} tramp = 2u vinit = 0 dcin = 0 tone = 0.05
 * without the control logic, which does nothing here after en rises (R13, doc/records/ctrl.txt)

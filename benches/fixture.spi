@@ -58,6 +58,8 @@ rsn srcn inn 5k
 * the reset tg its gates from clk. A stage closed at the clk fall lands its charge on OTA2's output while C3
 * still samples it, and the gain at fc falls below -3.5 dB (benches/filter_clkfall.sp,
 * doc/records/filter_clkfall.txt).
+* tnext: the end of phase 1 at the slowest corner (p1d 25.4 ns after the clk fall at ss_hot, schematic clock
+* generator) with room for the clock generator's wire loads once it is drawn; the datasheet states the same time
 .param tnext = 40n
 xclkd clkds 0 clock td={tstart+tnext} per={tclk}
 rclkd clkds clkd 200
