@@ -14,7 +14,8 @@ simulation or the **extracted** OTA core in the schematic filter.
 ## Performance
 
 From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit 128349c, SIGNOFF PASS for
-both, with the next stage connected as the Pins section directs. **Extracted**: the OTA core from its drawn layout (C only); the other blocks are schematics, simulated
+both, with the next stage connected as the Pins section directs. **Extracted**: the OTA core from its drawn
+layout (C only); the other blocks are schematics, simulated
 with junction areas and estimated wire loads. **Model**: the Python model, its parameters fitted from block
 benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V,
 85 C). "Window": the worst of the three points of the vcmi window (The vcmi window, below).
@@ -231,7 +232,7 @@ clone of b87b226 (the 164-device core); the model lines from jialf/params/*.json
   (16.0 us wide, 22.0 us narrow), one ss_hot filter run in both ranges (the same gains within 0.025 dB). The logic is also checked in Icarus (its self-checking bench and reset
   test) and the OpenROAD flow.
 - No periodic noise analysis (see above); no layout of the blocks other than the OTA core; no trim.
-- The records in doc/records (but filter_clkfall.txt) were not rerun with the next stage switched from clk; the
-  range-change and ctrl_stop decks still switch theirs from the filter's phases (closed on p2, reset on p1).
+- The range-change and ctrl_stop decks still switch their next stage from the filter's phases (closed on p2,
+  reset on p1); their records were not rerun.
 - THD on transistors is the recorded run at tt (`make thd`), not a CI row; CI's THD row is the model's. The
   records were not rerun at every corner.
