@@ -16,9 +16,8 @@ simulation or the **extracted** OTA core in the schematic filter.
 From `bash .ci/run` (`signoff run` of both configurations) on a clean clone of commit 128349c, SIGNOFF PASS for
 both, with the next stage connected as the Pins section directs. **Extracted**: the OTA core from its drawn
 layout (C only); the other blocks are schematics, simulated with junction areas and estimated wire loads.
-**Model**: the Python model, its parameters fitted from block
-benches at the same corner. Corners: tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V,
-85 C). "Window": the worst of the three points of the vcmi window (The vcmi window, below).
+**Model**: the Python model, its parameters fitted from block benches at the same corner. Corners: tt, ss_cold
+(1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C). "Window": the worst of the three points of the vcmi window (The vcmi window, below).
 
 | parameter | condition | wide (1 MHz clock) | narrow (250 kHz clock) | limit | from |
 |---|---|---|---|---|---|
